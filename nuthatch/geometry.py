@@ -1,0 +1,147 @@
+# =============================================================================
+# nuthatch/geometry.py    fixed shapes of a placement
+# =============================================================================
+
+from dataclasses import dataclass
+
+from nuthatch.place import internal_nets, pitches
+
+
+@dataclass(frozen=True)
+class Box:
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    def distance(self, other):
+        dx = max(other.x0 - self.x1, self.x0 - other.x1, 0)
+        dy = max(other.y0 - self.y1, self.y0 - other.y1, 0)
+        return (dx * dx + dy * dy) ** 0.5
+
+    def overlaps(self, other):
+        """True when the boxes share an area or an edge of positive length."""
+        wide = min(self.x1, other.x1) - max(self.x0, other.x0)
+        tall = min(self.y1, other.y1) - max(self.y0, other.y0)
+        return wide >= 0 and tall >= 0 and (wide > 0 or tall > 0) and not (wide == 0 and tall == 0)
+
+    def inside(self, other):
+        return other.x0 <= self.x0 and other.y0 <= self.y0 and self.x1 <= other.x1 and self.y1 <= other.y1
+
+
+@dataclass(frozen=True)
+class Shape:
+    layer: str
+    box: Box
+    net: str
+
+
+@dataclass(frozen=True)
+class GateColumn:
+    x: int
+    net: str
+    kinds: tuple
+    box: Box
+
+
+@dataclass(frozen=True)
+class DiffusionContact:
+    kind: str
+    x: int
+    net: str
+    cuts: tuple
+    strap: Box
+
+
+@dataclass
+class Fixed:
+    activ: list
+    gates: list
+    contacts: list
+    rails: dict
+
+
+def centred(x, y, half_x, half_y):
+    return Box(x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+# -----------------------------------------------------------------------------
+# Placement to shapes
+# -----------------------------------------------------------------------------
+
+def fixed_shapes(placement):
+    rules, template, circuit = placement.rules, placement.template, placement.circuit
+    pitch = pitches(rules)
+    gate_half = pitch["gate"] // 2
+    cap = rules.nm("Gat.c")
+    cut = rules.nm("Cnt.a")
+    cut_space = rules.nm("Cnt.b")
+    enclosure = rules.nm("Cnt.c")
+    metal_end = rules.nm("M1.c1")
+    metal_width = rules.nm("M1.a")
+    offset = pitch["contact_offset"]
+    end = pitch["end"]
+    rails = {"VSS": Box(0, -template.rail_width // 2, placement.width, template.rail_width // 2),
+             "VDD": Box(0, template.height - template.rail_width // 2,
+                        placement.width, template.height + template.rail_width // 2)}
+
+    def band(kind, width):
+        if kind == "n":
+            top = template.n_band[1]
+            return top - width, top
+        bottom = template.p_band[0]
+        return bottom, bottom + width
+
+    internal = internal_nets(circuit)
+    activ, contacts, columns = [], [], []
+    for kind, slots in placement.rows.items():
+        shared = placement.shared[kind]
+
+        # diffusion strips
+        start = 0
+        for s in range(len(slots)):
+            if s == len(slots) - 1 or not shared[s]:
+                low, high = band(kind, slots[start].w)
+                activ.append((kind, Box(slots[start].x - gate_half - end, low, slots[s].x + gate_half + end, high)))
+                start = s + 1
+
+        # contact columns
+        nodes = [(slots[0].x - offset, slots[0].left, slots[0].w)]
+        for s in range(len(slots) - 1):
+            if shared[s]:
+                if slots[s].right not in internal:
+                    nodes.append((slots[s].x + offset, slots[s].right, slots[s].w))
+            else:
+                nodes.append((slots[s].x + offset, slots[s].right, slots[s].w))
+                nodes.append((slots[s + 1].x - offset, slots[s + 1].left, slots[s + 1].w))
+        nodes.append((slots[-1].x + offset, slots[-1].right, slots[-1].w))
+        for x, net, width in nodes:
+            low, high = band(kind, width)
+            room = high - low - 2 * enclosure
+            count = max(1, (room - cut) // (cut + cut_space) + 1)
+            stack = count * cut + (count - 1) * cut_space
+            first = low + enclosure + (room - stack) // 2 // 5 * 5
+            cuts = tuple(Box(x - cut // 2, first + k * (cut + cut_space), x + cut // 2,
+                             first + k * (cut + cut_space) + cut) for k in range(count))
+            strap = Box(x - metal_width // 2, cuts[0].y0 - metal_end, x + metal_width // 2, cuts[-1].y1 + metal_end)
+            if net == "VSS":
+                strap = Box(strap.x0, 0, strap.x1, strap.y1)
+            elif net == "VDD":
+                strap = Box(strap.x0, strap.y0, strap.x1, template.height)
+            contacts.append(DiffusionContact(kind, x, net, cuts, strap))
+
+    # gate columns, one poly line where a P and an N finger share net and x
+    by_x = {}
+    for kind, slots in placement.rows.items():
+        for slot in slots:
+            by_x.setdefault((slot.x, slot.gate), []).append(slot)
+    for (x, net), slots in sorted(by_x.items()):
+        lows, highs = [], []
+        for slot in slots:
+            low, high = band(slot.kind, slot.w)
+            lows.append(low)
+            highs.append(high)
+        box = Box(x - gate_half, min(lows) - cap, x + gate_half, max(highs) + cap)
+        columns.append(GateColumn(x, net, tuple(sorted(slot.kind for slot in slots)), box))
+    return Fixed(activ, columns, contacts, rails)
+

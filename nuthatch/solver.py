@@ -1,0 +1,42 @@
+# =============================================================================
+# nuthatch/solver.py    CP-SAT settings and result rule
+# =============================================================================
+
+from ortools.sat.python import cp_model
+
+from nuthatch import SynthesisError
+
+SEED = 1
+
+# Work limits are deterministic-time counts, so a result never depends on the
+# load of the machine.
+PLACE_WORK = 20.0
+ROUTE_WORK = 60.0
+
+
+class SolverLimit(SynthesisError):
+    """The model was neither solved to optimum nor proven infeasible."""
+
+
+class Infeasible(SynthesisError):
+    """The model was proven infeasible."""
+
+
+def solve(model, work, what, assumptions=()):
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = SEED
+    solver.parameters.max_deterministic_time = work
+    solver.parameters.log_search_progress = False
+    if assumptions:
+        model.ClearAssumptions()
+        model.AddAssumptions(list(assumptions))
+    status = solver.Solve(model)
+    if status == cp_model.OPTIMAL:
+        return solver
+    if status == cp_model.INFEASIBLE:
+        error = Infeasible(f"{what}: proven infeasible")
+        error.core = list(solver.SufficientAssumptionsForInfeasibility()) if assumptions else []
+        raise error
+    raise SolverLimit(f"{what}: {solver.StatusName(status)} after a work limit of {work}"
+                      " (only OPTIMAL gives a layout)")

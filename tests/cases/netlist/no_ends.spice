@@ -1,0 +1,4 @@
+* no_ends: inverter with no .ends line
+.subckt no_ends Y A VDD VSS
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130n
+XN0 Y A VSS VSS sg13_lv_nmos w=740n l=130n
