@@ -41,6 +41,7 @@ class Placement:
     rows: dict
     shared: dict
     widened: dict = field(default_factory=dict)
+    pads: dict = field(default_factory=dict)
 
     @property
     def width(self):
@@ -68,6 +69,10 @@ def pitches(rules):
     }
 
 
+def finger_key(finger):
+    return f"{finger.device}.{finger.index}"
+
+
 def ceil_to(value, grid=UNIT):
     return int(-(-value // grid) * grid)
 
@@ -84,11 +89,129 @@ def internal_nets(circuit):
 
 
 # -----------------------------------------------------------------------------
+# Poly contact row
+# -----------------------------------------------------------------------------
+
+def pad_offsets(rules):
+    """Pad centres relative to their gate: on it, flush beside it, or one poly space away."""
+    gate_half = rules.nm("Gat.a") // 2
+    pad_half = rules.nm("Cnt.a") // 2 + rules.nm("Cnt.d")
+    flush = pad_half + gate_half
+    return (0, flush, -flush, flush + rules.nm("Gat.b"), -flush - rules.nm("Gat.b"))
+
+
+def either_side(model, a, b, distance, name):
+    """a and b at least distance apart, in either order."""
+    below = model.NewBoolVar(f"{name}_below")
+    model.Add(a + distance <= b).OnlyEnforceIf(below)
+    model.Add(b + distance <= a).OnlyEnforceIf(below.Not())
+    return below
+
+
+def contact_row(model, circuit, rules, rows, position, gate_net, left_net, right_net, share,
+                sites, site_units, limit, pitch):
+    """One pad a gate net, clear of other gates and pads, and a strap passage for
+    every net that joins N and P diffusion."""
+    gate_half = rules.nm("Gat.a") // 2
+    pad_half = rules.nm("Cnt.a") // 2 + rules.nm("Cnt.d")
+    pad_metal_half = rules.nm("Cnt.a") // 2 + rules.nm("M1.c1")
+    clear_gate = (pad_half + rules.nm("Gat.b") + gate_half) // UNIT
+    pad_pitch = (2 * pad_half + rules.nm("Gat.b")) // UNIT
+    clear_strap = (pad_metal_half + rules.nm("M1.b") + rules.nm("M1.a") // 2) // UNIT
+    edge = (pad_half + ceil_to(rules.nm("Gat.b") / 2)) // UNIT
+    offset = pitch["contact_offset"] // UNIT
+
+    pads = {}
+    for net in circuit.gate_nets:
+        pad = model.NewIntVar(edge, limit, f"pad_{net}")
+        model.Add(pad + edge <= site_units * sites)
+        pads[net] = pad
+        choices = []
+        for kind, fingers in rows.items():
+            for s in range(len(fingers)):
+                own = model.NewBoolVar(f"own_{net}_{kind}{s}")
+                model.Add(gate_net[kind, s, net] == 1).OnlyEnforceIf(own)
+                model.Add(gate_net[kind, s, net] == 0).OnlyEnforceIf(own.Not())
+                for step in pad_offsets(rules):
+                    choice = model.NewBoolVar(f"padat_{net}_{kind}{s}_{step}")
+                    model.AddImplication(choice, own)
+                    model.Add(pad == position[kind, s] + step // UNIT).OnlyEnforceIf(choice)
+                    choices.append(choice)
+                left = model.NewBoolVar(f"padleft_{net}_{kind}{s}")
+                right = model.NewBoolVar(f"padright_{net}_{kind}{s}")
+                model.Add(pad + clear_gate <= position[kind, s]).OnlyEnforceIf(left)
+                model.Add(position[kind, s] + clear_gate <= pad).OnlyEnforceIf(right)
+                model.AddBoolOr([left, right, own])
+        model.AddBoolOr(choices)
+
+    # pads of two nets
+    nets = sorted(pads)
+    for i, first in enumerate(nets):
+        for second in nets[i + 1:]:
+            either_side(model, pads[first], pads[second], pad_pitch, f"padpad_{first}_{second}")
+
+    # Strap passages: each net that joins N and P diffusion runs Metal1 between
+    # one contact in each row, and no pad of another net may stand in its way.
+    joined = set(circuit.graphs["n"].nodes) & set(circuit.graphs["p"].nodes)
+    for net in sorted(joined - set(circuit.rails)):
+        ends = []
+        for kind, fingers in rows.items():
+            end = model.NewIntVar(0, limit, f"passage_{net}_{kind}")
+            choices = []
+            for s in range(len(fingers)):
+                for has_net, step, side in ((right_net[kind, s, net], offset, "right"),
+                                            (left_net[kind, s, net], -offset, "left")):
+                    choice = model.NewBoolVar(f"passage_{net}_{kind}{s}_{side}")
+                    model.Add(has_net == 1).OnlyEnforceIf(choice)
+                    if side == "left" and s > 0:
+                        model.Add(share[kind, s - 1] == 0).OnlyEnforceIf(choice)
+                    model.Add(end == position[kind, s] + step).OnlyEnforceIf(choice)
+                    choices.append(choice)
+            model.AddBoolOr(choices)
+            ends.append(end)
+        low = model.NewIntVar(0, limit, f"passage_{net}_low")
+        high = model.NewIntVar(0, limit, f"passage_{net}_high")
+        model.AddMinEquality(low, ends)
+        model.AddMaxEquality(high, ends)
+        for other in nets:
+            if other == net:
+                continue
+            left = model.NewBoolVar(f"passage_{net}_{other}_left")
+            model.Add(pads[other] + clear_strap <= low).OnlyEnforceIf(left)
+            model.Add(high + clear_strap <= pads[other]).OnlyEnforceIf(left.Not())
+
+    # net spans over contacts, gates and pads
+    spans = []
+    for net in sorted(set(circuit.nets) - set(circuit.rails)):
+        low = model.NewIntVar(0, limit, f"span_{net}_low")
+        high = model.NewIntVar(0, limit, f"span_{net}_high")
+        points = []
+        for kind, fingers in rows.items():
+            for s in range(len(fingers)):
+                points.append((left_net[kind, s, net], position[kind, s] - offset))
+                points.append((right_net[kind, s, net], position[kind, s] + offset))
+                points.append((gate_net[kind, s, net], position[kind, s]))
+        if net in pads:
+            model.Add(low <= pads[net])
+            model.Add(high >= pads[net])
+        for number, (present, x) in enumerate(points):
+            flag = model.NewBoolVar(f"span_{net}_{number}")
+            model.Add(present >= 1).OnlyEnforceIf(flag)
+            model.Add(present == 0).OnlyEnforceIf(flag.Not())
+            model.Add(low <= x).OnlyEnforceIf(flag)
+            model.Add(high >= x).OnlyEnforceIf(flag)
+        spans.append(high - low)
+    return pads, sum(spans)
+
+
+# -----------------------------------------------------------------------------
 # Model
 # -----------------------------------------------------------------------------
 
 def place(circuit, rules, template, widened=None):
     widened = dict(widened or {})
+    pair_widening = {(key[1], key[2], key[3]): amount for key, amount in widened.items() if key[0] == "pair"}
+    end_widening = {(key[1], key[2], key[3]): amount for key, amount in widened.items() if key[0] == "end"}
     pitch = pitches(rules)
     internal = internal_nets(circuit)
     model = cp_model.CpModel()
@@ -96,6 +219,10 @@ def place(circuit, rules, template, widened=None):
     for kind, fingers in rows.items():
         if not fingers:
             raise SynthesisError(f"{circuit.path}: no {kind.upper()} devices")
+    index_of = {(kind, finger_key(finger)): f for kind, fingers in rows.items() for f, finger in enumerate(fingers)}
+    for key in widened:
+        if (key[1], key[2]) not in index_of or (key[0] == "pair" and (key[1], key[3]) not in index_of):
+            raise SynthesisError(f"{circuit.path}: widening {key} names no finger of the cell")
     nets = sorted(circuit.nets)
     span = sum(pitch["break"] for fingers in rows.values() for _ in fingers) + 4 * pitch["break"]
     span += sum(widened.values())
@@ -143,7 +270,17 @@ def place(circuit, rules, template, widened=None):
             model.AddImplication(plain, share[kind, s])
             contacted = model.NewBoolVar(f"contacted_{kind}{s}")
             model.AddBoolOr([share[kind, s].Not(), plain, contacted])
-            extra = widened.get((kind, s), 0) // UNIT
+            extra = 0
+            for (kind_w, first, second), amount in pair_widening.items():
+                if kind_w != kind:
+                    continue
+                a, b = index_of[kind, first], index_of[kind, second]
+                beside = model.NewBoolVar(f"beside_{kind}{s}_{a}_{b}")
+                model.AddBoolOr([slot_of[kind, a, s], slot_of[kind, b, s]]).OnlyEnforceIf(beside)
+                model.AddBoolOr([slot_of[kind, a, s + 1], slot_of[kind, b, s + 1]]).OnlyEnforceIf(beside)
+                model.AddBoolOr([slot_of[kind, a, s].Not(), slot_of[kind, b, s + 1].Not()]).OnlyEnforceIf(beside.Not())
+                model.AddBoolOr([slot_of[kind, b, s].Not(), slot_of[kind, a, s + 1].Not()]).OnlyEnforceIf(beside.Not())
+                extra += amount // UNIT * beside
             gap = (pitch["plain"] // UNIT + extra
                    + (pitch["contacted"] - pitch["plain"]) // UNIT * contacted
                    + (pitch["break"] - pitch["plain"]) // UNIT * share[kind, s].Not())
@@ -152,11 +289,32 @@ def place(circuit, rules, template, widened=None):
     # cell extent
     sites = model.NewIntVar(1, span // template.site + 2, "sites")
     site_units = template.site // UNIT
-    reach = (pitch["gate"] // 2 + pitch["end"] + pitch["edge"]) // UNIT
+    # P diffusion keeps pSD.c inside the cell's own pSD, which stops just past the side.
+    edge = max(pitch["edge"], ceil_to(rules.nm("pSD.c") - template.psd_overhang))
+    reach = (pitch["gate"] // 2 + pitch["end"] + edge) // UNIT
     for kind, fingers in rows.items():
         last = len(fingers) - 1
-        model.Add(position[kind, 0] >= reach + widened.get((kind, "left"), 0) // UNIT)
-        model.Add(position[kind, last] + reach + widened.get((kind, "right"), 0) // UNIT <= site_units * sites)
+        left_extra, right_extra = 0, 0
+        for (kind_w, finger, net), amount in end_widening.items():
+            if kind_w != kind:
+                continue
+            f = index_of[kind, finger]
+            for flip in (0, 1):
+                first_net = fingers[f].source if flip else fingers[f].drain
+                last_net = fingers[f].drain if flip else fingers[f].source
+                turned = orient[kind, f] if flip else orient[kind, f].Not()
+                if first_net == net:
+                    left = model.NewBoolVar(f"left_{kind}{f}_{flip}")
+                    model.AddBoolAnd([slot_of[kind, f, 0], turned]).OnlyEnforceIf(left)
+                    model.AddBoolOr([slot_of[kind, f, 0].Not(), turned.Not()]).OnlyEnforceIf(left.Not())
+                    left_extra += amount // UNIT * left
+                if last_net == net:
+                    right = model.NewBoolVar(f"right_{kind}{f}_{flip}")
+                    model.AddBoolAnd([slot_of[kind, f, last], turned]).OnlyEnforceIf(right)
+                    model.AddBoolOr([slot_of[kind, f, last].Not(), turned.Not()]).OnlyEnforceIf(right.Not())
+                    right_extra += amount // UNIT * right
+        model.Add(position[kind, 0] >= reach + left_extra)
+        model.Add(position[kind, last] + reach + right_extra <= site_units * sites)
 
     # shared P and N columns
     aligned = {}
@@ -172,15 +330,18 @@ def place(circuit, rules, template, widened=None):
     for t in range(len(rows["n"])):
         model.AddAtMostOne(aligned[s, t] for s in range(len(rows["p"])))
 
-    # objective: sites, then unshared columns, then breaks, then net span
+    # poly contact row
+    pads, spans = contact_row(model, circuit, rules, rows, position, gate_net, left_net, right_net, share,
+                       sites, site_units, limit, pitch)
+
+    # objective: sites, then unshared columns, then net spans, then breaks
     unshared = len(rows["p"]) + len(rows["n"]) - 2 * sum(aligned.values())
     breaks = sum((1 - share[key]) for key in share)
-    spread = sum(position[kind, len(rows[kind]) - 1] - position[kind, 0] for kind in rows)
-    weight_spread = 1
-    weight_breaks = span // UNIT * 2 + 1
-    weight_unshared = weight_breaks * (len(share) + 1)
+    weight_breaks = 1
+    weight_spans = len(share) + 1
+    weight_unshared = weight_spans * ((limit + 1) * len(circuit.nets) + 1)
     weight_sites = weight_unshared * (len(rows["p"]) + len(rows["n"]) + 1)
-    model.Minimize(weight_sites * sites + weight_unshared * unshared + weight_breaks * breaks + weight_spread * spread)
+    model.Minimize(weight_sites * sites + weight_unshared * unshared + weight_spans * spans + weight_breaks * breaks)
 
     solver = solve(model, PLACE_WORK, f"{circuit.path}: placement")
 
@@ -195,4 +356,5 @@ def place(circuit, rules, template, widened=None):
             slots.append(Slot(finger, solver.Value(position[kind, s]) * UNIT, left, right))
         result_rows[kind] = slots
         result_shared[kind] = [bool(solver.Value(share[kind, s])) for s in range(len(fingers) - 1)]
-    return Placement(circuit, rules, template, solver.Value(sites), result_rows, result_shared, widened)
+    pad_x = {net: solver.Value(variable) * UNIT for net, variable in pads.items()}
+    return Placement(circuit, rules, template, solver.Value(sites), result_rows, result_shared, widened, pad_x)

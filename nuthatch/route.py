@@ -2,14 +2,14 @@
 # nuthatch/route.py    poly, contact and Metal1 routing model
 # =============================================================================
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
-import networkx as nx
 from ortools.sat.python import cp_model
 
 from nuthatch import SynthesisError
 from nuthatch.geometry import Box, centred, fixed_shapes
-from nuthatch.solver import ROUTE_WORK, Infeasible, solve
+from nuthatch.place import pad_offsets
+from nuthatch.solver import ROUTE_WORK, solve
 
 POLY, METAL, CUT, ACTIV = "GatPoly", "Metal1", "Cont", "Activ"
 
@@ -19,15 +19,20 @@ class Element:
     name: str
     kind: str
     shapes: list
-    lines: list
+    lines: tuple = ()
     net: str = None
-    nets: tuple = ()
     cost: int = 0
-    where: tuple = ()
+    after: int = None
+    gate: int = None
+    x: int = None
 
     @property
     def fixed(self):
         return self.net is not None
+
+    def area(self, layer):
+        return sum((box.x1 - box.x0) * (box.y1 - box.y0) for shape_layer, box in self.shapes
+                   if shape_layer == layer)
 
 
 @dataclass
@@ -37,10 +42,12 @@ class Routing:
     elements: list
     nets: dict
     pins: dict
-    graph: object = field(default=None)
 
     def shapes(self):
+        """Every GatPoly, Cont and Metal1 shape of the cell, with its net."""
         for element in self.elements:
+            if element.kind == "activ":
+                continue
             net = element.net if element.fixed else self.nets.get(element.name)
             if net is None:
                 continue
@@ -63,11 +70,13 @@ class Grid:
         self.wire_half = rules.nm("M1.a") // 2
         self.cut_half = rules.nm("Cnt.a") // 2
         self.pad_half = rules.nm("Cnt.a") // 2 + rules.nm("Cnt.d")
+        self.pad_metal_half = rules.nm("Cnt.a") // 2 + rules.nm("M1.c1")
         self.via_long = rules.nm("V1.a") // 2 + rules.nm("V1.c1")
         self.via_short = rules.nm("V1.a") // 2 + rules.nm("V1.c")
         self.space = {METAL: rules.nm("M1.b"), POLY: rules.nm("Gat.b"), CUT: rules.nm("Cnt.b")}
         self.rail_space = rules.nm("M1.e")
-        self.edge = {METAL: (rules.nm("M1.b") + 1) // 2, POLY: (rules.nm("Gat.b") + 1) // 2, CUT: 0}
+        self.least_area = round(rules.value("M1.d") * 1e6)
+        self.edge = {METAL: -(-rules.nm("M1.b") // 2), POLY: -(-rules.nm("Gat.b") // 2)}
 
         pitch = template.track_pitch
         low, high = template.signal_tracks
@@ -77,97 +86,150 @@ class Grid:
         if not inside:
             raise SynthesisError("template: no Metal1 track lies in the poly contact row")
         self.pad_y = inside[0]
-        gat_d = rules.nm("Gat.d")
-        self.poly_rows = {
-            "pad": self.pad_y,
-            "under": template.substrate_tie_activ[1] + gat_d + self.gate_half,
-            "over": template.well_tie_activ[0] - gat_d - self.gate_half,
+
+        # Poly rows. A gate that ends at the contact row turns into its stub
+        # at a height one poly space clear of the facing row's gate ends.
+        gate_d = rules.nm("Gat.d")
+        cap = rules.nm("Gat.c")
+        gate_space = rules.nm("Gat.b")
+        self.n_top = template.n_band[1] + cap
+        self.p_bottom = template.p_band[0] - cap
+        self.stub_y = {
+            ("n", "p"): self.pad_y,
+            ("n",): self.p_bottom - gate_space - self.gate_half,
+            ("p",): self.n_top + gate_space + self.gate_half,
         }
-        xs = {column.x for column in self.fixed.gates}
-        xs |= {contact.x for contact in self.fixed.contacts}
-        xs |= {template.site * i for i in range(1, placement.sites)}
+        self.poly_rows = {
+            "under": template.substrate_tie_activ[1] + gate_d + self.gate_half,
+            "over": template.well_tie_activ[0] - gate_d - self.gate_half,
+        }
+
+        # Pads stand where placement put them. A net with more than one gate
+        # column may also take a pad beside any of its gates.
+        self.pad_offsets = pad_offsets(rules)
+        columns_of = {}
         for column in self.fixed.gates:
-            for step in (-2, -1, 1, 2):
-                xs.add(column.x + step * (self.pad_half + self.gate_half + self.space[POLY] // 2) // 5 * 5)
-        self.columns = sorted(x for x in xs if 0 < x < self.width)
+            columns_of.setdefault(column.net, []).append(column)
+        self.pad_sites = {(net, x) for net, x in placement.pads.items()}
+        for net, columns in columns_of.items():
+            if len(columns) > 1 or net not in placement.pads:
+                self.pad_sites |= {(net, column.x + step) for column in columns for step in self.pad_offsets}
+        # Wire columns, in order of preference. A column within half a wire
+        # width of one already taken adds nothing, since its wires would
+        # overlap the same shapes.
         self.pin_columns = {template.site * i for i in range(1, placement.sites)}
+        margin = self.edge[METAL] + self.wire_half
+        taken = []
+        for group in (sorted(self.pin_columns), sorted(contact.x for contact in self.fixed.contacts),
+                      sorted(x for net, x in self.pad_sites), sorted(column.x for column in self.fixed.gates)):
+            for x in group:
+                if margin <= x <= self.width - margin and all(abs(x - other) > self.wire_half for other in taken):
+                    taken.append(x)
+        self.columns = sorted(taken)
 
     def elements(self):
         elements = []
         fixed = self.fixed
-        rail_nets = set(fixed.rails)
+        template = self.template
 
         # fixed shapes
         for index, column in enumerate(fixed.gates):
-            elements.append(Element(f"gate{index}", "gate", [(POLY, column.box)], [("v", POLY, column.x)],
-                                    net=column.net, where=(column.x,)))
+            elements.append(Element(f"gate{index}", "gate", [(POLY, column.box)], (("v", POLY, column.x),),
+                                    net=column.net))
+        # Each diffusion contact keeps one cut, next to its rail or next to
+        # the contact row, and may take the others in order, so that a wire
+        # can pass a strap that stops short.
+        end = self.rules.nm("M1.c1")
         for index, contact in enumerate(fixed.contacts):
-            shapes = [(METAL, contact.strap)] + [(CUT, cut) for cut in contact.cuts]
-            elements.append(Element(f"strap{index}", "strap", shapes, [("v", METAL, contact.x)],
-                                    net=contact.net, where=(contact.x,)))
-        for net, box in fixed.rails.items():
-            elements.append(Element(f"rail{net}", "rail", [(METAL, box)], [], net=net))
+            strap, cuts = contact.strap, sorted(contact.cuts, key=lambda cut: cut.y0)
+            toward_top = (contact.net == "VDD") or (contact.net != "VSS" and contact.kind == "n")
+            if toward_top:
+                cuts.reverse()
+            core = cuts[0]
+            if contact.net in fixed.rails:
+                low, high = (strap.y0, core.y1 + end) if contact.net == "VSS" else (core.y0 - end, strap.y1)
+            else:
+                low, high = core.y0 - end, core.y1 + end
+            line = (("v", METAL, contact.x),)
+            elements.append(Element(f"strap{index}", "strap", [(METAL, Box(strap.x0, low, strap.x1, high)), (CUT, core)],
+                                    line, net=contact.net))
+            previous = None
+            for number, cut in enumerate(cuts[1:], start=1):
+                low, high = min(low, cut.y0 - end), max(high, cut.y1 + end)
+                extension = Element(f"strap{index}_{number}", "cut", [(METAL, Box(strap.x0, low, strap.x1, high)), (CUT, cut)],
+                                    line, cost=-3)
+                extension.after = previous
+                previous = len(elements)
+                elements.append(extension)
+        for net, box in sorted(fixed.rails.items()):
+            elements.append(Element(f"rail{net}", "rail", [(METAL, box)], net=net))
         for index, (kind, box) in enumerate(fixed.activ):
-            elements.append(Element(f"activ{index}", "activ", [(ACTIV, box)], [], net="~activ"))
-        template = self.template
+            elements.append(Element(f"activ{index}", "activ", [(ACTIV, box)], net="~activ"))
         for name, (low, high) in (("subtie", template.substrate_tie_activ), ("welltie", template.well_tie_activ)):
-            elements.append(Element(name, "activ", [(ACTIV, Box(0, low, self.width, high))], [], net="~activ"))
+            elements.append(Element(name, "activ", [(ACTIV, Box(0, low, self.width, high))], net="~activ"))
 
-        # Metal1 nodes and wires
-        columns, tracks = self.columns, self.tracks
-        wire = self.wire_half
+        # Metal1 wires, with ends grown by half a width so that wires meeting
+        # at a grid point overlap whole
+        columns, tracks, wire = self.columns, self.tracks, self.wire_half
         for c, x in enumerate(columns):
             for j, y in enumerate(tracks):
-                elements.append(Element(f"m{c}_{j}", "node", [(METAL, centred(x, y, wire, wire))],
-                                        [("h", METAL, y), ("v", METAL, x)], cost=1, where=(x, y)))
                 if c + 1 < len(columns):
                     right = columns[c + 1]
-                    elements.append(Element(f"mh{c}_{j}", "wire", [(METAL, Box(x, y - wire, right, y + wire))],
-                                            [("h", METAL, y)], cost=2 + (right - x) // 20, where=(x, y, right, y)))
+                    elements.append(Element(f"mh{c}_{j}", "wire", [(METAL, Box(x - wire, y - wire, right + wire, y + wire))],
+                                            (("h", METAL, y),), cost=4 + (right - x) // 20))
                 if j + 1 < len(tracks):
                     top = tracks[j + 1]
-                    elements.append(Element(f"mv{c}_{j}", "wire", [(METAL, Box(x - wire, y, x + wire, top))],
-                                            [("v", METAL, x)], cost=2 + (top - y) // 20, where=(x, y, x, top)))
+                    elements.append(Element(f"mv{c}_{j}", "wire", [(METAL, Box(x - wire, y - wire, x + wire, top + wire))],
+                                            (("v", METAL, x),), cost=4 + (top - y) // 20))
                 if x in self.pin_columns:
                     for turn, (half_x, half_y) in enumerate(((self.via_long, self.via_short),
                                                              (self.via_short, self.via_long))):
                         elements.append(Element(f"pin{c}_{j}_{turn}", "pin", [(METAL, centred(x, y, half_x, half_y))],
-                                                [("h", METAL, y), ("v", METAL, x)], cost=3, where=(x, y)))
+                                                cost=2))
 
-        # poly rows, stubs and pads
+        # poly rows under and over the diffusion
         gate = self.gate_half
         for row, y in self.poly_rows.items():
-            for c, x in enumerate(columns):
-                elements.append(Element(f"p{row}{c}", "pnode", [(POLY, centred(x, y, gate, gate))],
-                                        [("h", POLY, y), ("v", POLY, x)], cost=1, where=(x, y)))
-                if c + 1 < len(columns):
-                    right = columns[c + 1]
-                    elements.append(Element(f"ph{row}{c}", "pwire", [(POLY, Box(x, y - gate, right, y + gate))],
-                                            [("h", POLY, y)], cost=4 + (right - x) // 10, where=(x, y, right, y)))
+            for c, x in enumerate(columns[:-1]):
+                right = columns[c + 1]
+                elements.append(Element(f"p{row}{c}", "pwire", [(POLY, Box(x - gate, y - gate, right + gate, y + gate))],
+                                        (("h", POLY, y),), cost=6 + (right - x) // 10))
         for index, column in enumerate(fixed.gates):
             x, box = column.x, column.box
-            pad_y, under, over = self.poly_rows["pad"], self.poly_rows["under"], self.poly_rows["over"]
-            reaches = []
-            if "n" in column.kinds and "p" not in column.kinds:
-                reaches.append(("pad", Box(x - gate, box.y1, x + gate, pad_y + gate)))
-            if "p" in column.kinds and "n" not in column.kinds:
-                reaches.append(("pad", Box(x - gate, pad_y - gate, x + gate, box.y0)))
             if "n" in column.kinds:
-                reaches.append(("under", Box(x - gate, under - gate, x + gate, box.y0)))
+                y = self.poly_rows["under"]
+                elements.append(Element(f"reach{index}under", "pwire", [(POLY, Box(x - gate, y - gate, x + gate, box.y0))],
+                                        (("v", POLY, x),), cost=6 + (box.y0 - y) // 10))
             if "p" in column.kinds:
-                reaches.append(("over", Box(x - gate, box.y1, x + gate, over + gate)))
-            for row, reach in reaches:
-                if reach.y1 > reach.y0:
-                    elements.append(Element(f"reach{index}{row}", "pwire", [(POLY, reach)], [("v", POLY, x)],
-                                            cost=4 + (reach.y1 - reach.y0) // 10, where=(x,)))
-        pad = self.pad_half
-        for c, x in enumerate(columns):
-            y = self.pad_y
-            shapes = [(POLY, centred(x, y, pad, pad)), (CUT, centred(x, y, self.cut_half, self.cut_half)),
-                      (METAL, centred(x, y, pad + 5, pad))]
-            elements.append(Element(f"pad{c}", "pad", shapes,
-                                    [("h", POLY, y), ("v", POLY, x), ("h", METAL, y), ("v", METAL, x)],
-                                    cost=30, where=(x, y)))
+                y = self.poly_rows["over"]
+                elements.append(Element(f"reach{index}over", "pwire", [(POLY, Box(x - gate, box.y1, x + gate, y + gate))],
+                                        (("v", POLY, x),), cost=6 + (y - box.y1) // 10))
+
+        # pads and their stubs
+        pad_y = self.pad_y
+        for net, pad_x in sorted(self.pad_sites):
+            shapes = [(POLY, centred(pad_x, pad_y, self.pad_half, self.pad_half)),
+                      (CUT, centred(pad_x, pad_y, self.cut_half, self.cut_half)),
+                      (METAL, centred(pad_x, pad_y, self.pad_metal_half, wire))]
+            elements.append(Element(f"pad{net}_{pad_x}", "pad", shapes, (("h", METAL, pad_y),), cost=30, x=pad_x))
+            for index, column in enumerate(fixed.gates):
+                if column.net != net or abs(column.x - pad_x) > max(self.pad_offsets):
+                    continue
+                x, box = column.x, column.box
+                if x == pad_x:
+                    if box.y0 > pad_y:
+                        elements.append(Element(f"stub{index}_{pad_x}", "pwire",
+                                                [(POLY, Box(x - gate, pad_y, x + gate, box.y0 + gate))],
+                                                cost=6 + (box.y0 - pad_y) // 10, gate=index, x=pad_x))
+                    continue
+                # The stub runs over the whole gate and the whole pad, since
+                # a stub ending at either centre leaves a neck or a jog.
+                stub_y = self.stub_y[column.kinds]
+                low = min(x - gate, pad_x - self.pad_half)
+                high = max(x + gate, pad_x + self.pad_half)
+                elements.append(Element(f"stub{index}_{pad_x}", "pwire",
+                                        [(POLY, Box(low, stub_y - gate, high, stub_y + gate))],
+                                        cost=6 + (high - low) // 10, gate=index, x=pad_x))
         return elements
 
 
@@ -176,7 +238,8 @@ class Grid:
 # -----------------------------------------------------------------------------
 
 def relations(grid, elements):
-    """Pairs that touch (so must share a net) and pairs too close to coexist."""
+    """Pairs that touch, pairs too close unless filled, pairs that can never
+    coexist, and elements barred outright."""
     buckets = {}
     size = 600
     for index, element in enumerate(elements):
@@ -184,7 +247,7 @@ def relations(grid, elements):
             for bx in range(box.x0 // size - 1, box.x1 // size + 2):
                 for by in range(box.y0 // size - 1, box.y1 // size + 2):
                     buckets.setdefault((bx, by), set()).add(index)
-    touching, close = set(), set()
+    touching, close, clash, barred = set(), set(), set(), set()
     seen = set()
     for members in buckets.values():
         ordered = sorted(members)
@@ -193,71 +256,121 @@ def relations(grid, elements):
                 if (a, b) in seen:
                     continue
                 seen.add((a, b))
-                relation = relate(grid, elements[a], elements[b])
-                if relation in ("touch", "both"):
+                flags = relate(grid, elements[a], elements[b])
+                if "bar" in flags:
+                    barred.update(index for index in (a, b) if not elements[index].fixed)
+                if "touch" in flags:
                     touching.add((a, b))
-                if relation in ("close", "both"):
+                if "close" in flags:
                     close.add((a, b))
-    return touching, close
+                if "clash" in flags:
+                    clash.add((a, b))
+    return touching, close, clash, barred
+
+
+def limit(grid, layer, first, second):
+    if layer == METAL and "rail" in (first.kind, second.kind):
+        return grid.rail_space
+    return grid.space[layer]
+
+
+def nested(low_a, high_a, low_b, high_b):
+    return (low_b <= low_a and high_a <= high_b) or (low_a <= low_b and high_b <= high_a)
 
 
 def relate(grid, first, second):
+    flags = set()
     if first.fixed and second.fixed:
-        return None
-    touch = close = False
+        return flags
     for layer_a, box_a in first.shapes:
         for layer_b, box_b in second.shapes:
             if {layer_a, layer_b} == {POLY, ACTIV}:
                 if box_a.distance(box_b) < grid.rules.nm("Gat.d") or overlap_area(box_a, box_b):
-                    return "forbid"
+                    flags.add("bar")
                 continue
             if {layer_a, layer_b} == {CUT, ACTIV}:
+                if "cut" in (first.kind, second.kind):
+                    continue
                 if box_a.distance(box_b) < grid.rules.nm("Cnt.e") or overlap_area(box_a, box_b):
-                    return "forbid"
+                    flags.add("bar")
                 continue
             if layer_a != layer_b or layer_a == ACTIV:
                 continue
-            if box_a.overlaps(box_b):
-                touch = True
+            if layer_a == CUT:
+                if box_a.overlaps(box_b) or box_a.distance(box_b) < grid.space[CUT]:
+                    flags.add("clash")
                 continue
-            limit = grid.space[layer_a]
-            if layer_a == METAL and "rail" in (first.kind, second.kind):
-                limit = grid.rail_space
-            if box_a.distance(box_b) < limit:
-                close = True
-    if touch and close:
-        return "both"
-    return "touch" if touch else "close" if close else None
+            if box_a.overlaps(box_b):
+                flags.add("touch")
+                # Two shapes that overlap with neither spanning the other in
+                # either direction leave a jog whose corners come closer
+                # than the least width.
+                if overlap_area(box_a, box_b) and not nested(box_a.x0, box_a.x1, box_b.x0, box_b.x1) \
+                        and not nested(box_a.y0, box_a.y1, box_b.y0, box_b.y1):
+                    flags.add("clash")
+            elif box_a.distance(box_b) < limit(grid, layer_a, first, second):
+                flags.add("close")
+    return flags
 
 
-def overlap_area(a, b):
-    return max(0, min(a.x1, b.x1) - max(a.x0, b.x0)) * max(0, min(a.y1, b.y1) - max(a.y0, b.y0))
+def gap(a, b):
+    """The box between two shapes that a third shape must fill to merge them."""
+    def between(low_a, high_a, low_b, high_b):
+        if high_a < low_b:
+            return high_a, low_b
+        if high_b < low_a:
+            return high_b, low_a
+        return max(low_a, low_b), min(high_a, high_b)
+    x0, x1 = between(a.x0, a.x1, b.x0, b.x1)
+    y0, y1 = between(a.y0, a.y1, b.y0, b.y1)
+    return Box(x0, y0, x1, y1)
 
 
-def fillers(elements, line_index, first, second):
-    """Wires on a shared line that close the gap between two close elements."""
+def gaps(grid, first, second):
+    found = []
+    for layer_a, box_a in first.shapes:
+        for layer_b, box_b in second.shapes:
+            if layer_a != layer_b or layer_a == ACTIV or box_a.overlaps(box_b):
+                continue
+            if box_a.distance(box_b) < limit(grid, layer_a, first, second):
+                found.append((layer_a, gap(box_a, box_b)))
+    return found
+
+
+def bridges(grid, elements, adjacency, a, b):
+    """Elements touching both a and b whose shapes fill every gap between them.
+
+    Two shapes of one net closer than their spacing leave a notch, which the
+    kit's deck reports as a spacing error, unless a third shape fills it."""
+    holes = gaps(grid, elements[a], elements[b])
+    found = []
+    for c in sorted(adjacency.get(a, set()) & adjacency.get(b, set())):
+        shapes = elements[c].shapes
+        if all(any(layer == shape_layer and hole.inside(box) for shape_layer, box in shapes)
+               for layer, hole in holes):
+            found.append(c)
+    return found
+
+
+def chains(grid, elements, line_index, a, b):
+    """Wires on a line shared by a and b that together close the gap between them."""
+    first, second = elements[a], elements[b]
     for line in first.lines:
         if line not in second.lines:
             continue
-        orientation = line[0]
-        span_a = span(first, line)
-        span_b = span(second, line)
-        if span_a is None or span_b is None:
-            continue
+        span_a, span_b = span(first, line), span(second, line)
         low, high = min(span_a[1], span_b[1]), max(span_a[0], span_b[0])
         if high <= low:
             continue
         chain = []
         for index in line_index.get(line, ()):
-            element = elements[index]
-            if element.kind not in ("wire", "pwire"):
+            if elements[index].kind not in ("wire", "pwire"):
                 continue
-            part = span(element, line)
+            part = span(elements[index], line)
             if part[0] < high and part[1] > low:
                 chain.append(index)
-        covered = sorted(span(elements[index], line) for index in chain)
         reach = low
-        for start, end in covered:
+        for start, end in sorted(span(elements[index], line) for index in chain):
             if start > reach:
                 break
             reach = max(reach, end)
@@ -269,97 +382,133 @@ def fillers(elements, line_index, first, second):
 def span(element, line):
     orientation, layer, _ = line
     boxes = [box for shape_layer, box in element.shapes if shape_layer == layer]
-    if not boxes:
-        return None
     if orientation == "h":
         return min(box.x0 for box in boxes), max(box.x1 for box in boxes)
     return min(box.y0 for box in boxes), max(box.y1 for box in boxes)
+
+
+def overlap_area(a, b):
+    return max(0, min(a.x1, b.x1) - max(a.x0, b.x0)) * max(0, min(a.y1, b.y1) - max(a.y0, b.y0))
+
+
+def metal_beyond(element, anchor):
+    """Metal1 area of element outside the anchor's Metal1."""
+    area = 0
+    for layer, box in element.shapes:
+        if layer != METAL:
+            continue
+        area += (box.x1 - box.x0) * (box.y1 - box.y0)
+        for anchor_layer, anchor_box in anchor.shapes:
+            if anchor_layer == METAL:
+                area -= overlap_area(box, anchor_box)
+    return max(0, area)
 
 
 # -----------------------------------------------------------------------------
 # Model
 # -----------------------------------------------------------------------------
 
-def route(placement):
+def route(placement, only=None, work=ROUTE_WORK):
+    """Route every signal net; `only` limits the nets that must be complete."""
     circuit = placement.circuit
     grid = Grid(placement)
-    elements = grid.elements()
     rails = set(grid.fixed.rails)
-    routed = sorted(net for net in circuit.nets if net not in rails)
     for net in circuit.gate_nets:
         if net in rails:
             raise SynthesisError(f"{circuit.path}: gate tied to rail {net} is not supported")
+    routed = sorted(net for net in circuit.nets if net not in rails)
+    ports = list(circuit.signal_ports)
 
-    # cell edges
-    keep = []
-    for element in elements:
-        if element.fixed:
-            keep.append(element)
-            continue
-        inside = all(grid.edge[layer] <= box.x0 and box.x1 <= grid.width - grid.edge[layer]
-                     for layer, box in element.shapes if layer in grid.edge)
-        if inside:
-            keep.append(element)
-    elements = keep
+    # drop free shapes that reach the cell sides
+    elements = []
+    for element in grid.elements():
+        if not element.fixed:
+            if any(layer in grid.edge and (box.x0 < grid.edge[layer] or box.x1 > grid.width - grid.edge[layer])
+                   for layer, box in element.shapes):
+                continue
+        elements.append(element)
 
-    touching, close = relations(grid, elements)
+    touching, close, clash, barred = relations(grid, elements)
+    adjacency = {}
+    for a, b in touching:
+        adjacency.setdefault(a, set()).add(b)
+        adjacency.setdefault(b, set()).add(a)
 
-    # nets forced by fixed shapes
-    allowed = {index: set(routed) for index, element in enumerate(elements) if not element.fixed}
-    touch_pairs, close_pairs = [], []
+    # nets each free element may carry
+    allowed = {index: set(routed) for index, element in enumerate(elements)
+               if not element.fixed and index not in barred}
+    for index, element in enumerate(elements):
+        if element.kind == "pin" and index in allowed:
+            allowed[index] &= set(ports)
     for a, b in sorted(touching):
         first, second = elements[a], elements[b]
-        if first.fixed or second.fixed:
+        if first.fixed != second.fixed:
             fixed, free = (a, b) if first.fixed else (b, a)
-            allowed[free] &= {elements[fixed].net}
-        else:
-            touch_pairs.append((a, b))
-    close_pairs = sorted(close)
+            if free in allowed:
+                allowed[free] &= {elements[fixed].net}
+    allowed = {index: nets for index, nets in allowed.items() if nets}
 
-    # poly or contact next to diffusion
+    model = cp_model.CpModel()
+    use = {(index, net): model.NewBoolVar(f"u_{elements[index].name}_{net}")
+           for index in sorted(allowed) for net in sorted(allowed[index])}
+    used = {}
+    for index in sorted(allowed):
+        used[index] = model.NewBoolVar(f"used_{elements[index].name}")
+        model.Add(sum(use[index, net] for net in sorted(allowed[index])) == used[index])
+
+    def present(index):
+        return elements[index].fixed or index in used
+
+    # shapes that can never stand together
+    for a, b in sorted(clash):
+        free = [index for index in (a, b) if not elements[index].fixed]
+        if all(index in used for index in free):
+            model.Add(sum(used[index] for index in free) <= len(free) - 1)
+
+    # A pad flush beside a gate that stops at the contact row meets it along
+    # less than Gat.a, so it takes its stub too.
     for index, element in enumerate(elements):
-        if element.fixed:
+        if element.kind == "pad" and index in used:
+            for other in sorted(adjacency.get(index, ())):
+                stub = elements[other]
+                if other in used and stub.gate is not None and stub.x == element.x \
+                        and len(grid.fixed.gates[stub.gate].kinds) == 1 \
+                        and abs(grid.fixed.gates[stub.gate].x - element.x) == grid.pad_offsets[1]:
+                    model.AddImplication(used[index], used[other])
+
+    # strap cuts in order from the one kept
+    for index in sorted(used):
+        before = elements[index].after
+        if before is not None:
+            if before in used:
+                model.AddImplication(used[index], used[before])
+            else:
+                model.Add(used[index] == 0)
+
+    # shapes that touch carry one net
+    for a, b in sorted(touching):
+        if a not in allowed or b not in allowed:
             continue
-        for other in elements:
-            if other.kind == "activ" and relate(grid, element, other) == "forbid":
-                allowed[index] = set()
-                break
+        for net in sorted(allowed[a]):
+            others = [use[b, other] for other in sorted(allowed[b]) if other != net]
+            if others:
+                model.Add(use[a, net] + sum(others) <= 1)
 
-    # pins belong to their own net only
-    ports = [net for net in circuit.signal_ports]
-    for index, element in enumerate(elements):
-        if element.kind == "pin":
-            allowed[index] &= set(ports)
-
+    # shapes too close to each other: never two nets, and one net only when filled
     line_index = {}
     for index, element in enumerate(elements):
         for line in element.lines:
             line_index.setdefault(line, []).append(index)
-
-    model = cp_model.CpModel()
-    use = {}
-    for index, nets in allowed.items():
-        for net in sorted(nets):
-            use[index, net] = model.NewBoolVar(f"u_{elements[index].name}_{net}")
-    used = {}
-    for index in allowed:
-        terms = [use[index, net] for net in sorted(allowed[index])]
-        used[index] = model.NewBoolVar(f"used_{elements[index].name}")
-        model.Add(sum(terms) == used[index])
-
-    for a, b in touch_pairs:
-        for net in allowed[a]:
-            others = [use[b, other] for other in allowed[b] if other != net]
-            if others:
-                model.Add(use[a, net] + sum(others) <= 1)
-    for a, b in close_pairs:
-        chain = fillers(elements, line_index, elements[a], elements[b])
+    for a, b in sorted(close):
+        if not (present(a) and present(b)):
+            continue
         free = [index for index in (a, b) if not elements[index].fixed]
-        if chain is None:
-            if len(free) == 1:
-                model.Add(used[free[0]] == 0)
-            else:
-                model.Add(used[a] + used[b] <= 1)
+        chain = chains(grid, elements, line_index, a, b)
+        covers = [c for c in bridges(grid, elements, adjacency, a, b) if elements[c].fixed or c in used]
+        if chain is not None and any(c not in used for c in chain):
+            chain = None
+        if chain is None and not covers:
+            model.Add(sum(used[index] for index in free) <= len(free) - 1)
             continue
         if len(free) == 1:
             both = used[free[0]]
@@ -367,14 +516,36 @@ def route(placement):
             both = model.NewBoolVar(f"both_{a}_{b}")
             model.AddBoolAnd([used[a], used[b]]).OnlyEnforceIf(both)
             model.AddBoolOr([used[a].Not(), used[b].Not()]).OnlyEnforceIf(both.Not())
-        for c in chain:
-            model.AddImplication(both, used[c])
+        options = []
+        if chain is not None:
+            whole = model.NewBoolVar(f"chain_{a}_{b}")
+            for c in chain:
+                model.AddImplication(whole, used[c])
+            options.append(whole)
+        if any(elements[c].fixed for c in covers):
+            continue
+        options += [used[c] for c in covers]
+        model.AddBoolOr(options).OnlyEnforceIf(both)
+
+    # least Metal1 area of a piece around each pad and small strap
+    for index, element in enumerate(elements):
+        if element.kind not in ("pad", "strap") or not present(index):
+            continue
+        if element.kind == "strap" and element.net in rails:
+            continue
+        # One attached shape must make up the area alone, because attached
+        # shapes may overlap one another.
+        short = grid.least_area - element.area(METAL)
+        if short <= 0:
+            continue
+        enough = [used[other] for other in sorted(adjacency.get(index, ()))
+                  if other in used and metal_beyond(elements[other], element) >= short]
+        if element.fixed:
+            model.AddBoolOr(enough)
+        else:
+            model.AddBoolOr(enough).OnlyEnforceIf(used[index])
 
     # connectivity as one flow a net
-    adjacency = {}
-    for a, b in touching:
-        adjacency.setdefault(a, set()).add(b)
-        adjacency.setdefault(b, set()).add(a)
     routed_literal = {}
     for net in routed:
         terminals = [index for index, element in enumerate(elements)
@@ -385,19 +556,21 @@ def route(placement):
         routed_literal[net] = literal
         if sinks <= 0:
             continue
-        members = {index for index in allowed if net in allowed[index]} | set(terminals)
+        members = sorted({index for index in allowed if net in allowed[index]} | set(terminals))
+        member_set = set(members)
         flow_in = {index: [] for index in members}
         flow_out = {index: [] for index in members}
         pin_sink = []
-        for a in sorted(members):
+        for a in members:
             for b in sorted(adjacency.get(a, ())):
-                if b not in members:
+                if b not in member_set:
+                    continue
+                if elements[a].fixed and elements[b].fixed:
                     continue
                 flow = model.NewIntVar(0, sinks, f"f_{net}_{a}_{b}")
-                if a in allowed:
-                    model.Add(flow <= sinks * use[a, net])
-                if b in allowed:
-                    model.Add(flow <= sinks * use[b, net])
+                for end in (a, b):
+                    if end in allowed:
+                        model.Add(flow <= sinks * use[end, net])
                 flow_out[a].append(flow)
                 flow_in[b].append(flow)
             if has_pin and elements[a].kind == "pin":
@@ -406,25 +579,21 @@ def route(placement):
                 flow_out[a].append(flow)
                 pin_sink.append(flow)
         root = terminals[0]
-        for index in sorted(members):
-            demand = 0
-            if index == root:
-                demand = -sinks
-            elif index in terminals:
-                demand = 1
+        for index in members:
+            demand = -sinks if index == root else 1 if index in terminals else 0
             model.Add(sum(flow_in[index]) - sum(flow_out[index]) == demand).OnlyEnforceIf(literal)
         if has_pin:
             model.Add(sum(pin_sink) == 1).OnlyEnforceIf(literal)
 
     model.Minimize(sum(elements[index].cost * used[index] for index in used))
-    solver = solve(model, ROUTE_WORK, f"{circuit.path}: routing", assumptions=list(routed_literal.values()))
+    wanted = [routed_literal[net] for net in routed if only is None or net in only]
+    solver = solve(model, work, f"{circuit.path}: routing", assumptions=wanted,
+                   names={literal.Index(): net for net, literal in routed_literal.items()})
 
-    nets = {}
-    pins = {}
+    nets, pins = {}, {}
     for (index, net), variable in use.items():
         if solver.Value(variable):
             nets[elements[index].name] = net
             if elements[index].kind == "pin":
                 pins.setdefault(net, []).append(elements[index])
     return Routing(placement, grid.fixed, elements, nets, pins)
-

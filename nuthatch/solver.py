@@ -21,22 +21,29 @@ class SolverLimit(SynthesisError):
 class Infeasible(SynthesisError):
     """The model was proven infeasible."""
 
+    def __init__(self, message, core=()):
+        super().__init__(message)
+        self.core = list(core)
 
-def solve(model, work, what, assumptions=()):
+
+def solve(model, work, what, assumptions=(), names=None):
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = SEED
     solver.parameters.max_deterministic_time = work
     solver.parameters.log_search_progress = False
+    model.ClearAssumptions()
     if assumptions:
-        model.ClearAssumptions()
         model.AddAssumptions(list(assumptions))
     status = solver.Solve(model)
     if status == cp_model.OPTIMAL:
         return solver
     if status == cp_model.INFEASIBLE:
-        error = Infeasible(f"{what}: proven infeasible")
-        error.core = list(solver.SufficientAssumptionsForInfeasibility()) if assumptions else []
-        raise error
+        core = []
+        if assumptions:
+            core = list(solver.SufficientAssumptionsForInfeasibility())
+            if names is not None:
+                core = sorted(names.get(index, index) for index in core)
+        raise Infeasible(f"{what}: proven infeasible", core)
     raise SolverLimit(f"{what}: {solver.StatusName(status)} after a work limit of {work}"
                       " (only OPTIMAL gives a layout)")

@@ -1,0 +1,34 @@
+# nuthatch
+
+nuthatch is a layout synthesiser for IHP SG13G2. It reads a transistor netlist of one cell and draws a row cell that drops into the 3.78 um rows of sg13g2_stdcell, with its GDS and LEF. The library that it builds is called nq and holds tri-state and multiplexer cells for mixed-signal designs, where they must sit beside RF and analog blocks without disturbing the shared supplies.
+
+Placement and routing are each solved as a constraint model with OR-Tools CP-SAT, which the request allowed in place of z3. The solver runs with one worker, a fixed seed and a work limit that is a count, not a time, so the same sources give byte-identical GDS and LEF on any machine. Only an optimal result gives a layout. A time-out, an unknown result or an infeasible model stops the build with an error and writes no file.
+
+## 1. Use
+
+Two commands cover normal work. Both are run from the repository's root.
+
+| command     | does                                                                                   |
+|-------------|----------------------------------------------------------------------------------------|
+| `make`      | sets up the virtual environment in .venv if it is missing, then builds every cell into build/gds and build/lef |
+| `make test` | builds, runs pytest, runs `signoff run signoff/nq.toml`, then prints signoff/pending    |
+
+A single cell can be built with `python -m nuthatch build spice/CELL.spice --out build`. `make views` copies the built LEF into lef/ and is run only when a change is meant to move the committed views. `make clean` removes build/.
+
+## 2. Folders
+
+The folders follow the kit's own library layout, with the synthesiser as one Python package beside them.
+
+| folder     | contains                                                               |
+|------------|------------------------------------------------------------------------|
+| nuthatch/  | the synthesiser: netlist reader, rule table, template, placement, routing, GDS and LEF writers |
+| spice/     | cell netlists, written as source and never derived from layout         |
+| tech/      | the rule table and the row template, each with the script that makes it from the kit |
+| lef/       | committed LEF views, which must equal the rebuilt ones                 |
+| signoff/   | the sign-off configuration, the locked specification limits and the pending list |
+| tests/     | pytest cases, with their inputs in tests/cases/                         |
+| build/     | everything that a build writes, never committed                        |
+
+## 3. Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help` describes it). It is configured in signoff/nq.toml and runs the kit's DRC, LVS against the netlists in spice/, the LEF, abutment and originality checks, and the comparisons of committed and rebuilt views. The last line of its output decides the result, and only SIGNOFF PASS means that the library is signed off. Items that are known to be open are listed in signoff/pending, one row each, and CI prints that list after every run.
