@@ -13,7 +13,7 @@ SOURCES  = $(wildcard nuthatch/*.py) $(wildcard tech/*.toml)
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all views test clean
+.PHONY: all views test benchmark clean
 
 all: $(GDS) $(LEF)
 
@@ -49,6 +49,10 @@ test: all
 	signoff run signoff/nq.toml || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+# Synthesis time is reported, never asserted, since it depends on the machine.
+benchmark: | $(READY)
+	$(PYTHON) tests/benchmark_synthesis.py
 
 clean:
 	rm -rf build

@@ -12,19 +12,8 @@ from nuthatch.draw import write_gds
 from nuthatch.lef import write_lef
 from nuthatch.netlist import read_netlist
 from nuthatch.rules import load_rules
+from nuthatch.synth import synthesise
 from nuthatch.template import load_template
-
-
-def synthesise(circuit, rules, template):
-    try:
-        from nuthatch.synth import synthesise as run
-    except ModuleNotFoundError as error:
-        if error.name != "nuthatch.synth":
-            raise
-        from nuthatch.place import place
-        from nuthatch.route import route
-        return route(place(circuit, rules, template))
-    return run(circuit, rules, template)
 
 
 def partial(path):

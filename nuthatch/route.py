@@ -2,7 +2,7 @@
 # nuthatch/route.py    poly, contact and Metal1 routing model
 # =============================================================================
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
@@ -42,6 +42,8 @@ class Routing:
     elements: list
     nets: dict
     pins: dict
+    work: float = 0.0
+    history: list = field(default_factory=list)
 
     def shapes(self):
         """Every GatPoly, Cont and Metal1 shape of the cell, with its net."""
@@ -596,4 +598,4 @@ def route(placement, only=None, work=ROUTE_WORK):
             nets[elements[index].name] = net
             if elements[index].kind == "pin":
                 pins.setdefault(net, []).append(elements[index])
-    return Routing(placement, grid.fixed, elements, nets, pins)
+    return Routing(placement, grid.fixed, elements, nets, pins, solver.deterministic_time)

@@ -89,4 +89,4 @@ def synthesise(circuit, rules, template, retries=RETRIES, trials=TRIALS):
                     first = (trial, trial_placement, error)
         widened, placement, conflict = first
     raise SynthesisError(f"{circuit.path}: routing still infeasible after {retries} widenings; "
-                         f"last conflict between nets {', '.join(core)}")
+                         f"last conflict between nets {', '.join(conflict.core)}") from conflict
