@@ -13,9 +13,13 @@ Two commands cover normal work. Both are run from the repository's root.
 | `make`      | sets up the virtual environment in .venv if it is missing, then builds every cell into build/gds and build/lef |
 | `make test` | builds, runs pytest, runs `signoff run signoff/nq.toml`, then prints signoff/pending    |
 
-A single cell can be built with `python -m nuthatch build spice/CELL.spice --out build`. `make views` copies the built LEF into lef/ and is run only when a change is meant to move the committed views. `make clean` removes build/.
+A single cell can be built with `python -m nuthatch build spice/CELL.spice --out build`. `make benchmark` prints the synthesis time, the number of widenings and the routing work of nq_tinv_1 and of the two-input gates under tests/cases/layout; it reports and never fails on time. `make views` copies the built LEF into lef/ and is run only when a change is meant to move the committed views. `make clean` removes build/.
 
-## 2. Folders
+## 2. Synthesis
+
+Placement orders the fingers of each row and fixes one poly contact pad for each gate net, on its gate or beside it on a stub, 0.395 um clear of other gates and 0.48 um from other pads. It minimises sites, then unshared gate columns, then the span of each net, then diffusion breaks. Routing then chooses poly stubs, Metal1 wires, diffusion contact cuts and pins on a grid of the contact, pad and Metal2 track columns and the Metal1 tracks 2 to 7. Each diffusion contact keeps the cut next to its rail, or next to the contact row for a signal net, and may add the others, so that a wire can pass under a strap that stops short. When routing is proven infeasible, the conflicting nets are reduced one at a time, the gaps that hold most of them are tried with one Metal1 pitch added, and the first that routes is kept. After four such steps the build fails.
+
+## 3. Folders
 
 The folders follow the kit's own library layout, with the synthesiser as one Python package beside them.
 
@@ -29,6 +33,6 @@ The folders follow the kit's own library layout, with the synthesiser as one Pyt
 | tests/     | pytest cases, with their inputs in tests/cases/                         |
 | build/     | everything that a build writes, never committed                        |
 
-## 3. Sign-off
+## 4. Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help` describes it). It is configured in signoff/nq.toml and runs the kit's DRC, LVS against the netlists in spice/, the LEF, abutment and originality checks, and the comparisons of committed and rebuilt views. The last line of its output decides the result, and only SIGNOFF PASS means that the library is signed off. Items that are known to be open are listed in signoff/pending, one row each, and CI prints that list after every run.
