@@ -121,6 +121,13 @@ def fixed_shapes(placement):
             count = max(1, (room - cut) // (cut + cut_space) + 1)
             stack = count * cut + (count - 1) * cut_space
             first = low + enclosure + (room - stack) // 2 // 5 * 5
+
+            # Rail contacts start their stack at the rail side, so that a
+            # strap cut down to its one kept cut clears the next track.
+            if net == "VSS":
+                first = low + enclosure
+            elif net == "VDD":
+                first = high - enclosure - stack
             cuts = tuple(Box(x - cut // 2, first + k * (cut + cut_space), x + cut // 2,
                              first + k * (cut + cut_space) + cut) for k in range(count))
             strap = Box(x - metal_width // 2, cuts[0].y0 - metal_end, x + metal_width // 2, cuts[-1].y1 + metal_end)

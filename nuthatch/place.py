@@ -108,7 +108,7 @@ def either_side(model, a, b, distance, name):
     return below
 
 
-def contact_row(model, circuit, rules, rows, position, gate_net, left_net, right_net, share,
+def contact_row(model, circuit, rules, template, rows, position, gate_net, left_net, right_net, share,
                 sites, site_units, limit, pitch):
     """One pad a gate net, clear of other gates and pads, and a strap passage for
     every net that joins N and P diffusion."""
@@ -153,6 +153,7 @@ def contact_row(model, circuit, rules, rows, position, gate_net, left_net, right
     # Strap passages: each net that joins N and P diffusion runs Metal1 between
     # one contact in each row, and no pad of another net may stand in its way.
     joined = set(circuit.graphs["n"].nodes) & set(circuit.graphs["p"].nodes)
+    passages = {}
     for net in sorted(joined - set(circuit.rails)):
         ends = []
         for kind, fingers in rows.items():
@@ -173,12 +174,39 @@ def contact_row(model, circuit, rules, rows, position, gate_net, left_net, right
         high = model.NewIntVar(0, limit, f"passage_{net}_high")
         model.AddMinEquality(low, ends)
         model.AddMaxEquality(high, ends)
+        passages[net] = (low, high)
         for other in nets:
             if other == net:
                 continue
             left = model.NewBoolVar(f"passage_{net}_{other}_left")
             model.Add(pads[other] + clear_strap <= low).OnlyEnforceIf(left)
             model.Add(high + clear_strap <= pads[other]).OnlyEnforceIf(left.Not())
+
+    # Input pins: each input that reaches only gates gets a Metal2 crossing
+    # on the pad row within half a site of its pad, clear of other pads and
+    # of the passages of other nets.
+    pin_half = (rules.nm("V1.a") // 2 + rules.nm("V1.c1"))
+    clear_pin_pad = (pin_half + rules.nm("M1.b") + pad_metal_half) // UNIT
+    clear_pin_wire = (pin_half + rules.nm("M1.b") + rules.nm("M1.a") // 2) // UNIT
+    site = template.site // UNIT
+    diffusion_nets = set(circuit.graphs["n"].nodes) | set(circuit.graphs["p"].nodes)
+    for net in circuit.signal_ports:
+        if net not in pads or net in diffusion_nets:
+            continue
+        column = model.NewIntVar(1, limit // site + 1, f"pin_{net}_column")
+        model.Add(column <= sites - 1)
+        pin = model.NewIntVar(0, limit, f"pin_{net}")
+        model.Add(pin == site * column)
+        model.Add(pin - pads[net] <= site // 2)
+        model.Add(pads[net] - pin <= site // 2)
+        for other in nets:
+            if other != net:
+                either_side(model, pin, pads[other], clear_pin_pad, f"pinpad_{net}_{other}")
+        for other, (low, high) in passages.items():
+            if other != net:
+                left = model.NewBoolVar(f"pinpassage_{net}_{other}_left")
+                model.Add(pin + clear_pin_wire <= low).OnlyEnforceIf(left)
+                model.Add(high + clear_pin_wire <= pin).OnlyEnforceIf(left.Not())
 
     # net spans over contacts, gates and pads
     spans = []
@@ -239,6 +267,13 @@ def place(circuit, rules, template, widened=None):
             model.AddExactlyOne(slot_of[kind, f, s] for s in range(count))
         for s in range(count):
             model.AddExactlyOne(slot_of[kind, f, s] for f in range(count))
+
+        # fingers of one device in order
+        for f, finger in enumerate(fingers):
+            for g, other in enumerate(fingers):
+                if other.device == finger.device and other.index == finger.index + 1:
+                    model.Add(sum(s * slot_of[kind, f, s] for s in range(count))
+                              < sum(s * slot_of[kind, g, s] for s in range(count)))
 
         # nets on each side of each slot
         for s in range(count):
@@ -331,7 +366,7 @@ def place(circuit, rules, template, widened=None):
         model.AddAtMostOne(aligned[s, t] for s in range(len(rows["p"])))
 
     # poly contact row
-    pads, spans = contact_row(model, circuit, rules, rows, position, gate_net, left_net, right_net, share,
+    pads, spans = contact_row(model, circuit, rules, template, rows, position, gate_net, left_net, right_net, share,
                        sites, site_units, limit, pitch)
 
     # objective: sites, then unshared columns, then net spans, then breaks

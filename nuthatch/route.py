@@ -77,6 +77,7 @@ class Grid:
         self.via_short = rules.nm("V1.a") // 2 + rules.nm("V1.c")
         self.space = {METAL: rules.nm("M1.b"), POLY: rules.nm("Gat.b"), CUT: rules.nm("Cnt.b")}
         self.rail_space = rules.nm("M1.e")
+        self.width_min = {METAL: rules.nm("M1.a"), POLY: rules.nm("Gat.a"), CUT: rules.nm("Cnt.a")}
         self.least_area = round(rules.value("M1.d") * 1e6)
         self.edge = {METAL: -(-rules.nm("M1.b") // 2), POLY: -(-rules.nm("Gat.b") // 2)}
 
@@ -114,7 +115,7 @@ class Grid:
             columns_of.setdefault(column.net, []).append(column)
         self.pad_sites = {(net, x) for net, x in placement.pads.items()}
         for net, columns in columns_of.items():
-            if len(columns) > 1 or net not in placement.pads:
+            if net not in placement.pads:
                 self.pad_sites |= {(net, column.x + step) for column in columns for step in self.pad_offsets}
         # Wire columns, in order of preference. A column within half a wire
         # width of one already taken adds nothing, since its wires would
@@ -122,8 +123,8 @@ class Grid:
         self.pin_columns = {template.site * i for i in range(1, placement.sites)}
         margin = self.edge[METAL] + self.wire_half
         taken = []
-        for group in (sorted(self.pin_columns), sorted(contact.x for contact in self.fixed.contacts),
-                      sorted(x for net, x in self.pad_sites), sorted(column.x for column in self.fixed.gates)):
+        for group in (sorted(contact.x for contact in self.fixed.contacts), sorted(x for net, x in self.pad_sites),
+                      sorted(self.pin_columns), sorted(column.x for column in self.fixed.gates)):
             for x in group:
                 if margin <= x <= self.width - margin and all(abs(x - other) > self.wire_half for other in taken):
                     taken.append(x)
@@ -183,11 +184,14 @@ class Grid:
                     top = tracks[j + 1]
                     elements.append(Element(f"mv{c}_{j}", "wire", [(METAL, Box(x - wire, y - wire, x + wire, top + wire))],
                                             (("v", METAL, x),), cost=4 + (top - y) // 20))
-                if x in self.pin_columns:
-                    for turn, (half_x, half_y) in enumerate(((self.via_long, self.via_short),
-                                                             (self.via_short, self.via_long))):
-                        elements.append(Element(f"pin{c}_{j}_{turn}", "pin", [(METAL, centred(x, y, half_x, half_y))],
-                                                cost=2))
+
+        # pins on every crossing of a Metal2 track and a signal track
+        for x in sorted(self.pin_columns):
+            for j, y in enumerate(tracks):
+                for turn, (half_x, half_y) in enumerate(((self.via_long, self.via_short),
+                                                         (self.via_short, self.via_long))):
+                    elements.append(Element(f"pin{x}_{j}_{turn}", "pin", [(METAL, centred(x, y, half_x, half_y))],
+                                            cost=2))
 
         # poly rows under and over the diffusion
         gate = self.gate_half
@@ -304,6 +308,14 @@ def relate(grid, first, second):
                 continue
             if box_a.overlaps(box_b):
                 flags.add("touch")
+                # Shapes that meet along an edge shorter than the least width
+                # leave a neck, except a pad flush beside its gate, which
+                # takes its stub as well.
+                if not overlap_area(box_a, box_b) and {first.kind, second.kind} != {"pad", "gate"}:
+                    shared = max(min(box_a.x1, box_b.x1) - max(box_a.x0, box_b.x0),
+                                 min(box_a.y1, box_b.y1) - max(box_a.y0, box_b.y0))
+                    if shared < grid.width_min[layer_a]:
+                        flags.add("clash")
                 # Two shapes that overlap with neither spanning the other in
                 # either direction leave a jog whose corners come closer
                 # than the least width.

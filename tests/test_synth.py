@@ -8,6 +8,7 @@ import pytest
 from ortools.sat.python import cp_model
 
 from nuthatch import ROOT, SynthesisError, cli
+from nuthatch.draw import write_gds
 from nuthatch.netlist import read_netlist
 from nuthatch.place import place
 from nuthatch.route import route
@@ -15,6 +16,8 @@ from nuthatch.rules import load_rules
 from nuthatch.solver import Infeasible, SolverLimit, solve
 from nuthatch.synth import gaps, ranked_gaps, synthesise
 from nuthatch.template import load_template
+
+from test_layout import check_gates, check_metal_area, check_pins, check_spacing
 
 CASES = ROOT / "tests" / "cases" / "layout"
 
@@ -28,6 +31,13 @@ def kit():
 def nor2(kit):
     rules, template = kit
     circuit = read_netlist(CASES / "nq_nor2_probe.spice", rules, template)
+    return synthesise(circuit, rules, template)
+
+
+@pytest.fixture(scope="module")
+def inv3(kit):
+    rules, template = kit
+    circuit = read_netlist(CASES / "nq_inv3_probe.spice", rules, template)
     return synthesise(circuit, rules, template)
 
 
@@ -52,19 +62,33 @@ def test_nor2_routes(nor2):
     assert nor2.placement.sites >= 4
 
 
-def test_first_placement_fails_then_routes(kit, nor2):
+def test_first_placement_fails_then_routes(kit, inv3):
     rules, template = kit
-    first = place(nor2.placement.circuit, rules, template)
+    first = place(inv3.placement.circuit, rules, template)
     with pytest.raises(Infeasible):
         route(first)
-    assert nor2.history, "the routed cell took no widening"
-    assert nor2.placement.widened
+    assert inv3.history, "the routed cell took no widening"
+    assert inv3.placement.widened
 
 
-def test_widening_follows_fingers(kit, nor2):
+def test_aoi21_routes(kit):
+    rules, template = kit
+    circuit = read_netlist(CASES / "nq_aoi21_probe.spice", rules, template)
+    routing = synthesise(circuit, rules, template)
+    assert set(routing.pins) == {"A1", "A2", "B", "Y"}
+
+
+def test_fingers_of_a_device_in_order(inv3):
+    for slots in inv3.placement.rows.values():
+        indices = [slot.finger.index for slot in slots if slot.finger.device in ("XP0", "XN0")]
+        assert indices == sorted(indices)
+
+
+def test_widening_follows_fingers(kit, inv3):
     # A widening names two fingers, so it holds wherever placement puts them.
     rules, template = kit
-    placement = nor2.placement
+    placement = inv3.placement
+    assert placement.widened
     for (kind, *fingers), amount in [((key[1], *key[2:]), amount) for key, amount in placement.widened.items()
                                     if key[0] == "pair"]:
         slots = placement.rows[kind]
@@ -129,7 +153,7 @@ def test_unsatisfiable_cell_writes_nothing(kit, tmp_path, monkeypatch):
     rules, template = kit
     monkeypatch.setattr(cli, "synthesise", functools.partial(synthesise, retries=0))
     with pytest.raises(SynthesisError, match="infeasible"):
-        cli.build(CASES / "nq_nor2_probe.spice", tmp_path, rules, template)
+        cli.build(CASES / "nq_inv3_probe.spice", tmp_path, rules, template)
     assert not list(tmp_path.rglob("*.gds")) and not list(tmp_path.rglob("*.lef"))
 
 
@@ -143,3 +167,19 @@ def test_work_limit_writes_nothing(kit, tmp_path, monkeypatch):
     with pytest.raises(SolverLimit):
         cli.build(CASES / "nq_nor2_probe.spice", tmp_path, rules, template)
     assert not list(tmp_path.rglob("*.gds")) and not list(tmp_path.rglob("*.lef"))
+
+
+# -----------------------------------------------------------------------------
+# Drawn gates
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["nq_nand2_probe", "nq_nor2_probe", "nq_inv3_probe"])
+def test_drawn_gate_is_clean(kit, name, request, tmp_path):
+    # A junction narrower than the least width once passed the model here.
+    routing = request.getfixturevalue(name.split("_")[1])
+    path = tmp_path / f"{name}.gds"
+    write_gds(routing, path)
+    assert check_gates(path) == []
+    assert check_pins(path) == []
+    assert check_metal_area(path) == []
+    assert check_spacing(path) == []

@@ -17,7 +17,7 @@ A single cell can be built with `python -m nuthatch build spice/CELL.spice --out
 
 ## 2. Synthesis
 
-Placement orders the fingers of each row and fixes one poly contact pad for each gate net, on its gate or beside it on a stub, 0.395 um clear of other gates and 0.48 um from other pads. It minimises sites, then unshared gate columns, then the span of each net, then diffusion breaks. Routing then chooses poly stubs, Metal1 wires, diffusion contact cuts and pins on a grid of the contact, pad and Metal2 track columns and the Metal1 tracks 2 to 7. Each diffusion contact keeps the cut next to its rail, or next to the contact row for a signal net, and may add the others, so that a wire can pass under a strap that stops short. When routing is proven infeasible, the conflicting nets are reduced one at a time, the gaps that hold most of them are tried with one Metal1 pitch added, and the first that routes is kept. After four such steps the build fails.
+Placement orders the fingers of each row and fixes one poly contact pad for each gate net, on its gate or beside it on a stub, 0.395 um clear of other gates and 0.48 um from other pads. Each input that drives only gates also gets a Metal2 crossing on the pad row within half a site of its pad, clear of other pads and of the Metal1 passage of every net that joins N and P diffusion. The fingers of one device stay in order. Placement minimises sites, then unshared gate columns, then the span of each net, then diffusion breaks. Routing then chooses poly stubs, Metal1 wires, diffusion contact cuts and pins on a grid of the contact, pad and Metal2 track columns and the Metal1 tracks 2 to 7. Each diffusion contact keeps the cut next to its rail, or next to the contact row for a signal net, and may add the others, so that a wire can pass a strap that stops short. A rail contact's cuts start Cnt.c from the band edge on the rail side for the same reason. Shapes of one layer that meet in a jog, or along an edge shorter than the least width, are never used together. When routing is proven infeasible, the conflicting nets are reduced one at a time, the gaps that hold most of them are tried with one Metal1 pitch added, and the first that routes is kept. After four such steps the build fails.
 
 ## 3. Folders
 
