@@ -54,39 +54,42 @@ def ranked_gaps(placement, core, widened):
     return [key for *_, key in sorted(ranked)]
 
 
+def attempt(circuit, rules, template, widened, history):
+    """One placement and its routing, or the conflict that stops it."""
+    placement = place(circuit, rules, template, widened)
+    try:
+        routing = route(placement)
+    except Infeasible as error:
+        return placement, None, error
+    routing.history = history
+    return placement, routing, None
+
+
 def synthesise(circuit, rules, template, retries=RETRIES, trials=TRIALS):
     """Place and route, widening one gap at a time while routing is infeasible.
 
     Each step tries the best few gaps of the reduced conflict and keeps the
     first that routes; when none does, the best gap stays widened."""
-    widened = {}
-    history = []
-    placement = place(circuit, rules, template, widened)
-    try:
-        routing = route(placement)
-        routing.history = history
+    widened, history = {}, []
+    placement, routing, conflict = attempt(circuit, rules, template, widened, history)
+    if routing is not None:
         return routing
-    except Infeasible as error:
-        conflict = error
     for step in range(retries):
         core = reduce_core(placement, conflict.core)
-        candidates = ranked_gaps(placement, core, widened)
+        candidates = ranked_gaps(placement, core, widened)[:trials]
         if not candidates:
             raise SynthesisError(f"{circuit.path}: routing is infeasible and no gap holds a net of "
                                  f"the conflict {', '.join(core)}") from conflict
-        history.append((placement.sites, core, candidates[:trials]))
+        history.append((placement.sites, core, candidates))
         first = None
-        for key in candidates[:trials]:
+        for key in candidates:
             trial = dict(widened)
             trial[key] = trial.get(key, 0) + metal_pitch(rules)
-            trial_placement = place(circuit, rules, template, trial)
-            try:
-                routing = route(trial_placement)
-                routing.history = history
+            trial_placement, routing, error = attempt(circuit, rules, template, trial, history)
+            if routing is not None:
                 return routing
-            except Infeasible as error:
-                if first is None:
-                    first = (trial, trial_placement, error)
+            if first is None:
+                first = (trial, trial_placement, error)
         widened, placement, conflict = first
     raise SynthesisError(f"{circuit.path}: routing still infeasible after {retries} widenings; "
                          f"last conflict between nets {', '.join(conflict.core)}") from conflict
