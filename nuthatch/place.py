@@ -110,8 +110,9 @@ def either_side(model, a, b, distance, name):
 
 def contact_row(model, circuit, rules, template, rows, position, gate_net, left_net, right_net, share,
                 sites, site_units, limit, pitch):
-    """One pad a gate net, clear of other gates and pads, and a strap passage for
-    every net that joins N and P diffusion."""
+    """One pad a gate net, clear of other gates and pads, a strap passage for
+    every net that joins N and P diffusion, and a pin crossing for every input.
+    Returns the pads and the summed span of the nets."""
     gate_half = rules.nm("Gat.a") // 2
     pad_half = rules.nm("Cnt.a") // 2 + rules.nm("Cnt.d")
     pad_metal_half = rules.nm("Cnt.a") // 2 + rules.nm("M1.c1")

@@ -521,6 +521,8 @@ def route(placement, only=None, work=ROUTE_WORK):
         covers = [c for c in bridges(grid, elements, adjacency, a, b) if elements[c].fixed or c in used]
         if chain is not None and any(c not in used for c in chain):
             chain = None
+        if any(elements[c].fixed for c in covers):
+            continue
         if chain is None and not covers:
             model.Add(sum(used[index] for index in free) <= len(free) - 1)
             continue
@@ -536,8 +538,6 @@ def route(placement, only=None, work=ROUTE_WORK):
             for c in chain:
                 model.AddImplication(whole, used[c])
             options.append(whole)
-        if any(elements[c].fixed for c in covers):
-            continue
         options += [used[c] for c in covers]
         model.AddBoolOr(options).OnlyEnforceIf(both)
 
@@ -578,8 +578,6 @@ def route(placement, only=None, work=ROUTE_WORK):
         for a in members:
             for b in sorted(adjacency.get(a, ())):
                 if b not in member_set:
-                    continue
-                if elements[a].fixed and elements[b].fixed:
                     continue
                 flow = model.NewIntVar(0, sinks, f"f_{net}_{a}_{b}")
                 for end in (a, b):
