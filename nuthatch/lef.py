@@ -7,17 +7,13 @@ from pathlib import Path
 from nuthatch import ROOT
 from nuthatch.draw import CellShapes, rectangles
 
-RAIL_USE = {"VDD": "POWER", "VSS": "GROUND"}
+RAIL_USE   = {"VDD": "POWER", "VSS": "GROUND"}
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 
 
 def um(value_nm):
     text = f"{value_nm / 1000:.3f}".rstrip("0").rstrip(".")
     return "0" if text == "-0" else text
-
-
-def direction(circuit, port):
-    """INPUT for a port that reaches gates only, OUTPUT for one on diffusion."""
-    return "OUTPUT" if circuit.diffusion_terminals(port) else "INPUT"
 
 
 def source_name(circuit):
@@ -58,7 +54,7 @@ def lef_text(routing):
             lines += ["    DIRECTION INOUT ;", f"    USE {RAIL_USE[port]} ;", "    SHAPE ABUTMENT ;"]
             boxes = [shapes.rails[port]]
         else:
-            lines += [f"    DIRECTION {direction(circuit, port)} ;", "    USE SIGNAL ;"]
+            lines += [f"    DIRECTION {DIRECTIONS[circuit.directions[port]]} ;", "    USE SIGNAL ;"]
             boxes = rectangles(shapes.metal[port])
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += rect_lines(boxes, "        ")

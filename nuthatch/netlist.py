@@ -16,10 +16,12 @@ MODELS         = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 RAILS          = ("VDD", "VSS")
 BULK           = {"n": "VSS", "p": "VDD"}
 RAIL_SPELLINGS = {"VDD", "VSS", "GND", "0"}
+DIRECTIONS     = {"I": "input", "O": "output", "B": "inout"}
 
 # Sizes are scaled in Decimal, because binary floats put values such as
 # 1.12e-6 a hair off the grid.
 SCALE_NM = {"": Decimal(10) ** 9, "u": Decimal(1000), "n": Decimal(1), "p": Decimal("0.001")}
+PININFO  = re.compile(r"\*\.pininfo\b", re.IGNORECASE)
 NUMBER   = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)", re.IGNORECASE)
 
 
@@ -50,15 +52,17 @@ class Finger:
     gate: str
     source: str
     w: int
+    l: int
 
 
 class Circuit:
     rails = RAILS
 
-    def __init__(self, name, path, ports, devices):
+    def __init__(self, name, path, ports, devices, directions):
         self.name = name
         self.path = path
         self.ports = list(ports)
+        self.directions = dict(directions)
         self.devices = list(devices)
         self.fingers = [finger for device in self.devices for finger in split(device)]
         self.nets = sorted({net for device in self.devices
@@ -98,7 +102,8 @@ def split(device):
     fingers = []
     for index in range(device.ng):
         drain, source = (device.drain, device.source) if index % 2 == 0 else (device.source, device.drain)
-        fingers.append(Finger(device.name, index, device.kind, drain, device.gate, source, width))
+        fingers.append(Finger(device.name, index, device.kind, drain, device.gate, source, width,
+                              device.l))
     return fingers
 
 
@@ -125,14 +130,19 @@ def finger_count(w, ng, band, fail):
 def logical_lines(path, text):
     lines = []
     # A $ or ; anywhere starts a comment, so net names must not contain them.
+    # A *.PININFO line is a comment to SPICE but is kept as a statement.
     for number, raw in enumerate(text.splitlines(), start=1):
         body = re.split(r"[$;]", raw, maxsplit=1)[0].strip()
+        if PININFO.match(body):
+            lines.append([number, body])
+            continue
         if not body or body.startswith("*"):
             continue
         if body.startswith("+"):
-            if not lines:
+            statements = [line for line in lines if not PININFO.match(line[1])]
+            if not statements:
                 raise NetlistError(f"{path}:{number}: continuation line with nothing to continue")
-            lines[-1][1] += " " + body[1:].strip()
+            statements[-1][1] += " " + body[1:].strip()
             continue
         lines.append([number, body])
     return [(number, re.sub(r"\s*=\s*", "=", body)) for number, body in lines]
@@ -215,6 +225,9 @@ def read_instance(number, body, rules, template, fail):
     minimum = rules.nm("Gat.a")
     if l < minimum:
         fail(f"{name} has l={l} nm, below Gat.a ({minimum} nm)")
+    if l != minimum:
+        fail(f"{name} has l={l} nm; placement and drawing handle only Gat.a ({minimum} nm) "
+             f"so far, and a shorter drawn gate would not match the netlist")
     if bulk != BULK[kind]:
         fail(f"{name} ({model}) has its bulk on {bulk}; it must be tied to {BULK[kind]}")
 
@@ -242,6 +255,7 @@ def read_netlist(path, rules, template):
     devices = []
     device_lines = {}
     spellings = {}
+    pininfo = []
 
     for number, body in logical_lines(path, text):
         def fail(reason, number=number):
@@ -250,6 +264,13 @@ def read_netlist(path, rules, template):
         keyword = body.split()[0].lower()
         if ended:
             fail("text after .end")
+
+        # pin directions
+        if PININFO.match(body):
+            if name is None or closed:
+                fail("*.PININFO outside .subckt")
+            pininfo.append((number, body.split()[1:]))
+            continue
 
         # subckt header
         if keyword == ".subckt":
@@ -338,4 +359,39 @@ def read_netlist(path, rules, template):
             raise NetlistError(f"{path}:{device.line}: gate net {device.gate} of {device.name} "
                                f"is floating (no drain or source drives it and it is not a port)")
 
-    return Circuit(name, path, ports, devices)
+    directions = read_pininfo(path, name, ports, subckt_line, pininfo)
+    for device in devices:
+        for net in (device.drain, device.source):
+            if directions.get(net) == "I":
+                raise NetlistError(f"{path}:{device.line}: input pin {net} reaches the source or "
+                                   f"drain of {device.name}; an input pin must drive gates only")
+
+    return Circuit(name, path, ports, devices, directions)
+
+
+def read_pininfo(path, name, ports, subckt_line, lines):
+    if not lines:
+        raise NetlistError(f"{path}:{subckt_line}: .subckt {name} has no *.PININFO line; mark "
+                           f"each port I, O or B")
+    directions, marked = {}, {}
+    for number, entries in lines:
+        for entry in entries:
+            port, separator, direction = entry.rpartition(":")
+            if not separator or not port or direction.upper() not in DIRECTIONS:
+                raise NetlistError(f"{path}:{number}: cannot read *.PININFO entry '{entry}'; "
+                                   f"write PORT:I, PORT:O or PORT:B")
+            if port not in ports:
+                raise NetlistError(f"{path}:{number}: *.PININFO marks {port}, which is not a "
+                                   f"port of .subckt {name}")
+            if port in marked:
+                raise NetlistError(f"{path}:{number}: port {port} is marked twice in *.PININFO "
+                                   f"(first on line {marked[port]})")
+            if port in RAILS and direction.upper() != "B":
+                raise NetlistError(f"{path}:{number}: rail {port} is marked {direction}; "
+                                   f"rails are B")
+            directions[port], marked[port] = direction.upper(), number
+    for port in ports:
+        if port not in directions:
+            raise NetlistError(f"{path}:{lines[0][0]}: port {port} of .subckt {name} is "
+                               f"missing from *.PININFO")
+    return directions

@@ -1,5 +1,5 @@
 # =============================================================================
-# nuthatch/template.py    row template loader
+# nuthatch/template.py    row template loader and band check
 # =============================================================================
 
 import tomllib
@@ -41,6 +41,14 @@ class Template:
         return high - low
 
 
+# -----------------------------------------------------------------------------
+# Template loader
+# -----------------------------------------------------------------------------
+
+LAYERS_NEEDED = ("Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Metal1.text",
+                 "pSD", "NWell", "prBoundary", "Via1")
+
+
 def load_template(path=TECH / "sg13g2_9t.toml"):
     path = Path(path)
     try:
@@ -48,42 +56,64 @@ def load_template(path=TECH / "sg13g2_9t.toml"):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SynthesisError(f"{path}: {error}") from error
 
+    def section_of(section):
+        entries = table.get(section)
+        if not isinstance(entries, dict):
+            raise SynthesisError(f"{path}: no [{section}] table")
+        return entries
+
     def get(section, key):
-        try:
-            return table[section][key]
-        except KeyError:
-            raise SynthesisError(f"{path}: [{section}] has no {key}") from None
+        entries = section_of(section)
+        if key not in entries:
+            raise SynthesisError(f"{path}: [{section}] has no {key}")
+        return entries[key]
 
     def nm(section, key):
-        value = get(section, key)
-        if isinstance(value, list):
-            return tuple(to_nm(item, f"{path}: {section}.{key}") for item in value)
-        return to_nm(value, f"{path}: {section}.{key}")
+        return to_nm(get(section, key), f"{path}: {section}.{key}")
 
+    def span(section, key):
+        value = get(section, key)
+        if not isinstance(value, list) or len(value) != 2:
+            raise SynthesisError(f"{path}: {section}.{key}: {value!r} is not a pair of lengths")
+        return tuple(to_nm(item, f"{path}: {section}.{key}") for item in value)
+
+    def whole(value):
+        return isinstance(value, int) and not isinstance(value, bool) and value >= 0
+
+    # names and counts
+    site_name = get("row", "site_name")
+    if not isinstance(site_name, str) or not site_name:
+        raise SynthesisError(f"{path}: row.site_name: {site_name!r} is not a name")
+    signal_tracks = get("row", "signal_tracks")
+    if not isinstance(signal_tracks, list) or not all(whole(track) for track in signal_tracks):
+        raise SynthesisError(f"{path}: row.signal_tracks: {signal_tracks!r} is not a list of tracks")
+
+    # layers
     layers = {}
-    for name, pair in table.get("layers", {}).items():
+    for name, pair in section_of("layers").items():
         if name == "source":
             continue
+        if not isinstance(pair, list) or len(pair) != 2 or not all(whole(number) for number in pair):
+            raise SynthesisError(f"{path}: layers.{name}: {pair!r} is not a layer and datatype")
         layers[name] = tuple(pair)
-    for needed in ("Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Metal1.text",
-                   "pSD", "NWell", "prBoundary", "Via1"):
+    for needed in LAYERS_NEEDED:
         if needed not in layers:
             raise SynthesisError(f"{path}: [layers] has no {needed}")
 
     return Template(
         height=nm("row", "height"),
         site=nm("row", "site"),
-        site_name=get("row", "site_name"),
+        site_name=site_name,
         track_pitch=nm("row", "track_pitch"),
-        signal_tracks=tuple(get("row", "signal_tracks")),
+        signal_tracks=tuple(signal_tracks),
         rail_width=nm("rails", "width"),
         nwell=(nm("nwell", "bottom"), nm("nwell", "top")),
         nwell_overhang=nm("nwell", "overhang"),
         psd=(nm("psd", "bottom"), nm("psd", "top")),
         psd_overhang=nm("psd", "overhang"),
-        substrate_tie_activ=nm("substrate_tie", "activ"),
-        substrate_tie_psd=nm("substrate_tie", "psd"),
-        well_tie_activ=nm("well_tie", "activ"),
+        substrate_tie_activ=span("substrate_tie", "activ"),
+        substrate_tie_psd=span("substrate_tie", "psd"),
+        well_tie_activ=span("well_tie", "activ"),
         tie_contact_size=nm("tie_contacts", "size"),
         tie_contact_pitch=nm("tie_contacts", "pitch"),
         tie_contact_first=nm("tie_contacts", "first"),
@@ -92,3 +122,28 @@ def load_template(path=TECH / "sg13g2_9t.toml"):
         contact_row=(nm("contact_row", "low"), nm("contact_row", "high")),
         layers=layers,
     )
+
+
+# -----------------------------------------------------------------------------
+# Band check
+# -----------------------------------------------------------------------------
+
+def check_bands(template, rules):
+    nwell_bottom = template.nwell[0]
+    n_top, p_bottom = template.n_band[1], template.p_band[0]
+    n_limit = nwell_bottom - rules.nm("NW.d")
+    p_limit = nwell_bottom + rules.nm("NW.c")
+    gap = rules.nm("Cnt.a") + 2 * rules.nm("Cnt.e")
+
+    problems = []
+    if n_top > n_limit:
+        problems.append(f"N band top {n_top} nm is within NW.d of the NWell bottom at "
+                        f"{nwell_bottom} nm, limit {n_limit} nm")
+    if p_bottom < p_limit:
+        problems.append(f"P band bottom {p_bottom} nm is within NW.c of the NWell bottom at "
+                        f"{nwell_bottom} nm, limit {p_limit} nm")
+    if p_bottom - n_top < gap:
+        problems.append(f"band gap {p_bottom - n_top} nm is short of Cnt.a + 2 Cnt.e, "
+                        f"limit {gap} nm")
+    if problems:
+        raise SynthesisError("; ".join(problems))

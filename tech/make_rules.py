@@ -2,16 +2,13 @@
 # tech/make_rules.py    rule table generator for SG13G2
 # =============================================================================
 
-import json
-import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from nuthatch import TECH, SynthesisError
-from nuthatch.rules import to_nm
+from nuthatch.rules import kit_root, read_source, to_nm
 
 OUTPUT = TECH / "sg13g2_rules.toml"
 VALUES = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
@@ -59,76 +56,6 @@ RULES = [
 # M1.d is an area, so its value is in um2 rather than um.
 NOTES = {"M1.d": "area in um2"}
 
-UNITS = {"nm": 0.001, "um": 1.0}
-
-
-def kit_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-
-
-# -----------------------------------------------------------------------------
-# Source lookup
-# -----------------------------------------------------------------------------
-
-def read_source(source, kit=None):
-    kit = kit_root() if kit is None else Path(kit)
-    path, separator, key = source.rpartition(":")
-    if not separator or not path or not key:
-        raise SynthesisError(f"source '{source}' is not of the form path:key")
-    try:
-        text = (kit / path).read_text()
-    except OSError as error:
-        raise SynthesisError(f"source '{source}': {error}") from error
-    if path.endswith(".json"):
-        return json_value(text, key, source)
-    return deck_value(text, key, source)
-
-
-def json_value(text, key, source):
-    try:
-        node = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise SynthesisError(f"source '{source}': {error}") from error
-    for part in key.split("."):
-        if not isinstance(node, dict) or part not in node:
-            raise SynthesisError(f"source '{source}': no key {part}")
-        node = node[part]
-    if isinstance(node, bool) or not isinstance(node, (int, float, str)):
-        raise SynthesisError(f"source '{source}': {node!r} is not a number")
-    try:
-        return float(node)
-    except ValueError:
-        raise SynthesisError(f"source '{source}': {node!r} is not a number") from None
-
-
-def deck_value(text, key, source):
-    # The deck is Ruby, so a constant reads like "GRID = 5.nm".
-    pattern = re.compile(rf"^\s*{re.escape(key)}\s*=\s*([0-9]*\.?[0-9]+)\.(nm|um)\s*(#.*)?$")
-    values = [pattern.match(line) for line in text.splitlines()]
-    values = [match for match in values if match]
-    if len(values) != 1:
-        raise SynthesisError(f"source '{source}': {len(values)} assignments of {key}")
-    number, unit = values[0].group(1), values[0].group(2)
-    return round(float(number) * UNITS[unit], 6)
-
-
-# -----------------------------------------------------------------------------
-# Table checks
-# -----------------------------------------------------------------------------
-
-def check_sources(rules, kit=None):
-    problems = []
-    for rule in rules.rules.values():
-        try:
-            value = read_source(rule.source, kit)
-        except SynthesisError as error:
-            problems.append(f"rule {rule.name}: {error}")
-            continue
-        if abs(value - rule.value) > 1e-9:
-            problems.append(f"rule {rule.name}: table has {rule.value}, kit has {value}")
-    if problems:
-        raise SynthesisError(f"{rules.path}: " + "; ".join(problems))
-
 
 # -----------------------------------------------------------------------------
 # Table writer
@@ -140,6 +67,7 @@ def format_um(value):
 
 
 def build_table(kit=None):
+    kit = kit_root() if kit is None else Path(kit)
     entries = []
     for name, source in RULES:
         value = read_source(source, kit)

@@ -12,6 +12,8 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from nuthatch import TECH, SynthesisError
+from nuthatch.rules import load_rules
+from nuthatch.template import check_bands, load_template
 from make_rules import format_um, kit_root
 
 OUTPUT = TECH / "sg13g2_9t.toml"
@@ -366,25 +368,6 @@ def measure(kit=None):
 
 
 # -----------------------------------------------------------------------------
-# Band check
-# -----------------------------------------------------------------------------
-
-def check_bands(template, rules):
-    nwell_bottom = template.nwell[0]
-    n_top, p_bottom = template.n_band[1], template.p_band[0]
-    problems = []
-    if n_top > nwell_bottom - rules.nm("NW.d"):
-        problems.append(f"N band top {n_top} nm is within NW.d of the NWell at {nwell_bottom} nm")
-    if p_bottom < nwell_bottom + rules.nm("NW.c"):
-        problems.append(f"P band bottom {p_bottom} nm is within NW.c of the NWell at {nwell_bottom} nm")
-    gap = rules.nm("Cnt.a") + 2 * rules.nm("Cnt.e")
-    if p_bottom - n_top < gap:
-        problems.append(f"band gap {p_bottom - n_top} nm is below the {gap} nm poly contact gap")
-    if problems:
-        raise SynthesisError("; ".join(problems))
-
-
-# -----------------------------------------------------------------------------
 # Template writer
 # -----------------------------------------------------------------------------
 
@@ -439,9 +422,6 @@ def render(result):
 
 
 def main():
-    from nuthatch.rules import load_rules
-    from nuthatch.template import load_template
-
     try:
         result = measure()
         text = render(result)

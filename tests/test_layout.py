@@ -4,6 +4,8 @@
 
 import math
 import re
+import shutil
+import subprocess
 from dataclasses import dataclass, replace
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
@@ -280,6 +282,15 @@ def check_spacing(path):
     return faults
 
 
+def least_space(path, layer, reach=1000):
+    layout, cell = read_cell(path)
+    shapes = region(layout, cell, layer)
+    pairs = list(shapes.space_check(reach, False, db.Metrics.Euclidian).each())
+    if not pairs:
+        raise UnreadableLayout(f"{path}: no two {layer} edges within {reach} nm")
+    return min(pair.distance() for pair in pairs)
+
+
 # -----------------------------------------------------------------------------
 # Built cell
 # -----------------------------------------------------------------------------
@@ -334,10 +345,40 @@ def test_poly_and_metal1_width_and_space(built):
     assert check_spacing(built.gds) == []
 
 
+def test_fault_rule_sets_a_drawn_space(built):
+    # The planted rule-table fault lowers Gat.b, so Gat.b must be the space
+    # that the series gates of the cell are actually drawn at.
+    assert least_space(built.gds, "GatPoly") == RULES.nm("Gat.b")
+
+
 def test_second_build_is_byte_identical(built, tmp_path_factory):
     again = build(tmp_path_factory.mktemp("second"))
     assert again.gds.read_bytes() == built.gds.read_bytes()
     assert again.lef.read_bytes() == built.lef.read_bytes()
+
+
+# -----------------------------------------------------------------------------
+# Planted rule-table fault
+# -----------------------------------------------------------------------------
+
+# signoff's faults check does not credit this fault (see signoff/pending), so
+# the patched table is also built here and measured against the kit's Gat.b.
+FAULT = ROOT / "tests" / "faults" / "rule_spacing.patch"
+
+
+def test_rule_spacing_fault_draws_below_gat_b(tmp_path):
+    assert "deliberate test bug" in FAULT.read_text().splitlines()[0].lower()
+    shutil.copytree(ROOT / "tech", tmp_path / "tech")
+    with FAULT.open() as patch:
+        subprocess.run(["patch", "-p1", "--quiet", "-d", str(tmp_path)], stdin=patch, check=True)
+
+    patched = load_rules(tmp_path / "tech" / "sg13g2_rules.toml")
+    circuit = read_netlist(ROOT / "spice" / f"{CELL}.spice", patched, TEMPLATE)
+    gds = tmp_path / f"{CELL}.gds"
+    write_gds(synthesise(circuit, patched, TEMPLATE), gds)
+
+    assert least_space(gds, "GatPoly") == RULES.nm("Gat.b") - RULES.nm("grid")
+    assert any("GatPoly closer than Gat.b" in fault for fault in check_spacing(gds))
 
 
 # -----------------------------------------------------------------------------
@@ -565,6 +606,22 @@ def test_spacing_check_finds_a_pad_notch(tmp_path):
     assert len(faults) == 2 and all("closer than Gat.b" in fault for fault in faults)
 
 
+@pytest.mark.parametrize("gaps", [(180, 175), (175, 180)])
+def test_least_space_of_two_gaps(tmp_path, gaps):
+    first, second = gaps
+    boxes = [(0, 0, GAT_A, 1000)]
+    for gap in (first, second):
+        left = boxes[-1][2] + gap
+        boxes.append((left, 0, left + GAT_A, 1000))
+    assert least_space(draw(tmp_path / "gaps.gds", {"GatPoly": boxes}), "GatPoly") == 175
+
+
+def test_least_space_needs_two_shapes(tmp_path):
+    path = draw(tmp_path / "one.gds", {"GatPoly": [(0, 0, GAT_A, 1000)]})
+    with pytest.raises(UnreadableLayout, match="no two GatPoly edges"):
+        least_space(path, "GatPoly")
+
+
 # -----------------------------------------------------------------------------
 # Files the checks cannot read
 # -----------------------------------------------------------------------------
@@ -576,6 +633,7 @@ CHECKS = {
     "width":     lambda path: check_width(path, probe_lef(path.parent / "cell.lef", "0.48")),
     "area":      lambda path: check_metal_area(path),
     "spacing":   lambda path: check_spacing(path),
+    "space":     lambda path: least_space(path, "GatPoly"),
 }
 
 

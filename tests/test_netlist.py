@@ -33,7 +33,8 @@ def kit():
     return STAND_IN_RULES, NARROW_N
 
 
-def inverter(tmp_path, pmos="w=1.12u l=130n", nmos="w=740n l=130n", extra=""):
+def inverter(tmp_path, pmos="w=1.12u l=130n", nmos="w=740n l=130n", extra="",
+             pininfo="*.PININFO A:I Y:O VDD:B VSS:B"):
     path = tmp_path / "cell.spice"
     path.write_text(
         "* cell: inverter\n"
@@ -41,6 +42,7 @@ def inverter(tmp_path, pmos="w=1.12u l=130n", nmos="w=740n l=130n", extra=""):
         f"XP0 Y A VDD VDD sg13_lv_pmos {pmos}\n"
         f"XN0 Y A VSS VSS sg13_lv_nmos {nmos}\n"
         f"{extra}"
+        f"{pininfo}\n"
         ".ends\n")
     return path
 
@@ -61,21 +63,25 @@ def listing(folder):
 # -----------------------------------------------------------------------------
 
 ERRORS = [
-    ("bad_model.spice",     4, "unknown device model sg13_hv_nmos"),
-    ("resistor.spice",      5, "R0 is not a transistor instance"),
+    ("bad_model.spice",     5, "unknown device model sg13_hv_nmos"),
+    ("resistor.spice",      6, "R0 is not a transistor instance"),
     ("missing_port.spice",  2, "rail VSS is not a port"),
     ("unused_port.spice",   2, "port B of .subckt unused_port is on no device"),
     ("no_subckt.spice",     2, "XP0 comes before any .subckt"),
     ("repeated_port.spice", 2, "port A is repeated"),
-    ("floating_gate.spice", 5, "gate net xx of XP1 is floating"),
-    ("rail_clash.spice",    6, "net gnd of XN1 clashes with the rails"),
-    ("m_factor.spice",      4, "XN0 has m=1"),
-    ("off_grid.spice",      5, "w=742n (742 nm) is off the 5 nm grid"),
-    ("short_length.spice",  3, "l=120 nm, below Gat.a (130 nm)"),
-    ("bulk.spice",          3, "bulk on VSS; it must be tied to VDD"),
-    ("garbled.spice",       6, "cannot parse XN1"),
-    ("no_ends.spice",       4, "no .ends"),
-    ("two_subckt.spice",    6, "second .subckt"),
+    ("floating_gate.spice", 6, "gate net xx of XP1 is floating"),
+    ("rail_clash.spice",    7, "net gnd of XN1 clashes with the rails"),
+    ("m_factor.spice",      5, "XN0 has m=1"),
+    ("off_grid.spice",      6, "w=742n (742 nm) is off the 5 nm grid"),
+    ("short_length.spice",  4, "l=120 nm, below Gat.a (130 nm)"),
+    ("long_gate.spice",     10, "XP1 has l=700 nm; placement and drawing handle only Gat.a"),
+    ("bulk.spice",          4, "bulk on VSS; it must be tied to VDD"),
+    ("garbled.spice",       7, "cannot parse XN1"),
+    ("no_ends.spice",       5, "no .ends"),
+    ("two_subckt.spice",    7, "second .subckt"),
+    ("no_pininfo.spice",    2, ".subckt no_pininfo has no *.PININFO line"),
+    ("marked_twice.spice",  3, "port A is marked twice in *.PININFO (first on line 3)"),
+    ("pass_gate_mux.spice", 10, "input pin A0 reaches the source or drain of XP1"),
 ]
 
 
@@ -133,10 +139,10 @@ def test_good_nand2(kit):
     summary = [(d.name, d.kind, d.drain, d.gate, d.source, d.bulk, d.w, d.l, d.ng, d.line)
                for d in circuit.devices]
     assert summary == [
-        ("XP0", "p", "Y",    "A", "VDD",  "VDD", 1120, 130, 1, 3),
-        ("MP1", "p", "Y",    "B", "VDD",  "VDD", 1120, 130, 1, 4),
-        ("XN0", "n", "Y",    "A", "net1", "VSS", 740,  130, 1, 5),
-        ("XN1", "n", "net1", "B", "VSS",  "VSS", 740,  130, 1, 7),
+        ("XP0", "p", "Y",    "A", "VDD",  "VDD", 1120, 130, 1, 4),
+        ("MP1", "p", "Y",    "B", "VDD",  "VDD", 1120, 130, 1, 5),
+        ("XN0", "n", "Y",    "A", "net1", "VSS", 740,  130, 1, 6),
+        ("XN1", "n", "net1", "B", "VSS",  "VSS", 740,  130, 1, 8),
     ]
     assert len(circuit.fingers) == 4
 
@@ -316,7 +322,7 @@ def test_end_after_ends(tmp_path):
     path.write_text(path.read_text() + ".end\n")
     assert read(path).name == "cell"
     path.write_text(path.read_text() + "XN9 Y A VSS VSS sg13_lv_nmos w=740n l=130n\n")
-    with pytest.raises(NetlistError, match=r"cell.spice:7: text after .end"):
+    with pytest.raises(NetlistError, match=r"cell.spice:8: text after .end"):
         read(path)
 
 
@@ -336,14 +342,14 @@ def test_unparsed_statement(tmp_path, line, reason):
 def test_ends_of_other_cell(tmp_path):
     path = inverter(tmp_path)
     path.write_text(path.read_text().replace(".ends", ".ends other"))
-    with pytest.raises(NetlistError, match=r"cell.spice:5: .ends other does not close .subckt cell"):
+    with pytest.raises(NetlistError, match=r"cell.spice:6: .ends other does not close .subckt cell"):
         read(path)
 
 
 def test_instance_after_ends(tmp_path):
     path = inverter(tmp_path)
     path.write_text(path.read_text() + "XN1 Y A VSS VSS sg13_lv_nmos w=740n l=130n\n")
-    with pytest.raises(NetlistError, match=r"cell.spice:6: XN1 comes after .ends of cell"):
+    with pytest.raises(NetlistError, match=r"cell.spice:7: XN1 comes after .ends of cell"):
         read(path)
 
 
@@ -359,7 +365,9 @@ def test_comments_and_continuation(tmp_path):
     path.write_text("* cell: inverter\n"
                     ".subckt cell Y A\n"
                     "* ports continue below\n"
+                    "*.PININFO A:I Y:O\n"
                     "+ VDD VSS\n"
+                    "*.PININFO VDD:B VSS:B\n"
                     "XP0 Y A VDD VDD sg13_lv_pmos ; sizes follow\n"
                     "+ w=1.12u\n"
                     "+ l=130n $ minimum length\n"
@@ -367,5 +375,50 @@ def test_comments_and_continuation(tmp_path):
                     ".ends cell\n")
     circuit = read(path)
     assert circuit.ports == ["Y", "A", "VDD", "VSS"]
-    assert [(d.name, d.w, d.l, d.line) for d in circuit.devices] == [("XP0", 1120, 130, 5),
-                                                                      ("XN0", 740, 130, 8)]
+    assert circuit.directions == {"Y": "O", "A": "I", "VDD": "B", "VSS": "B"}
+    assert [(d.name, d.w, d.l, d.line) for d in circuit.devices] == [("XP0", 1120, 130, 7),
+                                                                      ("XN0", 740, 130, 10)]
+
+
+# -----------------------------------------------------------------------------
+# Pin directions
+# -----------------------------------------------------------------------------
+
+def test_directions_read(tmp_path):
+    circuit = read(inverter(tmp_path, pininfo="*.pininfo A:i Y:O VDD:B VSS:B"))
+    assert circuit.directions == {"Y": "O", "A": "I", "VDD": "B", "VSS": "B"}
+
+
+@pytest.mark.parametrize("pininfo, line, reason", [
+    ("*.PININFO A:I Y:O VDD:B", 5, "port VSS of .subckt cell is missing from"),
+    ("*.PININFO A:I Y:O VDD:B VSS:B B:I", 5, "\\*.PININFO marks B, which is not a port"),
+    ("*.PININFO A:I Y:X VDD:B VSS:B", 5, "cannot read \\*.PININFO entry 'Y:X'"),
+    ("*.PININFO A:I Y VDD:B VSS:B", 5, "cannot read \\*.PININFO entry 'Y'"),
+    ("*.PININFO A:I Y:O VDD:I VSS:B", 5, "rail VDD is marked I"),
+    ("*.PININFO A:I Y:O VDD:B VSS:B\n*.PININFO Y:B", 6, "port Y is marked twice .* line 5"),
+])
+def test_pininfo_refused(tmp_path, pininfo, line, reason):
+    with pytest.raises(NetlistError, match=rf"cell.spice:{line}: {reason}"):
+        read(inverter(tmp_path, pininfo=pininfo))
+
+
+def test_pininfo_outside_subckt(tmp_path):
+    path = inverter(tmp_path)
+    path.write_text(path.read_text() + "*.PININFO A:I\n")
+    with pytest.raises(NetlistError, match=r"cell.spice:7: \*.PININFO outside .subckt"):
+        read(path)
+
+
+def test_input_pin_on_drain(tmp_path):
+    extra = "XN1 Y B A VSS sg13_lv_nmos w=740n l=130n\n"
+    pininfo = "*.PININFO A:I B:I Y:O VDD:B VSS:B"
+    path = inverter(tmp_path, extra=extra, pininfo=pininfo)
+    path.write_text(path.read_text().replace("cell Y A VDD", "cell Y A B VDD"))
+    with pytest.raises(NetlistError, match=r"cell.spice:5: input pin A reaches the source or "
+                                           r"drain of XN1"):
+        read(path)
+
+
+def test_inout_pin_on_drain(tmp_path):
+    circuit = read(inverter(tmp_path, pininfo="*.PININFO A:B Y:O VDD:B VSS:B"))
+    assert circuit.directions["A"] == "B"

@@ -1,4 +1,5 @@
 * no_ends: inverter with no .ends line
 .subckt no_ends Y A VDD VSS
+*.PININFO Y:O A:I VDD:B VSS:B
 XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130n
 XN0 Y A VSS VSS sg13_lv_nmos w=740n l=130n

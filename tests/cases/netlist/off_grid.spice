@@ -1,5 +1,6 @@
 * off_grid: NAND with an NMOS width off the 5 nm grid
 .subckt off_grid Y A B VDD VSS
+*.PININFO Y:O A:I B:I VDD:B VSS:B
 XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130n
 XP1 Y B VDD VDD sg13_lv_pmos w=1.12u l=130n
 XN0 Y A net1 VSS sg13_lv_nmos w=742n l=130n

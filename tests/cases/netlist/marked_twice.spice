@@ -1,0 +1,6 @@
+* marked_twice: inverter whose *.PININFO marks A twice
+.subckt marked_twice Y A VDD VSS
+*.PININFO A:I Y:O A:I VDD:B VSS:B
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130n
+XN0 Y A VSS VSS sg13_lv_nmos w=740n l=130n
+.ends
