@@ -7,7 +7,134 @@
 nq library: design review
 ==============================
 
-1. Layout path
+nuthatch builds each nq cell from its SPICE netlist in four steps: the netlist reader, placement of the gate columns with their poly contact row, routing in poly and Metal1 on a grid, and the klayout.db writer, followed by extraction, characterisation and the noise benches. This record keeps the faults that reviews of that design showed, each with its failing case, severity, fix and the test or run that covers it. A row whose test comes with a cell or part not built yet names that part, and the part stands in signoff/pending.
+
+1. Review of the plan
+=====================
+
+The plan was broken before any design work by working concrete cases through it. Its fixes are all in the architecture (nuthatch: architecture of the nq cell library). The table below keeps each finding in the order of the review, Design review of the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Shoot-through taken as the lesser of two currents at the output node counts junction and gate-drain charge. An sg13g2_ebufn_2 pair that never overlaps read 2.2 to 3.0 fC at 20 fF, and tying the predriver gates hardly moved the figure.
+     - blocker
+     - Shoot-through is the PSP channel current (ids) of the output devices, the lesser of the PMOS and NMOS sums, counted from VDD toward VSS only. Limits of 0.1 fC and 0.2 fC.
+     - Not built yet: the noise bench with its second simulation on the schematic, and the tied-gate fault on nq_tbufq_2 at three corners (pending under nq:spec, brief:noise_crosscheck and brief:fault_tied_gates).
+   * - 2
+     - Series gates at 0.31 um with straight poly and one contact row put the 0.30 um pads 0.01 um apart, so routing was infeasible, and a retry packed the columns the same way.
+     - blocker
+     - Placement models the contact row: pads on the gate or on a stub outside Activ, 0.48 um pad pitch, a clear passage where a strap joins N and P diffusion. A routing failure widens the gap where it failed.
+     - nq_tinv_1, whose three pads all stand on stubs, passes ``signoff`` drc and lvs; tests/test_layout.py checks its GDS. nq_tbufq_2 and nq_mux2i_1 are not built yet (pending).
+   * - 3
+     - Bands taken as the widest over all shipped cells put N diffusion at y 1.79 inside the NWell (a flip-flop) and left 0.115 um for a poly contact that needs 0.44 um.
+     - major
+     - Bands are measured from combinational cells whose NWell edge is straight at 1.75 um, and checked against NW.d, NW.c and Cnt.a + 2 Cnt.e.
+     - tests/test_template.py measures the kit cells again, compares with the template and checks the bands, with one grid step past each limit failing. The measured bands stand exactly at NW.d (N top 1.44 um) and NW.c (P bottom 2.06 um).
+   * - 4
+     - A wire or pin on track 1 or 8 comes 0.12 um from a 0.44 um rail (M1.b, M1.e), and a pin at i = 0 or W crosses the cell side.
+     - major
+     - Signal tracks 2 to 7 only, spacing from real shape extents with the rails, pins at 1 <= i <= W - 1.
+     - ``test_pins_sit_on_track_crossings`` and the pin-check cases; ``signoff`` drc, lef and abutment pass on nq_tinv_1.
+   * - 5
+     - Stages wrote the committed lef/, lib/ and verilog/ directly, so the rebuilt check compared files with themselves.
+     - major
+     - Every stage writes under build/, ``make views`` copies, and [[rebuilt]] holds the committed views to build/.
+     - ``signoff`` rebuilt on lef/, which passes. lib/ and verilog/ join [[rebuilt]] with the characteriser (pending under nq:liberty and nq:logic).
+   * - 6
+     - Characterising every side state of nq_mux4i_1 at the slow corner takes about 3,100 transients, some 31 minutes, against a 15 minute budget.
+     - major
+     - Side states run at one grid point and the table only in the slowest. Characterisation budget of 22 minutes on two cores.
+     - Not built yet: a timed slow-corner characterisation of the extracted nq_mux4i_1 (pending as brief:char_budget).
+   * - 7
+     - In Icarus the kit's sg13g2_sighold holds nothing unless DISPLAY_HOLD is defined, so the block testbench sees z.
+     - minor
+     - The testbench is compiled with -DDISPLAY_HOLD while that cell stands in.
+     - Not built yet: the block testbench with every enable off (pending as brief:block_testbench).
+   * - 8
+     - An ordinary mux2 with a 0.6 times output stage meets both nq_mux2q_2 rows without any slew limiting.
+     - minor
+     - Row mux2q_2_drive: delay at 80 fF at most 1.1 times that of sg13g2_mux2_2.
+     - Not built yet: noise_nq_mux2q_2 at three corners (pending with nq_mux2q_2).
+   * - 9
+     - In a 2:1 multiplexer of two transmission gates, A0 = 1, A1 = 0 and S switching short A0 to A1 through about 6 kohm. The input sources carry the current, so no bench of the cell sees it.
+     - major
+     - Every input pin drives gates only. Netlists carry ``*.PININFO``, the reader refuses an input pin on a source or drain, and the noise bench checks both extracted netlists the same way.
+     - tests/cases/netlist/pass_gate_mux.spice fails in ``test_error_case``, and ``test_input_pin_on_drain``. Not built yet: the bench's input-pin check and nq_mux2i_1's noise rows (pending as brief:noise_input_pins and under nq:spec).
+   * - 10
+     - Placement of a 26-device 4:1 multiplexer reached only FEASIBLE at a work limit of 20, and proved 16 sites only after 241 s.
+     - major
+     - Placement on channel-connected groups, with the fingers of one device kept in order.
+     - Fingers in order: ``test_fingers_of_a_device_in_order``. Not built yet: group placement and the test that places nq_mux4i_1 OPTIMAL (pending as brief:group_placement).
+   * - 11
+     - The routing model banned any two close shapes unless a filler joined them, so a poly wire near a gate or two Metal1 wires at a right angle could never be used, and every cell but an inverter was infeasible.
+     - blocker
+     - Spacing holds between different nets. Two close shapes of one net touch along their whole facing length or are filled.
+     - ``test_nand2_routes``, ``test_nor2_routes`` and nq_tinv_1 routed in tests/test_layout.py; ``signoff`` drc on nq_tinv_1.
+   * - 12
+     - A 0.31 by 0.30 um pad Metal1 came within 0.16 um of the N-side straps (M1.b 0.18 um) and ruled out every pad.
+     - major
+     - The pad Metal1 is the contact's least enclosure, 0.26 by 0.16 um.
+     - As for 11.
+   * - 13
+     - A pad with a pin on it is one Metal1 piece of 0.061 um2, under M1.d (0.09 um2).
+     - blocker
+     - M1.d is in the rule table, the router counts each piece's area, and a pin near a lone pad takes a track wire.
+     - ``test_metal1_pieces_hold_least_area`` on nq_tinv_1 and the probe cells; ``signoff`` drc.
+   * - 14
+     - A stub pad 0.305 um from its gate's centre leaves two Gat.b notches on one poly polygon.
+     - major
+     - A stub pad is flush with its gate (0.215 um) or at least Gat.b from it.
+     - ``test_spacing_check_finds_a_pad_notch`` and ``test_drawn_gate_is_clean``, which run klayout.db's space check at Gat.b; ``signoff`` drc.
+   * - 15
+     - Channel-connected groups kept together inside one model still stopped at FEASIBLE after 45.5 s on the 4:1 multiplexer, while its largest group alone placed OPTIMAL in 1.4 s.
+     - major
+     - Each group is placed alone, and a second model orders the groups as fixed, mirrorable blocks.
+     - Not built yet: as for 10 (pending as brief:group_placement).
+   * - 16
+     - CP-SAT's sufficient assumptions named all six signal nets of the packed tri-state inverter, and widening by slot index moved with a mirrored stack.
+     - major
+     - The core is reduced one net at a time, and a widening is tied to the fingers on either side of the gap.
+     - ``test_first_placement_fails_then_routes``, ``test_widening_follows_fingers`` and ``test_ranked_gaps_order``.
+   * - 17
+     - Every gate is drawn 0.13 um long whatever the netlist says, so a keeper with a 0.70 um feedback pair would be five times too strong and fail LVS.
+     - major
+     - Each finger carries its length, and the reader refuses any length other than Gat.a until placement and the writer draw it.
+     - tests/cases/netlist/long_gate.spice fails in ``test_error_case``. Not built yet: nq_keep_1 with its LVS and hold and overdrive rows (pending with nq_keep_1).
+
+2. Second reading of the plan
+=============================
+
+A later reading of the plan raised one case, which held for the plan as it stood, because the plan left the multiplexer topology open. No simulation was run, because no multiplexer is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The smallest nq_mux2i_1, two transmission gates and an inverter, passes current from the driver of A0 to the driver of A1 while S switches, and that current flows in neither the cell's VDD pin nor its output devices.
+     - major
+     - As for 9: the multiplexers are built from gated inverters, and the reader refuses an input pin on a source or drain.
+     - The reader case of 9. Not built yet: nq_mux2i_1 and its noise rows (pending as brief:mux_data_current).
+
+3. Rule-table fault
+===================
+
+The planted fault lowers Gat.b in the rule table from 0.18 um to 0.175 um. Gat.b sets a drawn distance in nq_tinv_1. The pads of ENB and A and the stub of ENB stand exactly 0.18 um from the end of the N gate of EN, and the A pad as far from the ENB poly above it, which ``test_fault_rule_sets_a_drawn_space`` measures in the GDS. In the patched copy those four spaces are drawn at 0.175 um, and the kit's DRC reports four Gat.b errors. ``signoff``'s faults check does not credit the catch, because it names the failing DRC item nq_tinv_1/Gat.b and the passing one nq_tinv_1, so the fault stands in signoff/pending with a tool: reason, and ``test_rule_spacing_fault_draws_below_gat_b`` builds the patched copy and checks the space against the kit's Gat.b.
+
+4. Layout path
 ==============
 
 The layout path places the fingers of each row together with one poly contact pad for every gate net, then routes poly stubs, contact cuts, Metal1 wires and pins on a grid of the contact, pad and Metal2 track columns. These parts of it go beyond the architecture as it was first reviewed:
@@ -18,10 +145,10 @@ The layout path places the fingers of each row together with one poly contact pa
 
 The change was reviewed after its first commit, apart from the work that made it. Each case below was worked on the synthesiser with the kit's DRC and LVS through ``signoff``.
 
-2. Findings
-===========
+4.1 Findings
+------------
 
-The table below lists each fault that the review showed, with its fix and the test or run that covers it.
+The table below lists each fault that the review of the layout path showed, with its fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +187,7 @@ The table below lists each fault that the review showed, with its fix and the te
 
 One cut in place of two adds about 8.5 ohm on a 0.74 um device (17 ohm a cut in the kit's typical extraction rules). A probe deck of nq_tinv_1 at 10 fF with one cut on all four output-path contacts, which is not kept in the repository, moved the typical delays by under 0.3 ps, so the change was kept. The Liberty of nq_tinv_1 will be characterised on the extracted netlist, which holds the cuts as drawn.
 
-3. Why the packed tri-state inverter could not route
-=====================================================
+4.2 Why the packed tri-state inverter could not route
+-----------------------------------------------------
 
 The placement of the first model put nq_tinv_1 in 4 sites, with the P gate of ENB and the N gate of EN in one column between the A gate at 0.31 um and the EN gate at 0.51 um. A pad on the ENB gate overlaps the end of the EN gate below it, and a pad beside it lies within Gat.b of a neighbouring gate, so ENB had no pad. The input pins were also blocked, because a strap beside a Metal2 track column left no room for a pin. Modelling the pad row and the input pin crossings in placement removes both causes, and nq_tinv_1 routes at 6 sites.

@@ -346,8 +346,8 @@ def test_poly_and_metal1_width_and_space(built):
 
 
 def test_fault_rule_sets_a_drawn_space(built):
-    # The planted rule-table fault lowers Gat.b, so Gat.b must be the space
-    # that the series gates of the cell are actually drawn at.
+    # The planted rule-table fault lowers Gat.b, so Gat.b must be a space
+    # that the cell is actually drawn at (pads beside a gate end).
     assert least_space(built.gds, "GatPoly") == RULES.nm("Gat.b")
 
 

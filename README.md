@@ -15,11 +15,15 @@ Two commands cover normal work. Both are run from the repository's root.
 
 A single cell can be built with `python -m nuthatch build spice/CELL.spice --out build`. `make benchmark` prints the synthesis time, the number of widenings and the routing work of nq_tinv_1 and of the two-input gates under tests/cases/layout; it reports and never fails on time. `make views` copies the built LEF into lef/ and is run only when a change is meant to move the committed views. `make clean` removes build/.
 
-## 2. Synthesis
+## 2. Netlists
+
+Each cell is one `.subckt` in spice/CELL.spice, written as source, with sg13_lv_nmos and sg13_lv_pmos instances and its ports in the order outputs, inputs, VDD, VSS. A `*.PININFO` line inside the subcircuit marks every port I, O or B, as the kit's netlists do, and the rails are B. An input pin must drive transistor gates only, because current that enters a cell through a source or drain would flow through the driving cell's supply, where no bench of this cell sees it, so the reader refuses a pass-gate input. Placement and the writer draw every gate at Gat.a (0.13 um), so the reader refuses any other length. A device wider than its band is folded into fingers, or into the ng fingers given, and m= is refused. Every refusal names the file and line and writes no file.
+
+## 3. Synthesis
 
 Placement orders the fingers of each row and fixes one poly contact pad for each gate net, on its gate or beside it on a stub, 0.395 um clear of other gates and 0.48 um from other pads. Each input that drives only gates also gets a Metal2 crossing on the pad row within half a site of its pad, clear of other pads and of the Metal1 passage of every net that joins N and P diffusion. The fingers of one device stay in order. Placement minimises sites, then unshared gate columns, then the span of each net, then diffusion breaks. Routing then chooses poly stubs, Metal1 wires, diffusion contact cuts and pins on a grid of the contact, pad and Metal2 track columns and the Metal1 tracks 2 to 7. Each diffusion contact keeps the cut next to its rail, or next to the contact row for a signal net, and may add the others, so that a wire can pass a strap that stops short. A rail contact's cuts start Cnt.c from the band edge on the rail side for the same reason. Shapes of one layer that meet in a jog, or along an edge shorter than the least width, are never used together. When routing is proven infeasible, the conflicting nets are reduced one at a time, the gaps that hold most of them are tried with one Metal1 pitch added, and the first that routes is kept. After four such steps the build fails.
 
-## 3. Folders
+## 4. Folders
 
 The folders follow the kit's own library layout, with the synthesiser as one Python package beside them.
 
@@ -30,9 +34,9 @@ The folders follow the kit's own library layout, with the synthesiser as one Pyt
 | tech/      | the rule table and the row template, each with the script that makes it from the kit |
 | lef/       | committed LEF views, which must equal the rebuilt ones                 |
 | signoff/   | the sign-off configuration, the locked specification limits and the pending list |
-| tests/     | pytest cases, with their inputs in tests/cases/                         |
+| tests/     | pytest cases, with their inputs in tests/cases/ and planted-fault patches in tests/faults/ |
 | build/     | everything that a build writes, never committed                        |
 
-## 4. Sign-off
+## 5. Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help` describes it). It is configured in signoff/nq.toml and runs the kit's DRC, LVS against the netlists in spice/, the LEF, abutment and originality checks, and the comparisons of committed and rebuilt views. The last line of its output decides the result, and only SIGNOFF PASS means that the library is signed off. Items that are known to be open are listed in signoff/pending, one row each, and CI prints that list after every run.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help` describes it). It is configured in signoff/nq.toml and runs the kit's DRC, LVS against the netlists in spice/, the LEF, abutment and originality checks, and the comparisons of committed and rebuilt views. The last line of its output decides the result, and only SIGNOFF PASS means that the library is signed off. Items that are known to be open are listed in signoff/pending, one row each, and CI prints that list after every run. Each planted fault is a [[fault]] entry: a patch under tests/faults/ that `signoff` applies to a copy of the project, rebuilds and must see fail the check that it names.
