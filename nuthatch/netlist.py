@@ -16,7 +16,7 @@ MODELS         = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 RAILS          = ("VDD", "VSS")
 BULK           = {"n": "VSS", "p": "VDD"}
 RAIL_SPELLINGS = {"VDD", "VSS", "GND", "0"}
-DIRECTIONS     = {"I": "input", "O": "output", "B": "inout"}
+DIRECTIONS     = ("I", "O", "B")
 
 # Sizes are scaled in Decimal, because binary floats put values such as
 # 1.12e-6 a hair off the grid.
