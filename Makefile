@@ -3,6 +3,8 @@
 # =============================================================================
 
 CELLS   = nq_tinv_1
+CORNERS = typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+TYPICAL = typ_1p20V_25C
 
 PYTHON3 ?= python3
 VENV     = .venv
@@ -10,12 +12,21 @@ PYTHON   = $(VENV)/bin/python
 READY    = $(VENV)/.installed
 SOURCES  = $(wildcard nuthatch/*.py) $(wildcard tech/*.toml)
 
-GDS = $(CELLS:%=build/gds/%.gds)
-LEF = $(CELLS:%=build/lef/%.lef)
+GDS       = $(CELLS:%=build/gds/%.gds)
+LEF       = $(CELLS:%=build/lef/%.lef)
+EXTRACTED = $(CELLS:%=build/extracted/%.spice)
+LIB       = $(CORNERS:%=build/lib/nq_%.lib)
+VERILOG   = $(CELLS:%=build/verilog/%.v)
+DOC       = $(CELLS:%=build/doc/%.md)
 
-.PHONY: all views test benchmark clean
+# Corners are characterised side by side, one ngspice process each.
+MAKEFLAGS += --jobs=$(shell nproc) --output-sync=target
 
-all: $(GDS) $(LEF)
+.PHONY: all layout views test benchmark clean
+
+all: layout $(LIB) $(VERILOG) $(DOC)
+
+layout: $(GDS) $(LEF)
 
 # -----------------------------------------------------------------------------
 # Environment
@@ -33,9 +44,29 @@ $(READY): pyproject.toml
 build/gds/%.gds build/lef/%.lef: spice/%.spice $(SOURCES) | $(READY)
 	$(PYTHON) -m nuthatch build $< --out build
 
-views: $(LEF)
-	mkdir -p lef
+# One extraction for every cell, because signoff extract shares its work folder
+$(EXTRACTED) &: $(GDS) $(CELLS:%=spice/%.spice)
+	signoff extract signoff/nq.toml $(CELLS)
+
+# -----------------------------------------------------------------------------
+# Characterisation and models
+# -----------------------------------------------------------------------------
+
+build/lib/nq_%.lib: $(EXTRACTED) $(LEF) cells.toml signoff/nq.limits.toml $(SOURCES) | $(READY)
+	$(PYTHON) -m nuthatch characterise --corner $* $(CELLS)
+
+build/verilog/%.v: build/lib/nq_$(TYPICAL).lib build/extracted/%.spice cells.toml | $(READY)
+	$(PYTHON) -m nuthatch model $*
+
+build/doc/%.md: build/lib/nq_$(TYPICAL).lib build/gds/%.gds build/lef/%.lef cells.toml | $(READY)
+	$(PYTHON) -m nuthatch datasheet $*
+
+views: $(LEF) $(LIB) $(VERILOG) $(DOC)
+	mkdir -p lef lib verilog doc
 	cp $(LEF) lef/
+	cp $(LIB) lib/
+	cp $(VERILOG) verilog/
+	cp $(DOC) $(DOC:.md=.svg) doc/
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
@@ -50,9 +81,10 @@ test: all
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-# Synthesis time is reported, never asserted, since it depends on the machine.
-benchmark: | $(READY)
+# Times are reported, never asserted, since they depend on the machine.
+benchmark: $(EXTRACTED) | $(READY)
 	$(PYTHON) tests/benchmark_synthesis.py
+	$(PYTHON) tests/benchmark_characterisation.py $(CELLS)
 
 clean:
 	rm -rf build

@@ -8,12 +8,19 @@ import sys
 from pathlib import Path
 
 from nuthatch import SynthesisError
+from nuthatch.char import characterise, load_corners
+from nuthatch.datasheet import layout_svg, markdown_text
 from nuthatch.draw import write_gds
 from nuthatch.lef import write_lef
+from nuthatch.libread import read_library
+from nuthatch.liberty import liberty_text
+from nuthatch.logic import load_cells
 from nuthatch.netlist import read_netlist
 from nuthatch.rules import load_rules
 from nuthatch.synth import synthesise
 from nuthatch.template import load_template
+from nuthatch.verilog import model_text
+from nuthatch.char import subckt_ports
 
 
 def partial(path):
@@ -46,18 +53,85 @@ def build(netlist, out, rules, template):
     print(f"{circuit.name:<12} {placement.sites:>3} sites  {area:8.4f} um2")
 
 
+def write_whole(target, text):
+    target.parent.mkdir(parents=True, exist_ok=True)
+    partial(target).write_text(text)
+    os.replace(partial(target), target)
+
+
+def chosen_cells(names):
+    table = load_cells()
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise SynthesisError(f"cells.toml has no entry for {', '.join(missing)}")
+    return [table[name] for name in names]
+
+
+def run_characterise(arguments):
+    cells = chosen_cells(arguments.cells)
+    corners = {corner.name: corner for corner in load_corners()}
+    if arguments.corner not in corners:
+        raise SynthesisError(f"no corner {arguments.corner} in the limits file")
+    out = Path(arguments.out)
+    results = characterise(cells, corners[arguments.corner], out / "extracted", out / "char")
+    command = f"python -m nuthatch characterise --corner {arguments.corner} {' '.join(arguments.cells)}"
+    target = out / "lib" / f"nq_{arguments.corner}.lib"
+    write_whole(target, liberty_text(cells, results, out / "lef", command))
+    print(f"wrote {target}")
+
+
+def run_model(arguments):
+    out = Path(arguments.out)
+    library = read_library(arguments.liberty)
+    for cell in chosen_cells(arguments.cells):
+        ports = subckt_ports(out / "extracted" / f"{cell.name}.spice", cell.name)
+        command = f"python -m nuthatch model {cell.name}"
+        target = out / "verilog" / f"{cell.name}.v"
+        write_whole(target, model_text(cell, ports, library, command))
+        print(f"wrote {target}")
+
+
+def run_datasheet(arguments):
+    out = Path(arguments.out)
+    for cell in chosen_cells(arguments.cells):
+        command = f"python -m nuthatch datasheet {cell.name}"
+        texts = {"md": markdown_text(cell, out, command), "svg": layout_svg(out / "gds" / f"{cell.name}.gds", command)}
+        for suffix, text in texts.items():
+            target = out / "doc" / f"{cell.name}.{suffix}"
+            write_whole(target, text)
+            print(f"wrote {target}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="nuthatch", description="Layout synthesiser for the nq cell library.")
     commands = parser.add_subparsers(dest="command", required=True)
     builder = commands.add_parser("build", help="write GDS and LEF for each netlist")
     builder.add_argument("netlists", nargs="+", help="spice/CELL.spice")
     builder.add_argument("--out", default="build", help="output folder (default: build)")
+    characteriser = commands.add_parser("characterise", help="simulate cells at one corner and write its Liberty")
+    characteriser.add_argument("cells", nargs="+")
+    characteriser.add_argument("--corner", required=True)
+    characteriser.add_argument("--out", default="build")
+    modeller = commands.add_parser("model", help="write each cell's Verilog model")
+    modeller.add_argument("cells", nargs="+")
+    modeller.add_argument("--liberty", default="build/lib/nq_typ_1p20V_25C.lib")
+    modeller.add_argument("--out", default="build")
+    describer = commands.add_parser("datasheet", help="write each cell's datasheet and layout picture")
+    describer.add_argument("cells", nargs="+")
+    describer.add_argument("--out", default="build")
     arguments = parser.parse_args(argv)
 
     try:
-        rules, template = load_rules(), load_template()
-        for netlist in arguments.netlists:
-            build(netlist, Path(arguments.out), rules, template)
+        if arguments.command == "characterise":
+            run_characterise(arguments)
+        elif arguments.command == "model":
+            run_model(arguments)
+        elif arguments.command == "datasheet":
+            run_datasheet(arguments)
+        else:
+            rules, template = load_rules(), load_template()
+            for netlist in arguments.netlists:
+                build(netlist, Path(arguments.out), rules, template)
     except SynthesisError as error:
         print(f"nuthatch: {error}", file=sys.stderr)
         return 1

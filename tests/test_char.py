@@ -1,0 +1,198 @@
+# =============================================================================
+# tests/test_char.py    characteriser, Liberty and model writers
+# =============================================================================
+
+import io
+import json
+
+import pytest
+
+from nuthatch.char import (CharacterisationError, Corner, Session, bench_text, characterise, load_corners,
+                           subckt_ports)
+from nuthatch.libread import LibraryError, read_library
+from nuthatch.liberty import LibertyError, lef_area, liberty_text, side_when
+from nuthatch.logic import load_cells, read_cell
+from nuthatch.verilog import ModelError, model_text
+
+TINV = load_cells()["nq_tinv_1"]
+TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25)
+
+INVERTER = """* inverter
+.subckt probe_inv Y A VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+XN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+.ends probe_inv
+"""
+
+
+# -----------------------------------------------------------------------------
+# Corners and bench
+# -----------------------------------------------------------------------------
+
+def test_corners_of_the_limits():
+    assert [corner.name for corner in load_corners()] == ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]
+
+
+@pytest.mark.parametrize("text", [
+    '[[corner]]\nname = "x"\nprocess = "xx"\nvdd = 1.2\ntemp = 25\n',
+    '[[corner]]\nname = "x"\nprocess = "tt"\ntemp = 25\n',
+    'kind = "cells"\n',
+    '[[corner]\n',
+])
+def test_bad_corners_fail(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(CharacterisationError):
+        load_corners(path)
+
+
+def test_bench_refuses_ports_that_differ(tmp_path):
+    netlist = tmp_path / "nq_tinv_1.spice"
+    netlist.write_text(".subckt nq_tinv_1 Z A VDD VSS\n.ends\n")
+    with pytest.raises(CharacterisationError, match="ports"):
+        bench_text(TINV, TYPICAL, netlist)
+    with pytest.raises(CharacterisationError, match="no .subckt"):
+        subckt_ports(netlist, "nq_other")
+
+
+# -----------------------------------------------------------------------------
+# ngspice session
+# -----------------------------------------------------------------------------
+
+def test_ngspice_error_fails(tmp_path):
+    (tmp_path / "bad.cir").write_text("* bad\nv1 a 0 1\nr1 a 0 nokit_resistor\n.end\n")
+    session = Session(tmp_path, io.StringIO())
+    try:
+        with pytest.raises(CharacterisationError):
+            session.load("bad.cir")
+            session.send(["op", "wrdata out.txt v(a)"], "op")
+    finally:
+        session.close()
+
+
+def test_missing_vector_fails(tmp_path):
+    (tmp_path / "good.cir").write_text("* good\nv1 a 0 1\nr1 a 0 1k\n.end\n")
+    session = Session(tmp_path, io.StringIO())
+    try:
+        session.load("good.cir")
+        with pytest.raises(CharacterisationError, match="no such vector|ngspice reported"):
+            session.send(["op", "wrdata out.txt v(nothere)"], "op")
+    finally:
+        session.close()
+
+
+def test_no_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(CharacterisationError, match="ngspice"):
+        Session(tmp_path, io.StringIO())
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharacterisationError, match="no extracted netlist"):
+        characterise([TINV], TYPICAL, tmp_path / "extracted", tmp_path / "char")
+
+
+def test_inverter_characterised(tmp_path):
+    # a schematic inverter, short enough for pytest: every figure present and sane
+    cell = read_cell("probe_inv", {"inputs": ["A"], "outputs": {"Y": {"function": "!A"}}, "drive": 1}, "cells.toml")
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "probe_inv.spice").write_text(INVERTER)
+    results = json.loads(characterise([cell], TYPICAL, tmp_path / "extracted", tmp_path / "char").read_text())
+    result = results["cells"][0]
+    edges = {arc["edge"]: arc for arc in result["arcs"]}
+    assert set(edges) == {"rise", "fall"}
+    for arc in edges.values():
+        assert all(0 < value < 2 for row in arc["delay_ns"] for value in row)
+        assert all(row == sorted(row) for row in arc["delay_ns"])
+    assert 0.5e-3 < result["capacitance_pf"]["A"]["rise"] < 5e-3
+    assert all(entry["value"] > 0 for entry in result["leakage_pw"])
+    assert results["runs"] == 2 + 2 + 2 * 49
+
+
+# -----------------------------------------------------------------------------
+# Liberty and model
+# -----------------------------------------------------------------------------
+
+def test_side_state_names():
+    assert side_when("A0EN1") == "!A&EN"
+    assert side_when("A01S1") == "A0&S"
+    assert side_when("none") is None
+    with pytest.raises(LibertyError):
+        side_when("A2")
+
+
+def test_lef_without_size_fails(tmp_path):
+    path = tmp_path / "cell.lef"
+    path.write_text("MACRO cell\nEND cell\n")
+    with pytest.raises(LibertyError):
+        lef_area(path)
+    with pytest.raises(LibertyError):
+        lef_area(tmp_path / "absent.lef")
+
+
+def test_results_without_the_cell_fail(tmp_path):
+    results = tmp_path / "results.json"
+    results.write_text(json.dumps({"corner": {"name": "x", "vdd": 1.2, "temp": 25}, "cells": []}))
+    with pytest.raises(LibertyError, match="no results for nq_tinv_1"):
+        liberty_text([TINV], results, tmp_path, "test")
+    results.write_text("{")
+    with pytest.raises(LibertyError):
+        liberty_text([TINV], results, tmp_path, "test")
+
+
+@pytest.mark.parametrize("text", ["library (x) {\n  area : ;\n}\n", "library (x) {\n  cell (y) {\n}\n",
+                                  "library (x) { @ }\n", ""])
+def test_garbled_liberty_fails(tmp_path, text):
+    path = tmp_path / "x.lib"
+    path.write_text(text)
+    with pytest.raises(LibraryError):
+        read_library(path)
+
+
+LIBRARY = """library (probe) {
+  cell (nq_tinv_1) {
+    pin (Z) {
+      timing () {
+        related_pin : "A";
+        timing_type : combinational;
+        cell_rise (t) { values ("1, 1, 1", "1, 1, 1", "1, 1, 0.111"); }
+        cell_fall (t) { values ("1, 1, 1", "1, 1, 1", "1, 1, 0.094"); }
+      }
+      timing () {
+        related_pin : "EN";
+        timing_type : three_state_enable;
+        cell_rise (t) { values ("1, 1, 1", "1, 1, 1", "1, 1, 0.127"); }
+        cell_fall (t) { values ("1, 1, 1", "1, 1, 1", "1, 1, 0.092"); }
+      }
+      timing () {
+        related_pin : "EN";
+        timing_type : three_state_disable;
+        cell_rise (t) { values ("1, 1, 1", "1, 1, 1", "1, 1, 0.123"); }
+        cell_fall (t) { values ("1, 1, 1", "1, 1, 1", "1, 1, 0.176"); }
+      }
+    }
+  }
+}
+"""
+
+
+def test_model_of_the_tri_state_inverter(tmp_path):
+    path = tmp_path / "probe.lib"
+    path.write_text(LIBRARY)
+    text = model_text(TINV, ["Z", "A", "EN", "VDD", "VSS"], read_library(path), "test")
+    assert "notif1 (Z, A, EN);" in text
+    assert "(A => Z) = (0.1110, 0.0940);" in text
+    assert "(EN => Z) = (0.1270, 0.0920, 0.1230, 0.1270, 0.1760, 0.0920);" in text
+
+
+def test_model_without_a_disable_arc_fails(tmp_path):
+    path = tmp_path / "probe.lib"
+    path.write_text(LIBRARY.replace("three_state_disable", "three_state_enable"))
+    with pytest.raises(ModelError):
+        model_text(TINV, ["Z", "A", "EN", "VDD", "VSS"], read_library(path), "test")
+
+
+def test_active_low_enable_gets_bufif0():
+    from nuthatch.verilog import PRIMITIVES, single
+    data, enable = single("A"), single("!OE_N")
+    assert PRIMITIVES[(data[1], not enable[1])] == "bufif0"

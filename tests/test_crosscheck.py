@@ -1,0 +1,146 @@
+# =============================================================================
+# tests/test_crosscheck.py    second simulation of figures signoff leaves out
+# =============================================================================
+
+# signoff re-simulates delays, slews, input capacitance, leakage and the
+# energy of data arcs. The disable arcs, the output's capacitance with the
+# driver off and the enable pin's energy are checked here instead, each at
+# one point, by decks written out by hand and measured with ngspice's own
+# meas and ac rather than the characteriser's code.
+
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from nuthatch import ROOT
+from nuthatch.libread import read_library
+from nuthatch.rules import kit_root
+
+EXTRACTED = ROOT / "build" / "extracted" / "nq_tinv_1.spice"
+LIBERTY   = ROOT / "build" / "lib" / "nq_typ_1p20V_25C.lib"
+RESULT    = re.compile(r"^result (\S+) = (\S+)$")
+
+# grid point (2, 2): 0.1 ns slew, a 166.7 ps straight ramp, into 10 fF
+HEADER = f"""* nq_tinv_1 second simulation
+.lib cornerMOSlv.lib mos_tt
+.include {EXTRACTED}
+.temp 25
+.option reltol=1e-4
+vdd VDD 0 1.2
+vss VSS 0 0
+xdut Z A EN VDD VSS nq_tinv_1
+"""
+EN_FALLS = "ve EN 0 pwl(0 1.2 100p 1.2 266.667p 0)\n"
+EN_RISES = "ve EN 0 pwl(0 0 100p 0 266.667p 1.2)\n"
+
+
+def simulate(folder, body):
+    shutil.copyfile(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "deck.cir").write_text(HEADER + body + ".end\n")
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent))
+    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment, capture_output=True,
+                          text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    results = {}
+    for line in done.stdout.splitlines():
+        match = RESULT.match(line.strip())
+        if match:
+            results[match.group(1)] = float(match.group(2))
+    return results
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return read_library(LIBERTY).one("cell", "nq_tinv_1")
+
+
+def table(cell, pin, related, kind, name):
+    for timing in cell.one("pin", pin).all("timing"):
+        if timing.attributes["related_pin"] == related and timing.attributes["timing_type"] == kind:
+            return timing.one(name).floats("values")[2][2]
+    raise AssertionError(f"no {kind} {name} from {related}")
+
+
+def power(cell, related, when, name):
+    for group in cell.one("pin", "Z").all("internal_power"):
+        if group.attributes["related_pin"] == related and group.attributes.get("when") == when:
+            return group.one(name).floats("values")[2][2]
+    raise AssertionError(f"no internal_power from {related} when {when}")
+
+
+# -----------------------------------------------------------------------------
+# Disable arcs: the cell's current into Z, held at 0.6 V, falls to 10 %, and
+# its fall from 90 to 10 % is the transition
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("edge, a_level", [("fall", 0), ("rise", 1.2)])
+def test_disable_delay(tmp_path, cell, edge, a_level):
+    results = simulate(tmp_path, f"va A 0 {a_level}\n" + EN_FALLS + """rz Z zd 1
+vz zd 0 0.6
+.control
+tran 0.5p 1.5n
+meas tran driven find i(vz) at=99p
+let held = abs(i(vz))
+let upper = 0.9 * abs(driven)
+let limit = 0.1 * abs(driven)
+meas tran off trig v(en) val=0.6 fall=1 targ held val=$&limit fall=1
+meas tran begin when held=$&upper fall=1
+meas tran finish when held=$&limit fall=1
+let fading = finish - begin
+echo result off = $&off
+echo result fading = $&fading
+.endc
+""")
+    listed = table(cell, "Z", "EN", "three_state_disable", f"cell_{edge}") * 1e-9
+    assert results["off"] == pytest.approx(listed, rel=0.03, abs=1e-12)
+    listed = table(cell, "Z", "EN", "three_state_disable", f"{edge}_transition") * 1e-9
+    assert results["fading"] == pytest.approx(listed, rel=0.03, abs=1e-12)
+
+
+# -----------------------------------------------------------------------------
+# Output capacitance with the driver off, from small-signal C over the swing
+# -----------------------------------------------------------------------------
+
+def test_output_capacitance_with_driver_off(tmp_path, cell):
+    levels = " ".join(f"{0.1 * step:.1f}" for step in range(13))
+    results = simulate(tmp_path, f"""va A 0 0
+ve EN 0 0
+vz Z 0 dc 0 ac 1
+.control
+foreach level {levels}
+  alter vz dc = $level
+  ac lin 1 1e6 1e6
+  let c = -imag(i(vz)) / (2 * pi * 1e6)
+  echo result c$level = $&c
+end
+.endc
+""")
+    values = [results[f"c{0.1 * step:.1f}"] for step in range(13)]
+    assert len(values) == 13
+    charge_over_swing = (sum(values) - (values[0] + values[-1]) / 2) / 12
+    listed = float(cell.one("pin", "Z").attributes["capacitance"]) * 1e-12
+    assert charge_over_swing == pytest.approx(listed, rel=0.10)
+
+
+# -----------------------------------------------------------------------------
+# Energy of the enable pin, from VDD less the load's CV2 where it is charged
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ramp, start, name, load_energy", [
+    (EN_RISES, 0.0, "rise_power", 10e-15 * 1.2 ** 2),
+    (EN_FALLS, 1.2, "fall_power", 0.0),
+])
+def test_enable_energy(tmp_path, cell, ramp, start, name, load_energy):
+    results = simulate(tmp_path, "va A 0 0\n" + ramp + f"""cl Z 0 10f
+.ic v(Z)={start}
+.control
+tran 0.5p 1.5n
+meas tran charge integ i(vdd) from=50p to=1.5n
+echo result charge = $&charge
+.endc
+""")
+    energy = -1.2 * results["charge"] - load_energy
+    assert energy == pytest.approx(power(cell, "EN", "!A", name) * 1e-12, rel=0.05)

@@ -1,6 +1,6 @@
 # nuthatch
 
-nuthatch is a layout synthesiser for IHP SG13G2. It reads a transistor netlist of one cell and draws a row cell that drops into the 3.78 um rows of sg13g2_stdcell, with its GDS and LEF. The library that it builds is called nq and holds tri-state and multiplexer cells for mixed-signal designs, where they must sit beside RF and analog blocks without disturbing the shared supplies.
+nuthatch is a layout synthesiser for IHP SG13G2. It reads a transistor netlist of one cell and draws a row cell that drops into the 3.78 um rows of sg13g2_stdcell, with its GDS and LEF, then characterises the extracted cell in ngspice for its Liberty, Verilog model and datasheet. The library that it builds is called nq and holds tri-state and multiplexer cells for mixed-signal designs, where they must sit beside RF and analog blocks without disturbing the shared supplies.
 
 Placement and routing are each solved as a constraint model with OR-Tools CP-SAT, which the request allowed in place of z3. The solver runs with one worker, a fixed seed and a work limit that is a count, not a time, so the same sources give byte-identical GDS and LEF on any machine. Only an optimal result gives a layout. A time-out, an unknown result or an infeasible model stops the build with an error and writes no file.
 
@@ -10,10 +10,10 @@ Two commands cover normal work. Both are run from the repository's root.
 
 | command     | does                                                                                   |
 |-------------|----------------------------------------------------------------------------------------|
-| `make`      | sets up the virtual environment in .venv if it is missing, then builds every cell into build/gds and build/lef |
+| `make`      | sets up the virtual environment in .venv if it is missing, then builds, extracts and characterises every cell and writes its views under build/ |
 | `make test` | builds, runs pytest, runs `signoff run signoff/nq.toml`, then prints signoff/pending    |
 
-A single cell can be built with `python -m nuthatch build spice/CELL.spice --out build`. `make benchmark` prints the synthesis time, the number of widenings and the routing work of nq_tinv_1 and of the two-input gates under tests/cases/layout; it reports and never fails on time. `make views` copies the built LEF into lef/ and is run only when a change is meant to move the committed views. `make clean` removes build/.
+A single cell can be built with `python -m nuthatch build spice/CELL.spice --out build`, and `make layout` builds only the GDS and LEF. `make benchmark` prints the synthesis time, the number of widenings and the routing work of nq_tinv_1 and of the two-input gates under tests/cases/layout, then the characterisation time of each corner on one core; it reports and never fails on time. `make views` copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and doc/, and is run only when a change is meant to move the committed views. `make clean` removes build/. Make runs as many jobs as the machine has cores, so the three corners are characterised side by side.
 
 ## 2. Netlists
 
@@ -23,20 +23,38 @@ Each cell is one `.subckt` in spice/CELL.spice, written as source, with sg13_lv_
 
 Placement orders the fingers of each row and fixes one poly contact pad for each gate net, on its gate or beside it on a stub, 0.395 um clear of other gates and 0.48 um from other pads. Each input that drives only gates also gets a Metal2 crossing on the pad row within half a site of its pad, clear of other pads and of the Metal1 passage of every net that joins N and P diffusion. The fingers of one device stay in order. Placement minimises sites, then unshared gate columns, then the span of each net, then diffusion breaks. Routing then chooses poly stubs, Metal1 wires, diffusion contact cuts and pins on a grid of the contact, pad and Metal2 track columns and the Metal1 tracks 2 to 7. Each diffusion contact keeps the cut next to its rail, or next to the contact row for a signal net, and may add the others, so that a wire can pass a strap that stops short. A rail contact's cuts start Cnt.c from the band edge on the rail side for the same reason. Shapes of one layer that meet in a jog, or along an edge shorter than the least width, are never used together. When routing is proven infeasible, the conflicting nets are reduced one at a time, the gaps that hold most of them are tried with one Metal1 pitch added, and the first that routes is kept. After four such steps the build fails.
 
-## 4. Folders
+## 4. Characterisation
+
+Each cell's function, drive and nearest kit cell are given in cells.toml, in Liberty's syntax. `signoff extract signoff/nq.toml` writes the extracted netlist build/extracted/CELL.spice, and `python -m nuthatch characterise --corner CORNER CELL...` simulates it with the kit's models in one ngspice process a corner, single-threaded, in build/char/CORNER/. Every run is listed in advance, so the count of runs is fixed and no run is stopped on time. A run whose transient stops short, an ngspice error, a missing or garbled waveform and a threshold that is never crossed each stop the build.
+
+The corners are those of the specification.
+
+| corner          | models | VDD    | temperature |
+|-----------------|--------|--------|-------------|
+| typ_1p20V_25C   | mos_tt | 1.20 V | 25 C        |
+| slow_1p08V_125C | mos_ss | 1.08 V | 125 C       |
+| fast_1p32V_m40C | mos_ff | 1.32 V | -40 C       |
+
+Tables are 7 by 7, input slew by load. Slews are 0.02, 0.05, 0.1, 0.2, 0.5, 1 and 2 ns (20 to 80 % of a straight ramp), and loads are 2, 5, 10, 20, 50, 100 and 200 fF times the drive. Delays are taken at 50 % and slews from 20 to 80 %, as in the kit's Liberty. Every input edge is first simulated in every state of the other inputs at 0.1 ns and 10 fF, and each table is then swept in the state with the slowest delay. An enable arc starts with the output at the other rail. A disable arc is timed with the output held at half VDD, as another driver on the bus would hold it, from the enable's 50 % point until the cell's current into the output has fallen to 10 % of its driven value; its transition is the fall of that current from 90 to 10 %. The three-state output's capacitance is the charge over the swing with the driver off. Leakage is the power from every source in each input state, and each arc's energy is the supply's, less leakage and, for a driven rise, the load's CV².
+
+The typical Liberty gives each Verilog model its specify delays, taken at 0.1 ns and 10 fF. `python -m nuthatch datasheet CELL` writes the one-page datasheet build/doc/CELL.md with a picture of the layout, build/doc/CELL.svg.
+
+## 5. Folders
 
 The folders follow the kit's own library layout, with the synthesiser as one Python package beside them.
 
 | folder     | contains                                                               |
 |------------|------------------------------------------------------------------------|
-| nuthatch/  | the synthesiser: netlist reader, rule table, template, placement, routing, GDS and LEF writers |
+| nuthatch/  | the synthesiser: netlist reader, rule table, template, placement, routing, GDS and LEF writers, characteriser, Liberty, Verilog and datasheet writers |
 | spice/     | cell netlists, written as source and never derived from layout         |
+| cells.toml | each cell's function, drive and nearest kit cell                       |
 | tech/      | the rule table and the row template, each with the script that makes it from the kit |
-| lef/       | committed LEF views, which must equal the rebuilt ones                 |
+| lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, which must equal the rebuilt ones |
+| doc/       | datasheets and the design review                                        |
 | signoff/   | the sign-off configuration, the locked specification limits and the pending list |
 | tests/     | pytest cases, with their inputs in tests/cases/ and planted-fault patches in tests/faults/ |
 | build/     | everything that a build writes, never committed                        |
 
-## 5. Sign-off
+## 6. Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help` describes it). It is configured in signoff/nq.toml and runs the kit's DRC, LVS against the netlists in spice/, the LEF, abutment and originality checks, and the comparisons of committed and rebuilt views. The last line of its output decides the result, and only SIGNOFF PASS means that the library is signed off. Items that are known to be open are listed in signoff/pending, one row each, and CI prints that list after every run. Each planted fault is a [[fault]] entry: a patch under tests/faults/ that `signoff` applies to a copy of the project, rebuilds and must see fail the check that it names.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help` describes it), and ngspice. It is configured in signoff/nq.toml and runs the kit's DRC, LVS against the netlists in spice/, the LEF, abutment and originality checks, the logic, Liberty and arc checks against fresh ngspice runs, and the comparisons of committed and rebuilt views. It does not simulate disable arcs, the output's capacitance with the driver off or the enable pin's energy, so tests/test_crosscheck.py simulates each of them once more at 0.1 ns and 10 fF with a deck of its own and ngspice's meas. The last line of its output decides the result, and only SIGNOFF PASS means that the library is signed off. Items that are known to be open are listed in signoff/pending, one row each, and CI prints that list after every run. Each planted fault is a [[fault]] entry: a patch under tests/faults/ that `signoff` applies to a copy of the project, rebuilds and must see fail the check that it names.
