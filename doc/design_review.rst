@@ -47,12 +47,12 @@ The plan was broken before any design work by working concrete cases through it.
      - Stages wrote the committed lef/, lib/ and verilog/ directly, so the rebuilt check compared files with themselves.
      - major
      - Every stage writes under build/, ``make views`` copies, and [[rebuilt]] holds the committed views to build/.
-     - ``signoff`` rebuilt on lef/, which passes. lib/ and verilog/ join [[rebuilt]] with the characteriser (pending under nq:liberty and nq:logic).
+     - ``signoff`` rebuilt on lef/, lib/ and verilog/, which passes for nq_tinv_1 at its three corners. A run with a stale committed view has not been made, because it would test the command's own check.
    * - 6
      - Characterising every side state of nq_mux4i_1 at the slow corner takes about 3,100 transients, some 31 minutes, against a 15 minute budget.
      - major
      - Side states run at one grid point and the table only in the slowest. Characterisation budget of 22 minutes on two cores.
-     - Not built yet: a timed slow-corner characterisation of the extracted nq_mux4i_1 (pending as brief:char_budget).
+     - The characteriser runs every side state at 0.1 ns and 10 fF and sweeps each table in the slowest, and ``signoff`` arcs holds the delays to that state. ``make benchmark`` reports the time per corner. Not built yet: the timed slow-corner characterisation of the extracted nq_mux4i_1 (pending as brief:char_budget).
    * - 7
      - In Icarus the kit's sg13g2_sighold holds nothing unless DISPLAY_HOLD is defined, so the block testbench sees z.
      - minor
