@@ -354,7 +354,7 @@ def energy_figure(corner, case, kind, waves, load_pf, leakage):
     return energy * 1e12
 
 
-def characterise_cell(session, folder, cell, corner, netlist, progress=None):
+def characterise_cell(session, folder, cell, corner, netlist):
     bench = folder / f"bench_{cell.name}.cir"
     bench.write_text(bench_text(cell, corner, netlist))
     session.load(bench.name)
@@ -404,8 +404,6 @@ def characterise_cell(session, folder, cell, corner, netlist, progress=None):
                     energy = corner.vdd * charge - leakage[state_key(start)] * (stop - OPEN_S)
                     passive.setdefault((related, when(side, others)), {})["rise" if rising else "fall"] = \
                         energy * 1e12
-                if progress:
-                    progress()
     result["capacitance_pf"] = {pin: {edge: sum(values) / len(values) for edge, values in edges.items()}
                                 | {"min": min(edges["rise"] + edges["fall"]), "max": max(edges["rise"] + edges["fall"])}
                                 for pin, edges in capacitance.items()}
@@ -459,8 +457,6 @@ def characterise_cell(session, folder, cell, corner, netlist, progress=None):
                 figures["energy"] = energy_figure(corner, case, arc.kind, waves, load, leakage)
                 for name in tables:
                     tables[name][-1].append(figures[name])
-                if progress:
-                    progress()
         result["arcs"].append({
             "output": arc.output, "related": arc.related, "kind": arc.kind, "edge": arc.output_edge,
             "sense": timing_sense(arc.kind, arc.cases), "side": chosen_key,

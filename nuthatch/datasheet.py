@@ -12,7 +12,7 @@ import klayout.db as db
 from nuthatch import ROOT, SynthesisError
 from nuthatch.char import load_corners
 from nuthatch.libread import LibraryError, read_library
-from nuthatch.liberty import SIZE
+from nuthatch.liberty import lef_size
 from nuthatch.logic import output_state, parse, states
 from nuthatch.rules import kit_root
 from nuthatch.template import load_template
@@ -243,16 +243,6 @@ def value(group, attribute):
         return float(text)
     except ValueError as error:
         raise DatasheetError(f"{group.kind} {group.name}: {attribute} {text!r} is not a number") from error
-
-
-def lef_size(path):
-    try:
-        match = SIZE.search(Path(path).read_text())
-    except OSError as error:
-        raise DatasheetError(f"{path}: {error.strerror or error}") from error
-    if not match:
-        raise DatasheetError(f"{path}: no SIZE line")
-    return float(match.group(1)), float(match.group(2))
 
 
 def run_conditions(library, path):

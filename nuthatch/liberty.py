@@ -22,14 +22,20 @@ def number(value):
     return "0" if text == "-0" else text
 
 
-def lef_area(path):
+def lef_size(path):
+    """Width and height of a LEF macro, in um."""
     try:
         match = SIZE.search(Path(path).read_text())
     except OSError as error:
         raise LibertyError(f"{path}: {error.strerror or error}") from error
     if not match:
         raise LibertyError(f"{path}: no SIZE line")
-    return float(match.group(1)) * float(match.group(2))
+    return float(match.group(1)), float(match.group(2))
+
+
+def lef_area(path):
+    width, height = lef_size(path)
+    return width * height
 
 
 def index_line(name, values):

@@ -7,11 +7,12 @@ import json
 
 import pytest
 
-from nuthatch.char import (CharacterisationError, Corner, Session, bench_text, characterise, load_corners,
-                           subckt_ports)
+from nuthatch.char import (START_S, CharacterisationError, Corner, Session, bench_text, characterise, energy_figure,
+                           load_corners, subckt_ports, timing_figures)
 from nuthatch.libread import LibraryError, read_library
 from nuthatch.liberty import LibertyError, lef_area, liberty_text, side_when
-from nuthatch.logic import load_cells, read_cell
+from nuthatch.logic import Case, load_cells, read_cell
+from nuthatch.measure import MeasureError, Waveform
 from nuthatch.verilog import ModelError, model_text
 
 TINV = load_cells()["nq_tinv_1"]
@@ -196,3 +197,72 @@ def test_active_low_enable_gets_bufif0():
     from nuthatch.verilog import PRIMITIVES, single
     data, enable = single("A"), single("!OE_N")
     assert PRIMITIVES[(data[1], not enable[1])] == "bufif0"
+
+
+# -----------------------------------------------------------------------------
+# Figures of one run, on drawn waveforms
+# -----------------------------------------------------------------------------
+
+TIMES = [0.0, START_S, START_S + 100e-12, START_S + 200e-12, 1e-9]
+
+
+def case(edge, rising=True):
+    return Case("A", rising, (("EN", True),), {"A": not rising, "EN": True}, {"A": rising, "EN": True}, edge)
+
+
+def driven_waves(output_end):
+    return {"v(A)": Waveform(TIMES, [0.0, 0.0, 1.2, 1.2, 1.2]),
+            "v(Z)": Waveform(TIMES, [1.2, 1.2, 1.2, output_end, output_end])}
+
+
+@pytest.mark.parametrize("end, settled", [(0.0239, True), (0.0241, False)])
+def test_output_must_settle_within_two_percent(end, settled):
+    waves = driven_waves(end)
+    if settled:
+        expected = 50e-12 + 100e-12 * 0.6 / (1.2 - end)
+        assert timing_figures(TYPICAL, case("fall"), "combinational", "Z", waves)["delay"] == pytest.approx(expected)
+    else:
+        with pytest.raises(MeasureError, match="not settled"):
+            timing_figures(TYPICAL, case("fall"), "combinational", "Z", waves)
+
+
+def held_waves(last):
+    return {"v(EN)": Waveform(TIMES, [1.2, 1.2, 0.0, 0.0, 0.0]),
+            "i(vz_Z)": Waveform(TIMES, [-1e-4, -1e-4, -1e-4, last, last])}
+
+
+def test_disable_ends_at_a_tenth_of_the_driven_current():
+    disable = Case("EN", False, (("A", False),), {"A": False, "EN": True}, {"A": False, "EN": False}, "fall")
+    figures = timing_figures(TYPICAL, disable, "three_state_disable", "Z", held_waves(0.0))
+    assert figures["delay"] == pytest.approx(100e-12 + 90e-12 - 50e-12)
+    assert figures["transition"] == pytest.approx(80e-12)
+
+
+@pytest.mark.parametrize("last", [-1.01e-5, -1e-4])
+def test_disable_that_never_lets_go_fails(last):
+    disable = Case("EN", False, (("A", False),), {"A": False, "EN": True}, {"A": False, "EN": False}, "fall")
+    with pytest.raises(MeasureError):
+        timing_figures(TYPICAL, disable, "three_state_disable", "Z", held_waves(last))
+
+
+def test_undriven_output_cannot_be_disabled():
+    disable = Case("EN", False, (("A", False),), {"A": False, "EN": True}, {"A": False, "EN": False}, "fall")
+    waves = held_waves(0.0)
+    waves["i(vz_Z)"] = Waveform(TIMES, [0.0] * 5)
+    with pytest.raises(MeasureError, match="while held"):
+        timing_figures(TYPICAL, disable, "three_state_disable", "Z", waves)
+
+
+@pytest.mark.parametrize("edge, kind, expected", [
+    ("rise", "combinational", 12e-15 - 10e-15 * 1.44),
+    ("fall", "combinational", 12e-15),
+    ("rise", "three_state_disable", 12e-15),
+])
+def test_energy_by_hand(edge, kind, expected):
+    # 10 uA for 1 ns from VDD is 12 fJ at 1.2 V; no leakage
+    times = [0.0, 0.2e-9, 0.2e-9 + 1e-15, 1.2e-9, 1.2e-9 + 1e-15, 2e-9]
+    waves = {"v(A)": Waveform(TIMES, [0.0, 0.0, 1.2, 1.2, 1.2]),
+             "i(vdd)": Waveform(times, [0.0, 0.0, -1e-5, -1e-5, 0.0, 0.0])}
+    leakage = {"A0EN1": 0.0, "A1EN1": 0.0}
+    energy = energy_figure(TYPICAL, case(edge), kind, waves, 0.01, leakage)
+    assert energy == pytest.approx(expected * 1e12, rel=1e-3)

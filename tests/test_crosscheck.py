@@ -5,8 +5,8 @@
 # signoff re-simulates delays, slews, input capacitance, leakage and the
 # energy of data arcs. The disable arcs, the output's capacitance with the
 # driver off and the enable pin's energy are checked here instead, each at
-# one point, by decks written out by hand and measured with ngspice's own
-# meas and ac rather than the characteriser's code.
+# one point, by decks that this file spells out in full and measures with
+# ngspice's own meas and ac rather than the characteriser's code.
 
 import os
 import re
