@@ -4,6 +4,7 @@
 
 CELLS   = nq_tinv_1
 CORNERS = typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+KITCELLS = sg13g2_einvn_2
 TYPICAL = typ_1p20V_25C
 
 PYTHON3 ?= python3
@@ -24,7 +25,7 @@ MAKEFLAGS += --jobs=$(shell nproc) --output-sync=target
 
 .PHONY: all layout views test benchmark clean
 
-all: layout $(LIB) $(VERILOG) $(DOC)
+all: layout $(LIB) $(VERILOG) $(DOC) $(KITCELLS:%=build/extracted/%.spice)
 
 layout: $(GDS) $(LEF)
 
@@ -44,9 +45,10 @@ $(READY): pyproject.toml
 build/gds/%.gds build/lef/%.lef: spice/%.spice $(SOURCES) | $(READY)
 	$(PYTHON) -m nuthatch build $< --out build
 
-# One extraction for every cell, because signoff extract shares its work folder
-$(EXTRACTED) &: $(GDS) $(CELLS:%=spice/%.spice)
-	signoff extract signoff/nq.toml $(CELLS)
+# One extraction for every cell and the kit cells that the noise benches run
+# beside, because signoff extract shares its work folder
+$(EXTRACTED) $(KITCELLS:%=build/extracted/%.spice) &: $(GDS) $(CELLS:%=spice/%.spice)
+	signoff extract signoff/nq.toml $(CELLS) $(KITCELLS)
 
 # -----------------------------------------------------------------------------
 # Characterisation and models

@@ -27,7 +27,7 @@ The plan was broken before any design work by working concrete cases through it.
      - Shoot-through taken as the lesser of two currents at the output node counts junction and gate-drain charge. An sg13g2_ebufn_2 pair that never overlaps read 2.2 to 3.0 fC at 20 fF, and tying the predriver gates hardly moved the figure.
      - blocker
      - Shoot-through is the PSP channel current (ids) of the output devices, the lesser of the PMOS and NMOS sums, counted from VDD toward VSS only. Limits of 0.1 fC and 0.2 fC.
-     - Not built yet: the noise bench with its second simulation on the schematic, and the tied-gate fault on nq_tbufq_2 at three corners (pending under nq:spec, brief:noise_crosscheck and brief:fault_tied_gates).
+     - benches/noise.py takes the PSP ids of the output devices that it finds in the extracted netlist, each counted only while the voltage across it drives current from VDD toward VSS. tests/test_crosscheck.py runs the bench's sequence on the schematic of nq_tinv_1 in a deck with the probes written by name, and its shoot-through, energy, peak current and mean delay agree with the bench's within 5 %. Not built yet: nq_tbufq_2 with its binding row, and the tied-gate fault at three corners (pending under nq:spec and as brief:fault_tied_gates).
    * - 2
      - Series gates at 0.31 um with straight poly and one contact row put the 0.30 um pads 0.01 um apart, so routing was infeasible, and a retry packed the columns the same way.
      - blocker
@@ -67,7 +67,7 @@ The plan was broken before any design work by working concrete cases through it.
      - In a 2:1 multiplexer of two transmission gates, A0 = 1, A1 = 0 and S switching short A0 to A1 through about 6 kohm. The input sources carry the current, so no bench of the cell sees it.
      - major
      - Every input pin drives gates only. Netlists carry ``*.PININFO``, the reader refuses an input pin on a source or drain, and the noise bench checks both extracted netlists the same way.
-     - tests/cases/netlist/pass_gate_mux.spice fails in ``test_error_case``, and ``test_input_pin_on_drain``. Not built yet: the bench's input-pin check and nq_mux2i_1's noise rows (pending as brief:noise_input_pins and under nq:spec).
+     - tests/cases/netlist/pass_gate_mux.spice fails in ``test_error_case``, and ``test_input_pin_on_drain``. The noise bench reads both extracted netlists and stops on an input pin at a source or drain (``test_input_pin_on_a_source_fails``). Not built yet: nq_mux2i_1's noise rows (pending with that cell).
    * - 10
      - Placement of a 26-device 4:1 multiplexer reached only FEASIBLE at a work limit of 20, and proved 16 sites only after 241 s.
      - major

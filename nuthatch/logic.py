@@ -161,6 +161,7 @@ class Cell:
     noise_load_ff: float
     kit_cell: str
     description: str
+    kit_pins: dict
 
 
 def load_cells(path=CELLS_TABLE):
@@ -176,7 +177,7 @@ def read_cell(name, entry, path):
     def fail(message):
         raise LogicError(f"{path}: {name}: {message}")
 
-    known = {"description", "inputs", "outputs", "drive", "noise_load_ff", "kit_cell"}
+    known = {"description", "inputs", "outputs", "drive", "noise_load_ff", "kit_cell", "kit_pins"}
     if not isinstance(entry, dict) or set(entry) - known or {"inputs", "outputs", "drive"} - set(entry):
         fail(f"needs inputs, outputs and drive, and only the keys {', '.join(sorted(known))}")
     inputs = entry["inputs"]
@@ -197,8 +198,18 @@ def read_cell(name, entry, path):
         outputs.append(output)
     if not outputs:
         fail("has no output")
+
+    # the kit cell's pin for each of ours, with ! where its sense is inverted
+    kit_pins = entry.get("kit_pins", {})
+    pins = set(inputs) | {output.pin for output in outputs}
+    if kit_pins and (not isinstance(kit_pins, dict) or set(kit_pins) != pins
+                     or not all(isinstance(value, str) and re.fullmatch(r"!?[A-Za-z_][A-Za-z0-9_]*", value)
+                                for value in kit_pins.values())):
+        fail(f"kit_pins must name a kit pin, or !pin, for each of {', '.join(sorted(pins))}")
+    if any(kit_pins[output.pin].startswith("!") for output in outputs if kit_pins):
+        fail("an output's kit pin cannot be inverted")
     return Cell(name, tuple(inputs), tuple(outputs), entry["drive"], float(entry.get("noise_load_ff", 0)),
-                entry.get("kit_cell", ""), entry.get("description", ""))
+                entry.get("kit_cell", ""), entry.get("description", ""), dict(kit_pins))
 
 
 # -----------------------------------------------------------------------------

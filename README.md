@@ -39,13 +39,29 @@ Tables are 7 by 7, input slew by load. Slews are 0.02, 0.05, 0.1, 0.2, 0.5, 1 an
 
 The typical Liberty gives each Verilog model its specify delays, taken at 0.1 ns and 10 fF. `python -m nuthatch datasheet CELL` writes the one-page datasheet build/doc/CELL.md with a picture of the layout, build/doc/CELL.svg.
 
-## 5. Folders
+## 5. Noise bench
+
+The library is judged against the nearest kit cell on supply noise. benches/noise.py is a `signoff` command bench that runs once a corner on the extracted netlist, beside the kit cell named in cells.toml, which `signoff extract` writes to build/extracted/ the same way. Both cells carry the noise load of cells.toml and are driven from ideal sources with one fixed sequence of 100 ps ramps, 2 ns apart. Each input toggles away and back in every state of the others, so driven, floating and switching states all occur, and an enable of the opposite sense on the kit cell is driven inverted.
+
+The bench prints these figures for both cells (the kit's with the prefix kit_) and as ratios.
+
+| figure    | unit | meaning                                                                          |
+|-----------|------|----------------------------------------------------------------------------------|
+| qst_fc    | fC   | shoot-through: the integral of the lesser of the PMOS and NMOS channel currents of the output stage |
+| peak_ua   | uA   | greatest current drawn from VDD                                                  |
+| tpd_ps    | ps   | mean delay of the edges that switch the driven output                            |
+| energy_fj | fJ   | energy drawn from VDD over the sequence                                          |
+
+The output stage is every transistor with an end on the output net, found by reading the netlist. Its channel current is the PSP model's ids, which is a magnitude, so each device counts only while the voltage across it drives current from VDD toward VSS. A ratio's denominator is never taken below 0.01 fC or 1 uA. The bench also stops if an input pin of either cell reaches a source or drain, because current that enters through an input would not be seen.
+
+## 6. Folders
 
 The folders follow the kit's own library layout, with the synthesiser as one Python package beside them.
 
 | folder     | contains                                                               |
 |------------|------------------------------------------------------------------------|
-| nuthatch/  | the synthesiser: netlist reader, rule table, template, placement, routing, GDS and LEF writers, characteriser, Liberty, Verilog and datasheet writers |
+| nuthatch/  | the synthesiser: netlist reader, rule table, template, placement, routing, GDS and LEF writers, characteriser, Liberty, Verilog and datasheet writers, noise bench |
+| benches/   | command benches that `signoff` runs for the specification's rows      |
 | spice/     | cell netlists, written as source and never derived from layout         |
 | cells.toml | each cell's function, drive and nearest kit cell                       |
 | tech/      | the rule table and the row template, each with the script that makes it from the kit |
@@ -55,6 +71,6 @@ The folders follow the kit's own library layout, with the synthesiser as one Pyt
 | tests/     | pytest cases, with their inputs in tests/cases/ and planted-fault patches in tests/faults/ |
 | build/     | everything that a build writes, never committed                        |
 
-## 6. Sign-off
+## 7. Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help` describes it), and ngspice. It is configured in signoff/nq.toml and runs the kit's DRC, LVS against the netlists in spice/, the LEF, abutment and originality checks, the logic, Liberty and arc checks against fresh ngspice runs, and the comparisons of committed and rebuilt views. It does not simulate disable arcs, the output's capacitance with the driver off or the enable pin's energy, so tests/test_crosscheck.py simulates each of them once more at 0.1 ns and 10 fF with a deck of its own and ngspice's meas. The last line of its output decides the result, and only SIGNOFF PASS means that the library is signed off. Items that are known to be open are listed in signoff/pending, one row each, and CI prints that list after every run. Each planted fault is a [[fault]] entry: a patch under tests/faults/ that `signoff` applies to a copy of the project, rebuilds and must see fail the check that it names.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help` describes it), and ngspice. It is configured in signoff/nq.toml and runs the kit's DRC, LVS against the netlists in spice/, the LEF, abutment and originality checks, the logic, Liberty and arc checks against fresh ngspice runs, and the comparisons of committed and rebuilt views. It does not simulate disable arcs, the output's capacitance with the driver off or the enable pin's energy, so tests/test_crosscheck.py simulates each of them once more at 0.1 ns and 10 fF with a deck of its own and ngspice's meas. The same file runs the noise sequence on the schematic of nq_tinv_1 with the output devices' probes written by name, and holds the bench's four figures to it within 5 %. The last line of its output decides the result, and only SIGNOFF PASS means that the library is signed off. Items that are known to be open are listed in signoff/pending, one row each, and CI prints that list after every run. Each planted fault is a [[fault]] entry: a patch under tests/faults/ that `signoff` applies to a copy of the project, rebuilds and must see fail the check that it names.
