@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from nuthatch import ROOT, SynthesisError
+from nuthatch.bench import BenchError, read_subckt
 from nuthatch.logic import arcs, output_state, parse, evaluate, states, timing_sense
 from nuthatch.measure import (MeasureError, Waveform, crossing, delay, integral, read_operating_point,
                               read_wrdata, slowest, transition)
@@ -89,14 +90,9 @@ def grid(cell):
 
 def subckt_ports(netlist, name):
     try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise CharacterisationError(f"{netlist}: {error.strerror or error}") from error
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == name:
-            return fields[2:]
-    raise CharacterisationError(f"{netlist}: no .subckt {name}")
+        return read_subckt(netlist, name)[0]
+    except BenchError as error:
+        raise CharacterisationError(str(error)) from error
 
 
 def bench_text(cell, corner, netlist):

@@ -49,7 +49,7 @@ def test_bad_corners_fail(tmp_path, text):
 
 def test_bench_refuses_ports_that_differ(tmp_path):
     netlist = tmp_path / "nq_tinv_1.spice"
-    netlist.write_text(".subckt nq_tinv_1 Z A VDD VSS\n.ends\n")
+    netlist.write_text(".subckt nq_tinv_1 Z A VDD VSS\nX0 Z A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ends\n")
     with pytest.raises(CharacterisationError, match="ports"):
         bench_text(TINV, TYPICAL, netlist)
     with pytest.raises(CharacterisationError, match="no .subckt"):
