@@ -18,6 +18,7 @@ LEF       = $(CELLS:%=build/lef/%.lef)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 LIB       = $(CORNERS:%=build/lib/nq_%.lib)
 VERILOG   = $(CELLS:%=build/verilog/%.v)
+NOISE     = $(CELLS:%=build/noise/%.json)
 DOC       = $(CELLS:%=build/doc/%.md)
 
 # Corners are characterised side by side, one ngspice process each.
@@ -25,7 +26,7 @@ MAKEFLAGS += --jobs=$(shell nproc) --output-sync=target
 
 .PHONY: all layout views test benchmark clean
 
-all: layout $(LIB) $(VERILOG) $(DOC) $(KITCELLS:%=build/extracted/%.spice)
+all: layout $(LIB) $(VERILOG) $(NOISE) $(DOC) $(KITCELLS:%=build/extracted/%.spice)
 
 layout: $(GDS) $(LEF)
 
@@ -60,7 +61,10 @@ build/lib/nq_%.lib: $(EXTRACTED) $(LEF) cells.toml signoff/nq.limits.toml $(SOUR
 build/verilog/%.v: build/lib/nq_$(TYPICAL).lib build/extracted/%.spice cells.toml | $(READY)
 	$(PYTHON) -m nuthatch model $*
 
-build/doc/%.md: build/lib/nq_$(TYPICAL).lib build/gds/%.gds build/lef/%.lef cells.toml | $(READY)
+build/noise/%.json: $(EXTRACTED) $(KITCELLS:%=build/extracted/%.spice) cells.toml $(SOURCES) | $(READY)
+	$(PYTHON) -m nuthatch noise $*
+
+build/doc/%.md: build/lib/nq_$(TYPICAL).lib build/noise/%.json build/gds/%.gds build/lef/%.lef cells.toml | $(READY)
 	$(PYTHON) -m nuthatch datasheet $*
 
 views: $(LEF) $(LIB) $(VERILOG) $(DOC)

@@ -3,12 +3,14 @@
 # =============================================================================
 
 import argparse
+import json
 import os
 import sys
 from pathlib import Path
 
 from nuthatch import SynthesisError
-from nuthatch.char import characterise, load_corners
+from nuthatch.bench import run_noise
+from nuthatch.char import MODELS, characterise, load_corners
 from nuthatch.datasheet import layout_svg, markdown_text
 from nuthatch.draw import write_gds
 from nuthatch.lef import write_lef
@@ -91,6 +93,22 @@ def run_model(arguments):
         print(f"wrote {target}")
 
 
+def run_bench(arguments):
+    # the same bench that signoff runs, here for the datasheet
+    out = Path(arguments.out)
+    for cell in chosen_cells(arguments.cells):
+        figures = {}
+        for corner in load_corners():
+            models = [f".lib cornerMOSlv.lib {MODELS[corner.process]}", f".temp {corner.temp:g}"]
+            figures[corner.name] = run_noise(cell, out / "extracted" / f"{cell.name}.spice",
+                                             out / "extracted" / f"{cell.kit_cell}.spice",
+                                             out / "noise" / cell.name / corner.name, corner.vdd, models)
+        command = f"python -m nuthatch noise {cell.name}"
+        target = out / "noise" / f"{cell.name}.json"
+        write_whole(target, json.dumps({"command": command, "corners": figures}, indent=1) + "\n")
+        print(f"wrote {target}")
+
+
 def run_datasheet(arguments):
     out = Path(arguments.out)
     for cell in chosen_cells(arguments.cells):
@@ -116,6 +134,9 @@ def main(argv=None):
     modeller.add_argument("cells", nargs="+")
     modeller.add_argument("--liberty", default="build/lib/nq_typ_1p20V_25C.lib")
     modeller.add_argument("--out", default="build")
+    noise = commands.add_parser("noise", help="run each cell's noise bench at every corner for its datasheet")
+    noise.add_argument("cells", nargs="+")
+    noise.add_argument("--out", default="build")
     describer = commands.add_parser("datasheet", help="write each cell's datasheet and layout picture")
     describer.add_argument("cells", nargs="+")
     describer.add_argument("--out", default="build")
@@ -126,6 +147,8 @@ def main(argv=None):
             run_characterise(arguments)
         elif arguments.command == "model":
             run_model(arguments)
+        elif arguments.command == "noise":
+            run_bench(arguments)
         elif arguments.command == "datasheet":
             run_datasheet(arguments)
         else:

@@ -2,6 +2,7 @@
 # nuthatch/datasheet.py    one-page datasheet and layout picture
 # =============================================================================
 
+import json
 import math
 import re
 from pathlib import Path
@@ -445,4 +446,28 @@ def markdown_text(cell, out, command, kit=None):
                       " that pin reaches 50 %."]
     lines += ["", f"Leakage, as the mean over the {len(leakage)} input states of the same run, is"
                   f" {sum(leakage) / len(leakage):.1f} pW."]
+    lines += [""] + noise_lines(cell, out)
     return "\n".join(lines) + "\n"
+
+
+def noise_lines(cell, out):
+    path = out / "noise" / f"{cell.name}.json"
+    try:
+        document = json.loads(path.read_text())
+        command, corners = document["command"], document["corners"]
+        rows = [[name, f"{figures['qst_fc']:.4f}", f"{figures['kit_qst_fc']:.4f}", f"{figures['peak_ua']:.0f}",
+                 f"{figures['kit_peak_ua']:.0f}", f"{figures['tpd_ps']:.1f}", f"{figures['kit_tpd_ps']:.1f}"]
+                for name, figures in corners.items()]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise DatasheetError(f"{path}: {error}") from error
+    if not rows:
+        raise DatasheetError(f"{path}: no corner")
+    return ["## 5. Supply noise", "",
+            f"The noise bench drives {cell.name} and {cell.kit_cell}, each loaded with {cell.noise_load_ff:g} fF,"
+            " through one sequence of 100 ps edges in which driven, floating and switching states all occur."
+            f" The figures below come from `{command}`, which runs the bench that `signoff` runs as"
+            f" noise_{cell.name}, on {shown(out / 'extracted' / (cell.name + '.spice'))} and"
+            f" {shown(out / 'extracted' / (cell.kit_cell + '.spice'))}. Shoot-through is the charge passed"
+            " from VDD to VSS through the channels of the output stage.", ""] + table_lines(
+        ["Corner", "Shoot-through (fC)", f"{cell.kit_cell} (fC)", "Peak VDD current (uA)", f"{cell.kit_cell} (uA)",
+         "Mean delay (ps)", f"{cell.kit_cell} (ps)"], rows, {1, 2, 3, 4, 5, 6})

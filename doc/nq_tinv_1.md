@@ -68,3 +68,13 @@ Delays in ps are listed below by input slew and load, from `python -m nuthatch c
 A disable delay runs from the enable's 50 % point until the cell's current into the output, held at half VDD as another driver on the bus would hold it, has fallen to 10 % of its driven value. It is nearly the same at every load, and it can be negative for a slow enable edge, because the output transistor gated by the enable pin turns off before that pin reaches 50 %.
 
 Leakage, as the mean over the 4 input states of the same run, is 115.4 pW.
+
+## 5. Supply noise
+
+The noise bench drives nq_tinv_1 and sg13g2_einvn_2, each loaded with 10 fF, through one sequence of 100 ps edges in which driven, floating and switching states all occur. The figures below come from `python -m nuthatch noise nq_tinv_1`, which runs the bench that `signoff` runs as noise_nq_tinv_1, on build/extracted/nq_tinv_1.spice and build/extracted/sg13g2_einvn_2.spice. Shoot-through is the charge passed from VDD to VSS through the channels of the output stage.
+
+| Corner          | Shoot-through (fC) | sg13g2_einvn_2 (fC) | Peak VDD current (uA) | sg13g2_einvn_2 (uA) | Mean delay (ps) | sg13g2_einvn_2 (ps) |
+| --------------- | -----------------: | ------------------: | --------------------: | ------------------: | --------------: | ------------------: |
+| typ_1p20V_25C   |             0.0296 |              0.0699 |                   108 |                 209 |            84.6 |                59.4 |
+| slow_1p08V_125C |             0.0566 |              0.1234 |                    72 |                 126 |           124.1 |                82.9 |
+| fast_1p32V_m40C |             0.0658 |              0.2175 |                   181 |                 327 |            62.3 |                45.5 |
