@@ -191,3 +191,48 @@ One cut in place of two adds about 8.5 ohm on a 0.74 um device (17 ohm a cut in 
 -----------------------------------------------------
 
 The placement of the first model put nq_tinv_1 in 4 sites, with the P gate of ENB and the N gate of EN in one column between the A gate at 0.31 um and the EN gate at 0.51 um. A pad on the ENB gate overlaps the end of the EN gate below it, and a pad beside it lies within Gat.b of a neighbouring gate, so ENB had no pad. The input pins were also blocked, because a strap beside a Metal2 track column left no room for a pin. Modelling the pad row and the input pin crossings in placement removes both causes, and nq_tinv_1 routes at 6 sites.
+
+5. Noise bench and the first nq_tbufq_2
+=======================================
+
+5.1 Direction of the channel current
+------------------------------------
+
+The PSP model's ``ids`` is the size of the channel current, whichever way it flows. A probe of one sg13_lv_pmos and one sg13_lv_nmos whose drain and source voltages were swapped half way through gave the same positive ``ids`` before and after. The bench therefore takes the direction from the voltage across each output device, and counts a PMOS only while its far end is above the output and an NMOS only while the output is above its far end. ``test_current_from_vss_towards_vdd_is_not_counted`` covers the rule.
+
+With the rule, the bench gives sg13g2_ebufn_2 (extracted, 20 fF) 0.0071 fC typical, 0.0187 fC slow and 0.0079 fC fast. The same run with the rule left out gave 0.20 fC typical, which is close to the 0.28 to 0.66 fC of the plan's probe table, so that table most likely counted current in both directions. The binding limits of 0.1 fC and 0.2 fC were set from the table and are not changed here. The tied-gate copy of nq_tbufq_2 still exceeds 0.1 fC at every corner with the rule (5.2).
+
+5.2 nq_tbufq_2 at schematic level
+---------------------------------
+
+spice/nq_tbufq_2.spice drives a 1.12 um output PMOS from a NAND of A and EN and a 0.74 um output NMOS from a NOR of A and the inverted enable. Each predriver turns its output device off through a parallel pair and on through a series pair. The output stage is not stacked, so it takes half the widths of the stacked stage of sg13g2_ebufn_2 for the same drive. The noise bench's code (``run_noise``) was run on the schematic beside the extracted sg13g2_ebufn_2 at 20 fF, with the kit's mos_tt, mos_ss and mos_ff models, and gave the figures below. These runs are not kept in the repository, and the figures are not yet those of an extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - shoot-through (fC)
+     - tied predriver gates (fC)
+     - sg13g2_ebufn_2 (fC)
+     - peak current ratio
+     - delay ratio
+   * - typ_1p20V_25C
+     - 0.0004
+     - 0.44
+     - 0.0071
+     - 0.99
+     - 1.07
+   * - slow_1p08V_125C
+     - 0.0030
+     - 0.18
+     - 0.0187
+     - 0.98
+     - 1.10
+   * - fast_1p32V_m40C
+     - 0.0002
+     - 1.32
+     - 0.0079
+     - 0.97
+     - 1.06
+
+Synthesis of the 12 devices found no layout. ``python -m nuthatch build spice/nq_tbufq_2.spice`` placed them in 10 sites with three columns whose P and N gates belong to different nets, and stopped after four widenings in 5 min 52 s with the conflict A, EN, ENB, NG, PG, Z, nd, nr. A probe that held placement to at least 11 sites, not kept in the code, gave five shared columns and one split column (PG over NG), and the router still proved EN alone infeasible, and PG with Z. At 12 sites the placement stopped at FEASIBLE within its work limit. nq_tbufq_2 therefore waits on routing of cells of this size, the same weakness as finding L5.

@@ -1,0 +1,33 @@
+* nq_tbufq_2 break-before-make tri-state buffer, active-high enable
+* =============================================================================
+* spice/nq_tbufq_2.spice    break-before-make tri-state buffer, drive 2
+* =============================================================================
+* The output PMOS is driven by a NAND of A and EN, the output NMOS by a NOR of
+* A and the inverted enable. Each predriver turns its output device off through
+* a strong parallel pair and on through a weak series pair, so the device that
+* is turning off always leads the one turning on.
+
+.subckt nq_tbufq_2 Z A EN VDD VSS
+*.PININFO A:I EN:I Z:O VDD:B VSS:B
+
+* enable inverter
+XP0 ENB EN VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+XN0 ENB EN VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+
+* PMOS predriver: NAND of A and EN
+XP1 PG A VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+XP2 PG EN VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+XN1 PG A nd VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XN2 nd EN VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+
+* NMOS predriver: NOR of A and ENB
+XP3 nr A VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+XP4 NG ENB nr VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+XN3 NG A VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XN4 NG ENB VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+
+* output stage
+XP5 Z PG VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+XN5 Z NG VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+
+.ends nq_tbufq_2
