@@ -184,6 +184,11 @@ The table below lists each fault that the review of the layout path showed, with
      - blocker for nq_mux2i_1
      - None yet. The cell is built with its own issue.
      - nq_mux2i_1 through ``signoff`` drc and lvs when it lands.
+   * - L6
+     - Placement kept a pad clear of the gates of other nets only. Two inverters that share an input put the A pad flush beside one gate and 0.08 um from the other, where the stub joining them leaves a notch, so the router refused the pad and A could not route.
+     - major
+     - A pad stands on a gate of its own net, flush beside it, or a poly space clear of it, as for any other gate.
+     - ``test_pad_beside_a_second_gate_of_its_net`` and ``test_drawn_gate_is_clean`` on tests/cases/layout/nq_inv2_probe.spice. nq_tinv_1's GDS and LEF are unchanged.
 
 One cut in place of two adds about 8.5 ohm on a 0.74 um device (17 ohm a cut in the kit's typical extraction rules). A probe deck of nq_tinv_1 at 10 fF with one cut on all four output-path contacts, which is not kept in the repository, moved the typical delays by under 0.3 ps, so the change was kept. The Liberty of nq_tinv_1 will be characterised on the extracted netlist, which holds the cuts as drawn.
 
@@ -235,4 +240,4 @@ spice/nq_tbufq_2.spice drives a 1.12 um output PMOS from a NAND of A and EN and 
      - 0.97
      - 1.06
 
-Synthesis of the 12 devices found no layout. ``python -m nuthatch build spice/nq_tbufq_2.spice`` placed them in 10 sites with three columns whose P and N gates belong to different nets, and stopped after four widenings in 5 min 52 s with the conflict A, EN, ENB, NG, PG, Z, nd, nr. A probe that held placement to at least 11 sites, not kept in the code, gave five shared columns and one split column (PG over NG), and the router still proved EN alone infeasible, and PG with Z. At 12 sites the placement stopped at FEASIBLE within its work limit. nq_tbufq_2 therefore waits on routing of cells of this size, the same weakness as finding L5.
+Synthesis of the 12 devices found no layout. ``python -m nuthatch build spice/nq_tbufq_2.spice`` placed them in 10 sites with three columns whose P and N gates belong to different nets, and stopped after four widenings in 5 min 52 s with the conflict A, EN, ENB, NG, PG, Z, nd, nr. Routing A, EN or ENB alone was infeasible too, which led to finding L6. With L6 fixed, the build still stops after four widenings (6 min 17 s, same conflict), and A, EN and ENB are each still infeasible alone. A search for the least set of spacing constraints behind A alone named the poly rows under and over the diffusion, which cannot pass the 0.74 um NMOS and 1.12 um PMOS output gates (the NG gate reaches down to 0.52 um, 0.17 um from the lower row), and the PG straps at the right end, which close the Metal1 ways out of the far A gate. A probe that let a net with several gate columns take a pad beside each of them made EN and ENB routable alone, but not A, and it changed the routing of nq_tinv_1 and failed two tests, so it was not kept. These probes are not kept in the repository. nq_tbufq_2 therefore waits on routing of cells of this size, the same weakness as finding L5.

@@ -138,11 +138,20 @@ def contact_row(model, circuit, rules, template, rows, position, gate_net, left_
                     model.AddImplication(choice, own)
                     model.Add(pad == position[kind, s] + step // UNIT).OnlyEnforceIf(choice)
                     choices.append(choice)
+                # Another gate of the same net takes the pad only on it or
+                # flush beside it; anywhere closer than a poly space the
+                # stub joining them would leave a notch.
                 left = model.NewBoolVar(f"padleft_{net}_{kind}{s}")
                 right = model.NewBoolVar(f"padright_{net}_{kind}{s}")
                 model.Add(pad + clear_gate <= position[kind, s]).OnlyEnforceIf(left)
                 model.Add(position[kind, s] + clear_gate <= pad).OnlyEnforceIf(right)
-                model.AddBoolOr([left, right, own])
+                touching = []
+                for step in pad_offsets(rules)[:3]:
+                    near = model.NewBoolVar(f"padnear_{net}_{kind}{s}_{step}")
+                    model.AddImplication(near, own)
+                    model.Add(pad == position[kind, s] + step // UNIT).OnlyEnforceIf(near)
+                    touching.append(near)
+                model.AddBoolOr([left, right] + touching)
         model.AddBoolOr(choices)
 
     # pads of two nets

@@ -42,6 +42,13 @@ def inv3(kit):
 
 
 @pytest.fixture(scope="module")
+def inv2(kit):
+    rules, template = kit
+    circuit = read_netlist(CASES / "nq_inv2_probe.spice", rules, template)
+    return synthesise(circuit, rules, template)
+
+
+@pytest.fixture(scope="module")
 def nand2(kit):
     rules, template = kit
     circuit = read_netlist(CASES / "nq_nand2_probe.spice", rules, template)
@@ -69,6 +76,19 @@ def test_first_placement_fails_then_routes(kit, inv3):
         route(first)
     assert inv3.history, "the routed cell took no widening"
     assert inv3.placement.widened
+
+
+def test_pad_beside_a_second_gate_of_its_net(kit, inv2):
+    # The pad once stood 0.08 um from the second A gate, where the stub that
+    # joins them leaves a notch, so A could not route.
+    rules, template = kit
+    placement = inv2.placement
+    columns = [slot.x for slot in placement.rows["p"] if slot.finger.gate == "A"]
+    assert len(columns) == 2
+    for x in columns:
+        distance = abs(placement.pads["A"] - x)
+        assert distance in (0, 215) or distance >= 395
+    assert set(inv2.pins) == {"A", "Y0", "Y1"}
 
 
 def test_aoi21_routes(kit):
@@ -173,7 +193,7 @@ def test_work_limit_writes_nothing(kit, tmp_path, monkeypatch):
 # Drawn gates
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["nq_nand2_probe", "nq_nor2_probe", "nq_inv3_probe"])
+@pytest.mark.parametrize("name", ["nq_nand2_probe", "nq_nor2_probe", "nq_inv3_probe", "nq_inv2_probe"])
 def test_drawn_gate_is_clean(kit, name, request, tmp_path):
     # A junction narrower than the least width once passed the model here.
     routing = request.getfixturevalue(name.split("_")[1])
