@@ -240,4 +240,4 @@ spice/nq_tbufq_2.spice drives a 1.12 um output PMOS from a NAND of A and EN and 
      - 0.97
      - 1.06
 
-Synthesis of the 12 devices found no layout. ``python -m nuthatch build spice/nq_tbufq_2.spice`` placed them in 10 sites with three columns whose P and N gates belong to different nets, and stopped after four widenings in 5 min 52 s with the conflict A, EN, ENB, NG, PG, Z, nd, nr. Routing A, EN or ENB alone was infeasible too, which led to finding L6. With L6 fixed, the build still stops after four widenings (6 min 17 s, same conflict), and A, EN and ENB are each still infeasible alone. A search for the least set of spacing constraints behind A alone named the poly rows under and over the diffusion, which cannot pass the 0.74 um NMOS and 1.12 um PMOS output gates (the NG gate reaches down to 0.52 um, 0.17 um from the lower row), and the PG straps at the right end, which close the Metal1 ways out of the far A gate. A probe that let a net with several gate columns take a pad beside each of them made EN and ENB routable alone, but not A, and it changed the routing of nq_tinv_1 and failed two tests, so it was not kept. These probes are not kept in the repository. nq_tbufq_2 therefore waits on routing of cells of this size, the same weakness as finding L5.
+Synthesis of the 12 devices found no layout. ``python -m nuthatch build spice/nq_tbufq_2.spice`` placed them in 10 sites with three columns whose P and N gates belong to different nets, and stopped after four widenings in 5 min 52 s with the conflict A, EN, ENB, NG, PG, Z, nd, nr. Routing A, EN or ENB alone was infeasible too, which led to finding L6. With L6 fixed, the build still stops after four widenings (6 min 17 s, same conflict), and A, EN and ENB are each still infeasible alone. A search for the least set of spacing constraints behind A alone named the poly rows under and over the diffusion, which cannot pass the 0.74 um NMOS and 1.12 um PMOS output gates (the NG gate reaches down to 0.52 um, 0.17 um from the lower row), and the PG straps at the right end, which close the Metal1 ways out of the far A gate. A probe that let a net with several gate columns take a pad beside each of them made EN and ENB routable alone, but not A, and it changed the routing of nq_tinv_1 and failed two tests, so it was not kept. A netlist with both output devices folded into two fingers of the predrivers' widths (0.64 and 0.42 um), which keeps the poly rows clear, stopped in placement at FEASIBLE within the work limit (40 s), the size at which finding 10 expects placement by channel-connected groups. These probes are not kept in the repository. nq_tbufq_2 therefore waits on routing of cells of this size, the same weakness as finding L5.
