@@ -27,32 +27,29 @@ def kit():
     return load_rules(), load_template()
 
 
+def synthesised(kit, name):
+    rules, template = kit
+    return synthesise(read_netlist(CASES / f"{name}.spice", rules, template), rules, template)
+
+
 @pytest.fixture(scope="module")
 def nor2(kit):
-    rules, template = kit
-    circuit = read_netlist(CASES / "nq_nor2_probe.spice", rules, template)
-    return synthesise(circuit, rules, template)
+    return synthesised(kit, "nq_nor2_probe")
 
 
 @pytest.fixture(scope="module")
 def inv3(kit):
-    rules, template = kit
-    circuit = read_netlist(CASES / "nq_inv3_probe.spice", rules, template)
-    return synthesise(circuit, rules, template)
+    return synthesised(kit, "nq_inv3_probe")
 
 
 @pytest.fixture(scope="module")
 def inv2(kit):
-    rules, template = kit
-    circuit = read_netlist(CASES / "nq_inv2_probe.spice", rules, template)
-    return synthesise(circuit, rules, template)
+    return synthesised(kit, "nq_inv2_probe")
 
 
 @pytest.fixture(scope="module")
 def nand2(kit):
-    rules, template = kit
-    circuit = read_netlist(CASES / "nq_nand2_probe.spice", rules, template)
-    return synthesise(circuit, rules, template)
+    return synthesised(kit, "nq_nand2_probe")
 
 
 # -----------------------------------------------------------------------------
