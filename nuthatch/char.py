@@ -456,6 +456,7 @@ def characterise_cell(session, folder, cell, corner, netlist):
         result["arcs"].append({
             "output": arc.output, "related": arc.related, "kind": arc.kind, "edge": arc.output_edge,
             "sense": timing_sense(arc.kind, arc.cases), "side": chosen_key,
+            "when": when(dict(case.side), [pin for pin, _ in case.side]) or None,
             "side_delays_ns": {key: value * 1e9 for key, value in side_delays.items()},
             "delay_ns": [[value * 1e9 for value in row] for row in tables["delay"]],
             "transition_ns": [[value * 1e9 for value in row] for row in tables["transition"]],

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from nuthatch import SynthesisError
 from nuthatch.bench import run_noise
-from nuthatch.char import MODELS, characterise, load_corners
+from nuthatch.char import MODELS, characterise, load_corners, subckt_ports
 from nuthatch.datasheet import layout_svg, markdown_text
 from nuthatch.draw import write_gds
 from nuthatch.lef import write_lef
@@ -22,7 +22,6 @@ from nuthatch.rules import load_rules
 from nuthatch.synth import synthesise
 from nuthatch.template import load_template
 from nuthatch.verilog import model_text
-from nuthatch.char import subckt_ports
 
 
 def partial(path):

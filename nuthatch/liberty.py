@@ -60,15 +60,6 @@ def scalar(kind, value, indent):
     return [f"{pad}{kind} (scalar) {{", f'{pad}  values ("{number(value)}");', f"{pad}}}"]
 
 
-def side_when(side):
-    if side == "none":
-        return None
-    terms = re.findall(r"([A-Za-z_][A-Za-z0-9_]*?)([01])(?=[A-Z_]|$)", side)
-    if "".join(f"{pin}{value}" for pin, value in terms) != side:
-        raise LibertyError(f"side state {side!r} cannot be read")
-    return "&".join(pin if value == "1" else f"!{pin}" for pin, value in terms)
-
-
 # -----------------------------------------------------------------------------
 # Cell
 # -----------------------------------------------------------------------------
@@ -136,10 +127,9 @@ def cell_lines(cell, result, area):
         # energy by related pin and side state, each edge under Liberty's name
         powers = {}
         for arc in arcs:
-            powers.setdefault((arc["related"], arc["side"]), []).append(arc)
-        for (related, side), members in powers.items():
+            powers.setdefault((arc["related"], arc["when"]), []).append(arc)
+        for (related, condition), members in powers.items():
             lines += ["      internal_power () {", f'        related_pin : "{related}";']
-            condition = side_when(side)
             if condition:
                 lines.append(f'        when : "{condition}";')
             for arc in sorted(members, key=lambda arc: arc["edge"], reverse=True):

@@ -10,7 +10,7 @@ import pytest
 from nuthatch.char import (START_S, CharacterisationError, Corner, Session, bench_text, characterise, energy_figure,
                            load_corners, subckt_ports, timing_figures)
 from nuthatch.libread import LibraryError, read_library
-from nuthatch.liberty import LibertyError, lef_area, liberty_text, side_when
+from nuthatch.liberty import LibertyError, lef_area, liberty_text
 from nuthatch.logic import Case, load_cells, read_cell
 from nuthatch.measure import MeasureError, Waveform
 from nuthatch.verilog import ModelError, model_text
@@ -107,20 +107,13 @@ def test_inverter_characterised(tmp_path):
         assert all(row == sorted(row) for row in arc["delay_ns"])
     assert 0.5e-3 < result["capacitance_pf"]["A"]["rise"] < 5e-3
     assert all(entry["value"] > 0 for entry in result["leakage_pw"])
+    assert all(arc["when"] is None for arc in result["arcs"])
     assert results["runs"] == 2 + 2 + 2 * 49
 
 
 # -----------------------------------------------------------------------------
 # Liberty and model
 # -----------------------------------------------------------------------------
-
-def test_side_state_names():
-    assert side_when("A0EN1") == "!A&EN"
-    assert side_when("A01S1") == "A0&S"
-    assert side_when("none") is None
-    with pytest.raises(LibertyError):
-        side_when("A2")
-
 
 def test_lef_without_size_fails(tmp_path):
     path = tmp_path / "cell.lef"
