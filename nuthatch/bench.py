@@ -230,6 +230,7 @@ class Instance:
     devices: list
     pins: dict        # the nq cell's pin name to this cell's, with ! for an inverted one
     output: str
+    stage: dict
 
     def net(self, name):
         if name == "VSS":
@@ -238,6 +239,10 @@ class Instance:
 
     def inner(self, name):
         return self.net(name) if name in self.ports else f"x{self.prefix}.{name}".lower()
+
+    def probe(self, device):
+        kind = "pmos" if device.kind == "p" else "nmos"
+        return f"@n.x{self.prefix}.{device.name}.nsg13_lv_{kind}[ids]".lower()
 
 
 def instance(prefix, cell, netlist, pins, inputs):
@@ -248,7 +253,8 @@ def instance(prefix, cell, netlist, pins, inputs):
         raise BenchError(f"{netlist}: {cell} has no port {', '.join(sorted(missing))}")
     check_input_pins(netlist, devices, {mapped[pin] for pin in inputs})
     output = next(name for pin, name in mapped.items() if pin not in inputs)
-    return Instance(prefix, cell, Path(netlist), ports, devices, pins, output)
+    return Instance(prefix, cell, Path(netlist), ports, devices, pins, output,
+                    output_stage(netlist, devices, output))
 
 
 def deck_text(cell, instances, edges, vdd, models, load_ff, stop):
@@ -266,14 +272,12 @@ def deck_text(cell, instances, edges, vdd, models, load_ff, stop):
     lines += [".control", "set num_threads=1"]
     saved = []
     for unit in instances:
-        stage = output_stage(unit.netlist, unit.devices, unit.output)
         vectors += [f"i(vdd_{unit.prefix})", f"v({unit.net(unit.output)})"]
-        for side, kind in (("p", "pmos"), ("n", "nmos")):
-            for device, other in stage[side]:
-                probe = f"@n.x{unit.prefix}.{device.name}.nsg13_lv_{kind}[ids]".lower()
-                saved.append(probe)
-                vectors.append(probe)
-                if other not in ("VSS",) and f"v({unit.inner(other)})" not in vectors:
+        for side in "pn":
+            for device, other in unit.stage[side]:
+                saved.append(unit.probe(device))
+                vectors.append(unit.probe(device))
+                if other != "VSS" and f"v({unit.inner(other)})" not in vectors:
                     vectors.append(f"v({unit.inner(other)})")
     lines += [f"save all {' '.join(saved)}",
               f"tran 1p {stop:.4g} 0 5p",
@@ -325,9 +329,8 @@ def run_noise(cell, netlist, kit_netlist, folder, vdd, models):
         raise BenchError(f"the transient ended at {waves[vectors[0]].times[-1]:.4g} s of {stop:.4g} s")
     results = {}
     for unit in instances:
-        stage = output_stage(unit.netlist, unit.devices, unit.output)
-        currents = {device.name: waves[f"@n.x{unit.prefix}.{device.name}.nsg13_lv_{'pmos' if side == 'p' else 'nmos'}[ids]".lower()]
-                    for side in "pn" for device, _ in stage[side]}
+        stage = unit.stage
+        currents = {device.name: waves[unit.probe(device)] for side in "pn" for device, _ in stage[side]}
         voltages = {unit.output: waves[f"v({unit.net(unit.output)})"]}
         for side in "pn":
             for _, other in stage[side]:
