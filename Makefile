@@ -6,6 +6,8 @@ CELLS   = nq_tinv_1
 CORNERS = typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 KITCELLS = sg13g2_einvn_2
 TYPICAL = typ_1p20V_25C
+PROBES  = nq_aoi21_probe nq_inv2_probe nq_inv3_probe nq_nand2_probe nq_nor2_probe \
+          nq_nand3_probe nq_oai21_probe nq_xor2_probe nq_tinv2_probe nq_mux2i_probe
 
 PYTHON3 ?= python3
 VENV     = .venv
@@ -20,11 +22,13 @@ LIB       = $(CORNERS:%=build/lib/nq_%.lib)
 VERILOG   = $(CELLS:%=build/verilog/%.v)
 NOISE     = $(CELLS:%=build/noise/%.json)
 DOC       = $(CELLS:%=build/doc/%.md)
+PROBE_GDS = $(PROBES:%=build/probes/gds/%.gds)
+PROBE_LEF = $(PROBES:%=build/probes/lef/%.lef)
 
 # Corners are characterised side by side, one ngspice process each.
 MAKEFLAGS += --jobs=$(shell nproc) --output-sync=target
 
-.PHONY: all layout views test benchmark clean
+.PHONY: all layout probes views test benchmark clean
 
 all: layout $(LIB) $(VERILOG) $(NOISE) $(DOC) $(KITCELLS:%=build/extracted/%.spice)
 
@@ -50,6 +54,20 @@ build/gds/%.gds build/lef/%.lef: spice/%.spice $(SOURCES) | $(READY)
 # beside, because signoff extract shares its work folder
 $(EXTRACTED) $(KITCELLS:%=build/extracted/%.spice) &: $(GDS) $(CELLS:%=spice/%.spice)
 	signoff extract signoff/nq.toml $(CELLS) $(KITCELLS)
+
+# -----------------------------------------------------------------------------
+# Probe cells of the layout engine
+# -----------------------------------------------------------------------------
+
+# Old views are removed first, so a probe that no longer routes is judged
+# missing rather than by its last layout.
+build/probes/gds/%.gds build/probes/lef/%.lef: tests/cases/layout/%.spice $(SOURCES) | $(READY)
+	rm -f build/probes/gds/$*.gds build/probes/lef/$*.lef
+	$(PYTHON) -m nuthatch build $< --out build/probes
+
+# A probe that fails to route has no GDS, so signoff/probes.toml fails it.
+probes:
+	-$(MAKE) --keep-going $(PROBE_GDS) $(PROBE_LEF)
 
 # -----------------------------------------------------------------------------
 # Characterisation and models
@@ -80,10 +98,11 @@ views: $(LEF) $(LIB) $(VERILOG) $(DOC)
 
 # The pending list is printed whatever the verdict, because a failed run is
 # read against it.
-test: all
+test: all probes
 	@status=0; \
 	$(PYTHON) -m pytest || status=1; \
 	signoff run signoff/nq.toml || status=1; \
+	signoff run signoff/probes.toml --only drc,lvs,lef || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

@@ -132,7 +132,7 @@ A later reading of the plan raised one case, which held for the plan as it stood
 3. Rule-table fault
 ===================
 
-The planted fault lowers Gat.b in the rule table from 0.18 um to 0.175 um. Gat.b sets a drawn distance in nq_tinv_1. The pads of ENB and A and the stub of ENB stand exactly 0.18 um from the end of the N gate of EN, and the A pad as far from the ENB poly above it, which ``test_fault_rule_sets_a_drawn_space`` measures in the GDS. In the patched copy those four spaces are drawn at 0.175 um, and the kit's DRC reports four Gat.b errors. ``signoff``'s faults check does not credit the catch, because it names the failing DRC item nq_tinv_1/Gat.b and the passing one nq_tinv_1, so the fault stands in signoff/pending with a tool: reason, and ``test_rule_spacing_fault_draws_below_gat_b`` builds the patched copy and checks the space against the kit's Gat.b.
+The planted fault lowers Gat.b in the rule table from 0.18 um to 0.175 um. Gat.b sets a drawn distance in nq_tinv_1: the A pad and the ENB pad stand exactly 0.18 um from the gates to their right, which ``test_fault_rule_sets_a_drawn_space`` measures in the GDS. In the patched copy the router draws four spaces around the split EN/ENB column at 0.175 um (those two, the EN pad beside its own gate and the EN poly under the ENB pad), and the kit's DRC reports Gat.b. ``signoff``'s faults check does not credit the catch, because it names the failing DRC item nq_tinv_1/Gat.b and the passing one nq_tinv_1, so the fault stands in signoff/pending with a tool: reason, and ``test_rule_spacing_fault_draws_below_gat_b`` builds the patched copy and checks the four spaces against the kit's Gat.b.
 
 4. Layout path
 ==============
@@ -163,12 +163,12 @@ The table below lists each fault that the review of the layout path showed, with
      - Two shapes that share only an edge were taken as joined. On a two-input NOR two poly stubs met along 0.02 um (Gat.a at 0.885, 1.69), and on a two-input NAND a strap met a pin along 0.095 um (M1.a at 0.855, 2.197).
      - blocker
      - Shapes that meet along an edge shorter than the least width are never used together, except a pad flush beside its own gate, which takes its stub as well.
-     - ``test_drawn_gate_is_clean`` on the NAND, NOR and three-finger inverter cases; ``signoff`` drc on nq_tinv_1.
+     - ``test_drawn_cell_is_clean`` on the NAND, the NOR and nq_tinv_1, ``test_probe_invariants`` on every probe; ``signoff`` drc on nq_tinv_1 and the probes.
    * - L2
      - A VSS contact cut down to its one kept cut still ended at y 1.03 um in the 0.74 um N band, 0.15 um from a track 3 wire, so no wire could pass it. An and-or-invert cell stayed infeasible at 8 sites.
      - major
      - A rail contact's cuts start Cnt.c from the band edge on the rail side, so the kept cut ends at y 0.98 um.
-     - ``test_aoi21_routes``, which still fails and stands in signoff/pending.
+     - ``test_aoi21_probe_at_kit_width``, which passes since the router of section 6.
    * - L3
      - The fingers of one device could change places, so a widening tied to two fingers of a three-finger inverter was dodged by swapping them.
      - major
@@ -188,14 +188,14 @@ The table below lists each fault that the review of the layout path showed, with
      - Placement kept a pad clear of the gates of other nets only. Two inverters that share an input put the A pad flush beside one gate and 0.08 um from the other, where the stub joining them leaves a notch, so the router refused the pad and A could not route.
      - major
      - A pad stands on a gate of its own net, flush beside it, or a poly space clear of it, as for any other gate.
-     - ``test_pad_beside_a_second_gate_of_its_net`` and ``test_drawn_gate_is_clean`` on tests/cases/layout/nq_inv2_probe.spice. nq_tinv_1's GDS and LEF are unchanged.
+     - ``test_probe_invariants`` and the probes' drc and lvs on tests/cases/layout/nq_inv2_probe.spice, now that pads are chosen by the router (section 6).
 
 One cut in place of two adds about 8.5 ohm on a 0.74 um device (17 ohm a cut in the kit's typical extraction rules). A probe deck of nq_tinv_1 at 10 fF with one cut on all four output-path contacts, which is not kept in the repository, moved the typical delays by under 0.3 ps, so the change was kept. The Liberty of nq_tinv_1 will be characterised on the extracted netlist, which holds the cuts as drawn.
 
 4.2 Why the packed tri-state inverter could not route
 -----------------------------------------------------
 
-The placement of the first model put nq_tinv_1 in 4 sites, with the P gate of ENB and the N gate of EN in one column between the A gate at 0.31 um and the EN gate at 0.51 um. A pad on the ENB gate overlaps the end of the EN gate below it, and a pad beside it lies within Gat.b of a neighbouring gate, so ENB had no pad. The input pins were also blocked, because a strap beside a Metal2 track column left no room for a pin. Modelling the pad row and the input pin crossings in placement removes both causes, and nq_tinv_1 routes at 6 sites.
+The placement of the first model put nq_tinv_1 in 4 sites, with the P gate of ENB and the N gate of EN in one column between the A gate at 0.31 um and the EN gate at 0.51 um. A pad on the ENB gate overlaps the end of the EN gate below it, and a pad beside it lies within Gat.b of a neighbouring gate, so ENB had no pad. The input pins were also blocked, because a strap beside a Metal2 track column left no room for a pin. Modelling the pad row and the input pin crossings in placement removes both causes, and nq_tinv_1 routes at 6 sites. Section 6 replaced that model, and with the room that a split column keeps (finding 31) nq_tinv_1 routes at its first placement, in 5 sites.
 
 5. Noise bench and the first nq_tbufq_2
 =======================================
@@ -241,3 +241,90 @@ spice/nq_tbufq_2.spice drives a 1.12 um output PMOS from a NAND of A and EN and 
      - 1.06
 
 Synthesis of the 12 devices found no layout. ``python -m nuthatch build spice/nq_tbufq_2.spice`` placed them in 10 sites with three columns whose P and N gates belong to different nets, and stopped after four widenings in 5 min 52 s with the conflict A, EN, ENB, NG, PG, Z, nd, nr. Routing A, EN or ENB alone was infeasible too, which led to finding L6. With L6 fixed, the build still stops after four widenings (6 min 17 s, same conflict), and A, EN and ENB are each still infeasible alone. A search for the least set of spacing constraints behind A alone named the poly rows under and over the diffusion, which cannot pass the 0.74 um NMOS and 1.12 um PMOS output gates (the NG gate reaches down to 0.52 um, 0.17 um from the lower row), and the PG straps at the right end, which close the Metal1 ways out of the far A gate. A probe that let a net with several gate columns take a pad beside each of them made EN and ENB routable alone, but not A, and it changed the routing of nq_tinv_1 and failed two tests, so it was not kept. A netlist with both output devices folded into two fingers of the predrivers' widths (0.64 and 0.42 um), which keeps the poly rows clear, stopped in placement at FEASIBLE within the work limit (40 s), the size at which finding 10 expects placement by channel-connected groups. These probes are not kept in the repository. nq_tbufq_2 therefore waits on routing of cells of this size, the same weakness as finding L5.
+
+6. Routing that chooses pads and pins
+=====================================
+
+Placement now orders the fingers and fixes the gate and contact columns only. Routing decides every pad, stub, extra contact cut, Metal1 wire and pin on a grid of GatPoly and Metal1 nodes. The grid has its own module (nuthatch/graph.py), the spacing table of node pairs another (nuthatch/spacing.py) and the CP-SAT model of net assignment and flow a third (nuthatch/flow.py). Fingers stand toward the rails, and poly rows are laid both at the pitch of the contact row and at Gat.d from each diffusion edge, so that a pad may stand anywhere in the gap that the fingers leave.
+
+The table below lists the findings of the probes of the earlier layout path (18 to 22), of the review of the rewritten plan (23 to 27) and of the review of the finger position (28 to 31), each with the fix as built and the test or run that covers it. The figures of the probe cells come from ``tests/benchmark_synthesis.py`` run on this change, and the drc and lvs results from ``signoff run signoff/probes.toml --only drc,lvs,lef``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - One pad was fixed for each gate net, so every other gate column of the net had to reach it in poly, and the poly rows under and over the diffusion cannot pass a 0.74 um N or 1.12 um P gate.
+     - blocker
+     - A pad may stand on any poly node of the gap or of a track where its poly keeps Gat.d and its cut Cnt.e from the diffusion. A net may use several and join them in Metal1.
+     - ``test_split_column_routed_to_two_nets`` on nq_tinv_1, ``test_probe_invariants`` and the probes' drc and lvs. nq_tbufq_2 is built with the next issue.
+   * - 19
+     - Pins were via patches on crossings reserved by placement, and any two input pins of the and-or-invert made it infeasible at 5 sites.
+     - blocker
+     - A pin is a node at each crossing of a signal track and a Metal2 column, in both orientations of the Via1 landing, and the flow of each port ends at exactly one of them.
+     - ``test_pins_chosen_at_crossings``; ``test_aoi21_probe_at_kit_width`` (5 sites).
+   * - 20
+     - The pad's Metal1 (0.26 by 0.16 um) needed a wire for M1.d, which crowded the tracks of the nets joining N and P diffusion.
+     - major
+     - A tall pad (0.26 by 0.35 um) meets M1.d alone. The same pad turned on its side (0.35 by 0.26 um) was added, because the tall one blocks both neighbouring tracks at a track height. The short pad takes the rest of its area from the items that touch it, the largest on each side counting.
+     - ``check_metal_area`` in ``test_drawn_cell_is_clean`` and ``test_probe_invariants``; the probes' drc.
+   * - 21
+     - The N and P stubs of a split column ran 0.10 um apart.
+     - major
+     - Each gate ends Gat.c past its finger, and a reach edge joins each end to the nearest poly row beyond it, so the two stubs of a split column stop at their own fingers.
+     - ``test_split_column_routed_to_two_nets`` (EN and ENB of nq_tinv_1).
+   * - 22
+     - A routing that ended FEASIBLE at its work limit stopped the synthesis.
+     - major
+     - The first solve has no objective. The shortening solve starts from it and replaces it only when OPTIMAL.
+     - ``test_shortening_falls_back_when_not_optimal``.
+   * - 23
+     - Close nodes of one net had to be joined by an edge, which barred straight wires across merged columns 0.095 um apart.
+     - blocker
+     - A close pair of one net is legal only when a straight run, an L through the corner node, or one or two items covering the gap between them are used. Each such fill is one literal, shared by every pair that it serves.
+     - ``test_neighbour_nodes_fill_with_their_wire``, ``test_straight_fill_lies_between_pair`` and ``test_gate_end_notch_has_no_fill`` in tests/test_route.py; the two-input probes routed.
+   * - 24
+     - A node given to a net that no flow passes through would be drawn as a piece under M1.d or Gat.e.
+     - major
+     - Before drawing, only items joined to a terminal of their net are kept.
+     - ``test_islands_dropped``; ``check_metal_area`` and ``check_poly_area`` on every routed probe.
+   * - 25
+     - A cut in the model that orders the channel-connected groups cannot change a group's own order.
+     - major
+     - Not built here. The cut goes with the placement loop of the next issue, and the row stands in signoff/pending as brief:placement_cut.
+     - The placement loop's tests when they land.
+   * - 26
+     - 180 units of solver work is not 3 minutes, and a core reduction cost one solve a net at every widening.
+     - major
+     - Each cell has a ledger of 60 units over every solve. A core is reduced on the model without net boxes, one net alone first.
+     - ``test_spent_ledger_names_the_core``, ``test_spent_ledger_before_any_core``, ``test_ledger_counts_every_solve``; ``make benchmark``.
+   * - 27
+     - A wire of another net 0.36 um from a pin column passed the table and stood 0.135 um from the pin's landing.
+     - major
+     - A pin enters the spacing table at the size of its landing, and no column merge moves a Metal2 column.
+     - ``test_pin_landing_decides_space`` and ``test_pin_close_where_wire_is_clear``; the probes' drc.
+   * - 28
+     - Every finger stood against the gap, which then held one pad row whatever the widths.
+     - major
+     - Fingers stand toward the rails, and the rows of the gap include those at Gat.d from each diffusion edge.
+     - ``test_full_band_bars_node_beside_narrow_finger``; the probe cells routed. nq_tbufq_2 is built with the next issue.
+   * - 29
+     - At the rail side the rule-table fault could pass kit DRC, with a false patch comment.
+     - major
+     - The rebuilt nq_tinv_1 draws Gat.b at its minimum (section 3), and the patch comment says where.
+     - ``test_fault_rule_sets_a_drawn_space`` and ``test_rule_spacing_fault_draws_below_gat_b``.
+   * - 30
+     - At the rail side every gate end stood 0.03 um from the poly row under or over the diffusion.
+     - major
+     - N Activ starts at 0.71 um and P Activ ends at 3.07 um, and fingers too wide for that (N over 0.73 um, P over 1.01 um) sit at the rail side.
+     - ``test_narrow_fingers_clear_outer_rows``, ``test_finger_moves_to_rail_side`` and ``test_under_row_passes_narrow_gate_end``.
+   * - 31
+     - Room reserved for pads beside a split column of narrow fingers was not a lower bound.
+     - minor
+     - Placement keeps the pad pitch over the pad heights that its narrowest fingers leave. A P and an N gate of different nets either share a column or stand a poly pitch apart, and a shared column whose fingers leave less than 0.92 um between them (two pads at Gat.d and Cnt.e from the diffusion, Gat.b apart) keeps its neighbours 0.61 um away on both sides, for a pad flush beside it. nq_tinv_1 now routes at its first placement, in 5 sites where the earlier path took 6.
+     - ``test_split_column_of_narrow_fingers_at_least_width``.

@@ -33,7 +33,7 @@ def build(netlist, out, rules, template):
     circuit = read_netlist(netlist, rules, template)
     if circuit.name != netlist.stem:
         raise SynthesisError(f"{netlist}: .subckt {circuit.name} does not match the file name")
-    routing = synthesise(circuit, rules, template)
+    routing = synthesise(circuit, rules, template, log=lambda line: print(f"{circuit.name}: {line}", flush=True))
 
     # Both views go to hidden names first and are renamed only once both are
     # whole, so a failed build never leaves a view that make takes as current.

@@ -5,6 +5,7 @@
 from dataclasses import dataclass
 
 from nuthatch.place import internal_nets, pitches
+from nuthatch.template import finger_span
 
 
 @dataclass(frozen=True)
@@ -86,11 +87,7 @@ def fixed_shapes(placement):
                         placement.width, template.height + template.rail_width // 2)}
 
     def band(kind, width):
-        if kind == "n":
-            top = template.n_band[1]
-            return top - width, top
-        bottom = template.p_band[0]
-        return bottom, bottom + width
+        return finger_span(rules, template, kind, width)
 
     internal = internal_nets(circuit)
     activ, contacts, columns = [], [], []

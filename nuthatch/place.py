@@ -8,6 +8,7 @@ from ortools.sat.python import cp_model
 
 from nuthatch import SynthesisError
 from nuthatch.solver import PLACE_WORK, solve
+from nuthatch.template import finger_span
 
 UNIT = 5
 
@@ -41,7 +42,7 @@ class Placement:
     rows: dict
     shared: dict
     widened: dict = field(default_factory=dict)
-    pads: dict = field(default_factory=dict)
+    work: float = 0.0
 
     @property
     def width(self):
@@ -89,136 +90,78 @@ def internal_nets(circuit):
 
 
 # -----------------------------------------------------------------------------
-# Poly contact row
+# Room for pads
 # -----------------------------------------------------------------------------
 
-def pad_offsets(rules):
-    """Pad centres relative to their gate: on it, flush beside it, or one poly space away."""
+def pad_heights(circuit, rules, template):
+    """Signal tracks where a poly pad's cut keeps Cnt.e from the narrowest
+    finger of each row, which no placement can improve on."""
+    half = rules.nm("Cnt.a") // 2 + rules.nm("Cnt.e")
+    n_top = min(finger_span(rules, template, "n", f.w)[1] for f in circuit.fingers if f.kind == "n")
+    p_bottom = max(finger_span(rules, template, "p", f.w)[0] for f in circuit.fingers if f.kind == "p")
+    low, high = template.signal_tracks
+    tracks = [template.track_pitch * j for j in range(low, high + 1)]
+    return [y for y in tracks if n_top + half <= y <= p_bottom - half]
+
+
+def pad_room(circuit, rules, template, pitch):
+    """Least cell width in nm that holds a pad for every gate net.
+
+    Pads at one height keep the pad pitch, so the bound spreads the pads over
+    every height that some finger leaves free and asks for nothing more."""
+    heights = max(1, len(pad_heights(circuit, rules, template)))
+    pad = rules.nm("Cnt.a") + 2 * rules.nm("Cnt.d")
+    pad_pitch = pad + rules.nm("Gat.b")
+    across = -(-len(circuit.gate_nets) // heights)
+    return (across - 1) * pad_pitch + pad + 2 * pitch["edge"]
+
+
+def split_room(model, circuit, rules, template, rows, slot_of, position, gate_net):
+    """A P and an N gate of different nets in one column form a split column;
+    gates of the two rows are otherwise a poly pitch apart, so that no
+    near miss of a column escapes the rule. Unless the fingers of a split
+    column leave room for both pads over it at two heights, the gates on
+    either side stand far enough for a pad flush beside the column."""
     gate_half = rules.nm("Gat.a") // 2
     pad_half = rules.nm("Cnt.a") // 2 + rules.nm("Cnt.d")
-    flush = pad_half + gate_half
-    return (0, flush, -flush, flush + rules.nm("Gat.b"), -flush - rules.nm("Gat.b"))
+    lift = max(rules.nm("Gat.d") + pad_half, rules.nm("Cnt.e") + rules.nm("Cnt.a") // 2)
+    reach = (2 * pad_half + gate_half + rules.nm("Gat.b") + gate_half) // UNIT
+    apart = (rules.nm("Gat.a") + rules.nm("Gat.b")) // UNIT
+    both = (2 * lift + 2 * pad_half + rules.nm("Gat.b")) // UNIT
+    p_count, n_count = len(rows["p"]), len(rows["n"])
+    p_bottom = {s: sum(finger_span(rules, template, "p", finger.w)[0] // UNIT * slot_of["p", f, s]
+                       for f, finger in enumerate(rows["p"])) for s in range(p_count)}
+    n_top = {t: sum(finger_span(rules, template, "n", finger.w)[1] // UNIT * slot_of["n", f, t]
+                    for f, finger in enumerate(rows["n"])) for t in range(n_count)}
+
+    def room(kind, slot, count, side):
+        """Literal that the neighbour of a slot on one side is a pad's reach away."""
+        flag = model.NewBoolVar(f"room_{kind}{slot}_{side}")
+        other = slot + side
+        if 0 <= other < count:
+            model.Add(side * (position[kind, other] - position[kind, slot]) >= reach).OnlyEnforceIf(flag)
+        return flag
+
+    for s in range(p_count):
+        for t in range(n_count):
+            close, left, right = (model.NewBoolVar(f"split_{s}_{t}_{name}") for name in ("close", "left", "right"))
+            model.AddBoolOr([close, left, right])
+            model.Add(position["p", s] == position["n", t]).OnlyEnforceIf(close)
+            model.Add(position["p", s] + apart <= position["n", t]).OnlyEnforceIf(left)
+            model.Add(position["n", t] + apart <= position["p", s]).OnlyEnforceIf(right)
+            differ = model.NewBoolVar(f"split_{s}_{t}_differ")
+            for net in circuit.gate_nets:
+                model.Add(gate_net["p", s, net] - gate_net["n", t, net] <= differ)
+            narrow = model.NewBoolVar(f"split_{s}_{t}_narrow")
+            model.Add(p_bottom[s] - n_top[t] >= both).OnlyEnforceIf(narrow)
+            sides = [room("p", s, p_count, -1), room("n", t, n_count, -1),
+                     room("p", s, p_count, 1), room("n", t, n_count, 1)]
+            model.AddBoolAnd(sides).OnlyEnforceIf([close, differ, narrow.Not()])
 
 
-def either_side(model, a, b, distance, name):
-    """a and b at least distance apart, in either order."""
-    below = model.NewBoolVar(f"{name}_below")
-    model.Add(a + distance <= b).OnlyEnforceIf(below)
-    model.Add(b + distance <= a).OnlyEnforceIf(below.Not())
-    return below
-
-
-def contact_row(model, circuit, rules, template, rows, position, gate_net, left_net, right_net, share,
-                sites, site_units, limit, pitch):
-    """One pad a gate net, clear of other gates and pads, a strap passage for
-    every net that joins N and P diffusion, and a pin crossing for every input.
-    Returns the pads and the summed span of the nets."""
-    gate_half = rules.nm("Gat.a") // 2
-    pad_half = rules.nm("Cnt.a") // 2 + rules.nm("Cnt.d")
-    pad_metal_half = rules.nm("Cnt.a") // 2 + rules.nm("M1.c1")
-    clear_gate = (pad_half + rules.nm("Gat.b") + gate_half) // UNIT
-    pad_pitch = (2 * pad_half + rules.nm("Gat.b")) // UNIT
-    clear_strap = (pad_metal_half + rules.nm("M1.b") + rules.nm("M1.a") // 2) // UNIT
-    edge = (pad_half + ceil_to(rules.nm("Gat.b") / 2)) // UNIT
+def net_spans(model, circuit, rows, position, gate_net, left_net, right_net, limit, pitch):
+    """Summed span of every signal net over its contacts and gates."""
     offset = pitch["contact_offset"] // UNIT
-
-    pads = {}
-    for net in circuit.gate_nets:
-        pad = model.NewIntVar(edge, limit, f"pad_{net}")
-        model.Add(pad + edge <= site_units * sites)
-        pads[net] = pad
-        choices = []
-        for kind, fingers in rows.items():
-            for s in range(len(fingers)):
-                own = model.NewBoolVar(f"own_{net}_{kind}{s}")
-                model.Add(gate_net[kind, s, net] == 1).OnlyEnforceIf(own)
-                model.Add(gate_net[kind, s, net] == 0).OnlyEnforceIf(own.Not())
-                for step in pad_offsets(rules):
-                    choice = model.NewBoolVar(f"padat_{net}_{kind}{s}_{step}")
-                    model.AddImplication(choice, own)
-                    model.Add(pad == position[kind, s] + step // UNIT).OnlyEnforceIf(choice)
-                    choices.append(choice)
-                # Another gate of the same net takes the pad only on it or
-                # flush beside it; anywhere closer than a poly space the
-                # stub joining them would leave a notch.
-                left = model.NewBoolVar(f"padleft_{net}_{kind}{s}")
-                right = model.NewBoolVar(f"padright_{net}_{kind}{s}")
-                model.Add(pad + clear_gate <= position[kind, s]).OnlyEnforceIf(left)
-                model.Add(position[kind, s] + clear_gate <= pad).OnlyEnforceIf(right)
-                touching = []
-                for step in pad_offsets(rules)[:3]:
-                    near = model.NewBoolVar(f"padnear_{net}_{kind}{s}_{step}")
-                    model.AddImplication(near, own)
-                    model.Add(pad == position[kind, s] + step // UNIT).OnlyEnforceIf(near)
-                    touching.append(near)
-                model.AddBoolOr([left, right] + touching)
-        model.AddBoolOr(choices)
-
-    # pads of two nets
-    nets = sorted(pads)
-    for i, first in enumerate(nets):
-        for second in nets[i + 1:]:
-            either_side(model, pads[first], pads[second], pad_pitch, f"padpad_{first}_{second}")
-
-    # Strap passages: each net that joins N and P diffusion runs Metal1 between
-    # one contact in each row, and no pad of another net may stand in its way.
-    joined = set(circuit.graphs["n"].nodes) & set(circuit.graphs["p"].nodes)
-    passages = {}
-    for net in sorted(joined - set(circuit.rails)):
-        ends = []
-        for kind, fingers in rows.items():
-            end = model.NewIntVar(0, limit, f"passage_{net}_{kind}")
-            choices = []
-            for s in range(len(fingers)):
-                for has_net, step, side in ((right_net[kind, s, net], offset, "right"),
-                                            (left_net[kind, s, net], -offset, "left")):
-                    choice = model.NewBoolVar(f"passage_{net}_{kind}{s}_{side}")
-                    model.Add(has_net == 1).OnlyEnforceIf(choice)
-                    if side == "left" and s > 0:
-                        model.Add(share[kind, s - 1] == 0).OnlyEnforceIf(choice)
-                    model.Add(end == position[kind, s] + step).OnlyEnforceIf(choice)
-                    choices.append(choice)
-            model.AddBoolOr(choices)
-            ends.append(end)
-        low = model.NewIntVar(0, limit, f"passage_{net}_low")
-        high = model.NewIntVar(0, limit, f"passage_{net}_high")
-        model.AddMinEquality(low, ends)
-        model.AddMaxEquality(high, ends)
-        passages[net] = (low, high)
-        for other in nets:
-            if other == net:
-                continue
-            left = model.NewBoolVar(f"passage_{net}_{other}_left")
-            model.Add(pads[other] + clear_strap <= low).OnlyEnforceIf(left)
-            model.Add(high + clear_strap <= pads[other]).OnlyEnforceIf(left.Not())
-
-    # Input pins: each input that reaches only gates gets a Metal2 crossing
-    # on the pad row within half a site of its pad, clear of other pads and
-    # of the passages of other nets.
-    pin_half = (rules.nm("V1.a") // 2 + rules.nm("V1.c1"))
-    clear_pin_pad = (pin_half + rules.nm("M1.b") + pad_metal_half) // UNIT
-    clear_pin_wire = (pin_half + rules.nm("M1.b") + rules.nm("M1.a") // 2) // UNIT
-    site = template.site // UNIT
-    diffusion_nets = set(circuit.graphs["n"].nodes) | set(circuit.graphs["p"].nodes)
-    for net in circuit.signal_ports:
-        if net not in pads or net in diffusion_nets:
-            continue
-        column = model.NewIntVar(1, limit // site + 1, f"pin_{net}_column")
-        model.Add(column <= sites - 1)
-        pin = model.NewIntVar(0, limit, f"pin_{net}")
-        model.Add(pin == site * column)
-        model.Add(pin - pads[net] <= site // 2)
-        model.Add(pads[net] - pin <= site // 2)
-        for other in nets:
-            if other != net:
-                either_side(model, pin, pads[other], clear_pin_pad, f"pinpad_{net}_{other}")
-        for other, (low, high) in passages.items():
-            if other != net:
-                left = model.NewBoolVar(f"pinpassage_{net}_{other}_left")
-                model.Add(pin + clear_pin_wire <= low).OnlyEnforceIf(left)
-                model.Add(high + clear_pin_wire <= pin).OnlyEnforceIf(left.Not())
-
-    # net spans over contacts, gates and pads
     spans = []
     for net in sorted(set(circuit.nets) - set(circuit.rails)):
         low = model.NewIntVar(0, limit, f"span_{net}_low")
@@ -229,9 +172,6 @@ def contact_row(model, circuit, rules, template, rows, position, gate_net, left_
                 points.append((left_net[kind, s, net], position[kind, s] - offset))
                 points.append((right_net[kind, s, net], position[kind, s] + offset))
                 points.append((gate_net[kind, s, net], position[kind, s]))
-        if net in pads:
-            model.Add(low <= pads[net])
-            model.Add(high >= pads[net])
         for number, (present, x) in enumerate(points):
             flag = model.NewBoolVar(f"span_{net}_{number}")
             model.Add(present >= 1).OnlyEnforceIf(flag)
@@ -239,14 +179,14 @@ def contact_row(model, circuit, rules, template, rows, position, gate_net, left_
             model.Add(low <= x).OnlyEnforceIf(flag)
             model.Add(high >= x).OnlyEnforceIf(flag)
         spans.append(high - low)
-    return pads, sum(spans)
+    return sum(spans)
 
 
 # -----------------------------------------------------------------------------
 # Model
 # -----------------------------------------------------------------------------
 
-def place(circuit, rules, template, widened=None):
+def place(circuit, rules, template, widened=None, ledger=None):
     widened = dict(widened or {})
     pair_widening = {(key[1], key[2], key[3]): amount for key, amount in widened.items() if key[0] == "pair"}
     end_widening = {(key[1], key[2], key[3]): amount for key, amount in widened.items() if key[0] == "end"}
@@ -375,9 +315,11 @@ def place(circuit, rules, template, widened=None):
     for t in range(len(rows["n"])):
         model.AddAtMostOne(aligned[s, t] for s in range(len(rows["p"])))
 
-    # poly contact row
-    pads, spans = contact_row(model, circuit, rules, template, rows, position, gate_net, left_net, right_net, share,
-                       sites, site_units, limit, pitch)
+    split_room(model, circuit, rules, template, rows, slot_of, position, gate_net)
+
+    # room for the pads, which routing places
+    model.Add(site_units * sites >= ceil_to(pad_room(circuit, rules, template, pitch)) // UNIT)
+    spans = net_spans(model, circuit, rows, position, gate_net, left_net, right_net, limit, pitch)
 
     # objective: sites, then unshared columns, then net spans, then breaks
     unshared = len(rows["p"]) + len(rows["n"]) - 2 * sum(aligned.values())
@@ -388,7 +330,8 @@ def place(circuit, rules, template, widened=None):
     weight_sites = weight_unshared * (len(rows["p"]) + len(rows["n"]) + 1)
     model.Minimize(weight_sites * sites + weight_unshared * unshared + weight_spans * spans + weight_breaks * breaks)
 
-    solver = solve(model, PLACE_WORK, f"{circuit.path}: placement")
+    solver = solve(model, PLACE_WORK, f"{circuit.path}: placement", ledger=ledger)
+    work = solver.deterministic_time
 
     result_rows, result_shared = {}, {}
     for kind, fingers in rows.items():
@@ -401,5 +344,4 @@ def place(circuit, rules, template, widened=None):
             slots.append(Slot(finger, solver.Value(position[kind, s]) * UNIT, left, right))
         result_rows[kind] = slots
         result_shared[kind] = [bool(solver.Value(share[kind, s])) for s in range(len(fingers) - 1)]
-    pad_x = {net: solver.Value(variable) * UNIT for net, variable in pads.items()}
-    return Placement(circuit, rules, template, solver.Value(sites), result_rows, result_shared, widened, pad_x)
+    return Placement(circuit, rules, template, solver.Value(sites), result_rows, result_shared, widened, work)

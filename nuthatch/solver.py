@@ -1,5 +1,5 @@
 # =============================================================================
-# nuthatch/solver.py    CP-SAT settings and result rule
+# nuthatch/solver.py    CP-SAT settings, work ledger and result rule
 # =============================================================================
 
 from ortools.sat.python import cp_model
@@ -10,8 +10,10 @@ SEED = 1
 
 # Work limits are deterministic-time counts, so a result never depends on the
 # load of the machine.
-PLACE_WORK = 20.0
-ROUTE_WORK = 60.0
+PLACE_WORK   = 20.0
+ROUTE_WORK   = 20.0
+SHORTEN_WORK = 5.0
+CELL_WORK    = 60.0
 
 
 class SolverLimit(SynthesisError):
@@ -26,24 +28,55 @@ class Infeasible(SynthesisError):
         self.core = list(core)
 
 
-def solve(model, work, what, assumptions=(), names=None):
+class LedgerSpent(SynthesisError):
+    """A cell used up its work over all its solves."""
+
+
+class Ledger:
+    """Solver work of one cell, counted over every solve of its synthesis."""
+
+    def __init__(self, total=CELL_WORK):
+        self.total = total
+        self.spent = 0.0
+        self.solves = []
+
+    @property
+    def left(self):
+        return max(0.0, self.total - self.spent)
+
+    def charge(self, what, work):
+        self.spent += work
+        self.solves.append((what, work))
+
+
+def solve(model, work, what, ledger=None):
+    """Solve to OPTIMAL or raise. A limit set by the ledger rather than by
+    the model raises LedgerSpent. Infeasibility is proven on the model as
+    given; the caller finds the conflict by solving smaller models, since
+    proofs under assumptions ran to the work limit where the same model
+    with the literals fixed was proven infeasible at once."""
+    limit = work
+    if ledger is not None:
+        if ledger.left <= 0:
+            raise LedgerSpent(f"{what}: the work ledger of {ledger.total:g} is spent")
+        limit = min(work, ledger.left)
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = SEED
-    solver.parameters.max_deterministic_time = work
+    solver.parameters.max_deterministic_time = limit
     solver.parameters.log_search_progress = False
-    model.ClearAssumptions()
-    if assumptions:
-        model.AddAssumptions(list(assumptions))
     status = solver.Solve(model)
+    if ledger is not None:
+        ledger.charge(what, solver.deterministic_time)
     if status == cp_model.OPTIMAL:
         return solver
     if status == cp_model.INFEASIBLE:
-        core = []
-        if assumptions:
-            core = list(solver.SufficientAssumptionsForInfeasibility())
-            if names is not None:
-                core = sorted(names.get(index, index) for index in core)
-        raise Infeasible(f"{what}: proven infeasible", core)
-    raise SolverLimit(f"{what}: {solver.StatusName(status)} after a work limit of {work}"
-                      " (only OPTIMAL gives a layout)")
+        error = Infeasible(f"{what}: proven infeasible")
+    elif limit < work:
+        error = LedgerSpent(f"{what}: {solver.StatusName(status)} when the work ledger of "
+                            f"{ledger.total:g} ran out")
+    else:
+        error = SolverLimit(f"{what}: {solver.StatusName(status)} after a work limit of {limit:g}"
+                            " (only OPTIMAL gives a layout)")
+    error.work = solver.deterministic_time
+    raise error

@@ -85,8 +85,8 @@ def load_template(path=TECH / "sg13g2_9t.toml"):
     if not isinstance(site_name, str) or not site_name:
         raise SynthesisError(f"{path}: row.site_name: {site_name!r} is not a name")
     signal_tracks = get("row", "signal_tracks")
-    if not isinstance(signal_tracks, list) or not all(whole(track) for track in signal_tracks):
-        raise SynthesisError(f"{path}: row.signal_tracks: {signal_tracks!r} is not a list of tracks")
+    if not isinstance(signal_tracks, list) or len(signal_tracks) != 2 or not all(whole(track) for track in signal_tracks):
+        raise SynthesisError(f"{path}: row.signal_tracks: {signal_tracks!r} is not the first and last track")
 
     # layers
     layers = {}
@@ -147,3 +147,34 @@ def check_bands(template, rules):
                         f"limit {gap} nm")
     if problems:
         raise SynthesisError("; ".join(problems))
+
+
+# -----------------------------------------------------------------------------
+# Finger positions
+# -----------------------------------------------------------------------------
+
+def outer_rows(rules, template):
+    """Poly rows under the N diffusion and over the P diffusion, Gat.d clear of the ties."""
+    gate = rules.nm("Gat.a")
+    under_low = template.substrate_tie_activ[1] + rules.nm("Gat.d")
+    over_high = template.well_tie_activ[0] - rules.nm("Gat.d")
+    return {"under": (under_low, under_low + gate), "over": (over_high - gate, over_high)}
+
+
+def finger_span(rules, template, kind, width):
+    """Activ of a finger, toward the rail side of its band.
+
+    A finger stops Gat.b plus Gat.c short of the outer poly row, so that the
+    row passes its gate end. One too wide for that sits at the rail side of
+    the band and blocks the row where it stands."""
+    rows = outer_rows(rules, template)
+    clear = rules.nm("Gat.b") + rules.nm("Gat.c")
+    if kind == "n":
+        low = rows["under"][1] + clear
+        if low + width > template.n_band[1]:
+            low = template.n_band[0]
+        return low, low + width
+    high = rows["over"][0] - clear
+    if high - width < template.p_band[0]:
+        high = template.p_band[1]
+    return high - width, high

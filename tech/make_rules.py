@@ -26,6 +26,7 @@ RULES = [
     ("Gat.b",      f"{VALUES}:drc_rules.Gat_b"),
     ("Gat.c",      f"{VALUES}:drc_rules.Gat_c"),
     ("Gat.d",      f"{VALUES}:drc_rules.Gat_d"),
+    ("Gat.e",      f"{VALUES}:drc_rules.Gat_e"),
     ("Cnt.a",      f"{VALUES}:drc_rules.Cnt_a"),
     ("Cnt.b",      f"{VALUES}:drc_rules.Cnt_b"),
     ("Cnt.c",      f"{VALUES}:drc_rules.Cnt_c"),
@@ -53,8 +54,8 @@ RULES = [
     ("grid",       f"{OFFGRID}:GRID"),
 ]
 
-# M1.d is an area, so its value is in um2 rather than um.
-NOTES = {"M1.d": "area in um2"}
+# M1.d and Gat.e are areas, so their values are in um2 rather than um.
+NOTES = {"M1.d": "area in um2", "Gat.e": "area in um2"}
 
 
 # -----------------------------------------------------------------------------

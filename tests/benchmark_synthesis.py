@@ -4,32 +4,55 @@
 
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from nuthatch import ROOT
+from nuthatch import ROOT, SynthesisError
 from nuthatch.netlist import read_netlist
 from nuthatch.rules import load_rules
-from nuthatch.synth import synthesise
+from nuthatch.solver import Ledger
+from nuthatch.synth import metal_pitch, synthesise
 from nuthatch.template import load_template
 
-CELLS = [ROOT / "spice" / "nq_tinv_1.spice",
-         ROOT / "tests" / "cases" / "layout" / "nq_nand2_probe.spice",
-         ROOT / "tests" / "cases" / "layout" / "nq_nor2_probe.spice"]
+
+def default_cells():
+    with (ROOT / "signoff" / "probes.toml").open("rb") as handle:
+        probes = tomllib.load(handle)["library"]["cells"]
+    return [ROOT / "spice" / "nq_tinv_1.spice"] + [ROOT / "tests" / "cases" / "layout" / f"{name}.spice"
+                                                    for name in probes]
+
+
+def run(path, rules, template):
+    """Synthesise one cell, printing each try as it ends, and return its summary line."""
+    circuit = read_netlist(path, rules, template)
+    ledger = Ledger()
+    start = time.perf_counter()
+    try:
+        routing = synthesise(circuit, rules, template, ledger=ledger,
+                             log=lambda line: print(f"  {circuit.name}: {line}", flush=True))
+        width, tries = f"{routing.placement.sites}", len(routing.history)
+        widenings = sum(routing.placement.widened.values()) // metal_pitch(rules)
+        status = "routed"
+    except SynthesisError as error:
+        width, tries, widenings = "-", "-", "-"
+        status = type(error).__name__
+    seconds = time.perf_counter() - start
+    for what, work in ledger.solves:
+        print(f"  {circuit.name}: solve {what.split(': ', 1)[-1]:<28} work {work:6.2f}")
+    return (f"{circuit.name:<16} {width:>5} {tries:>5} {widenings:>9} {ledger.spent:>6.1f} "
+            f"{seconds:>8.1f}  {status}")
 
 
 def main(paths):
     rules, template = load_rules(), load_template()
-    print(f"{'cell':<16} {'sites':>5} {'widenings':>9} {'route work':>10} {'seconds':>8}")
-    for path in paths:
-        circuit = read_netlist(path, rules, template)
-        start = time.perf_counter()
-        routing = synthesise(circuit, rules, template)
-        seconds = time.perf_counter() - start
-        print(f"{circuit.name:<16} {routing.placement.sites:>5} {len(routing.history):>9} "
-              f"{routing.work:>10.2f} {seconds:>8.1f}")
+    lines = [run(path, rules, template) for path in paths]
+    print()
+    print(f"{'cell':<16} {'sites':>5} {'tries':>5} {'widenings':>9} {'work':>6} {'seconds':>8}  status")
+    for line in lines:
+        print(line)
 
 
 if __name__ == "__main__":
-    main([Path(argument) for argument in sys.argv[1:]] or CELLS)
+    main([Path(argument) for argument in sys.argv[1:]] or default_cells())

@@ -268,6 +268,16 @@ def check_metal_area(path):
             for piece in pieces(metal) if piece.area() < least]
 
 
+def check_poly_area(path):
+    layout, cell = read_cell(path)
+    poly = region(layout, cell, "GatPoly")
+    least = round(RULES.value("Gat.e") * 1e6)
+    if poly.is_empty():
+        return ["no GatPoly"]
+    return [f"GatPoly piece {um(piece.bbox())} covers {piece.area()} nm2, below Gat.e ({least} nm2)"
+            for piece in pieces(poly) if piece.area() < least]
+
+
 def check_spacing(path):
     layout, cell = read_cell(path)
     poly = region(layout, cell, "GatPoly")
@@ -347,7 +357,8 @@ def test_poly_and_metal1_width_and_space(built):
 
 def test_fault_rule_sets_a_drawn_space(built):
     # The planted rule-table fault lowers Gat.b, so Gat.b must be a space
-    # that the cell is actually drawn at (pads beside a gate end).
+    # that the cell is actually drawn at (the A and ENB pads beside the
+    # gates to their right).
     assert least_space(built.gds, "GatPoly") == RULES.nm("Gat.b")
 
 
@@ -377,8 +388,9 @@ def test_rule_spacing_fault_draws_below_gat_b(tmp_path):
     gds = tmp_path / f"{CELL}.gds"
     write_gds(synthesise(circuit, patched, TEMPLATE), gds)
 
+    # the four spaces around the split EN/ENB column that the patch names
     assert least_space(gds, "GatPoly") == RULES.nm("Gat.b") - RULES.nm("grid")
-    assert any("GatPoly closer than Gat.b" in fault for fault in check_spacing(gds))
+    assert len([fault for fault in check_spacing(gds) if "GatPoly closer than Gat.b" in fault]) == 4
 
 
 # -----------------------------------------------------------------------------
@@ -582,6 +594,26 @@ def test_metal_area_check_needs_metal(tmp_path):
     assert check_metal_area(path) == ["no Metal1"]
 
 
+POLY_LEAST  = round(RULES.value("Gat.e") * 1e6)
+POLY_LENGTH = -(-POLY_LEAST // GAT_A // STEP) * STEP
+
+
+def test_poly_area_check_passes_the_least_piece(tmp_path):
+    path = draw(tmp_path / "poly.gds", {"GatPoly": [(0, 0, GAT_A, POLY_LENGTH)]})
+    assert check_poly_area(path) == []
+
+
+def test_poly_area_check_finds_a_short_piece(tmp_path):
+    path = draw(tmp_path / "poly.gds", {"GatPoly": [(0, 0, GAT_A, POLY_LENGTH - STEP)]})
+    faults = check_poly_area(path)
+    assert len(faults) == 1 and "below Gat.e" in faults[0]
+
+
+def test_poly_area_check_needs_poly(tmp_path):
+    path = draw(tmp_path / "poly.gds", {"Activ": [ACTIV]})
+    assert check_poly_area(path) == ["no GatPoly"]
+
+
 @pytest.mark.parametrize("layer, width, space", [("GatPoly", "Gat.a", "Gat.b"), ("Metal1", "M1.a", "M1.b")])
 def test_spacing_check(tmp_path, layer, width, space):
     wide, apart = RULES.nm(width), RULES.nm(space)
@@ -632,6 +664,7 @@ CHECKS = {
     "pins":      lambda path: check_pins(path),
     "width":     lambda path: check_width(path, probe_lef(path.parent / "cell.lef", "0.48")),
     "area":      lambda path: check_metal_area(path),
+    "poly area": lambda path: check_poly_area(path),
     "spacing":   lambda path: check_spacing(path),
     "space":     lambda path: least_space(path, "GatPoly"),
 }

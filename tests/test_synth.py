@@ -7,19 +7,33 @@ import functools
 import pytest
 from ortools.sat.python import cp_model
 
-from nuthatch import ROOT, SynthesisError, cli
+from nuthatch import ROOT, SynthesisError, cli, place as place_module, route as route_module
 from nuthatch.draw import write_gds
 from nuthatch.netlist import read_netlist
 from nuthatch.place import place
-from nuthatch.route import route
+from nuthatch.route import prepare, route, solve_routing
 from nuthatch.rules import load_rules
-from nuthatch.solver import Infeasible, SolverLimit, solve
-from nuthatch.synth import gaps, ranked_gaps, synthesise
+from nuthatch.solver import Infeasible, Ledger, LedgerSpent, SolverLimit, solve
+from nuthatch.synth import Synthesis, gaps, ranked_gaps, synthesise
 from nuthatch.template import load_template
 
-from test_layout import check_gates, check_metal_area, check_pins, check_spacing
+from test_layout import built, check_gates, check_metal_area, check_pins, check_poly_area, check_spacing
 
 CASES = ROOT / "tests" / "cases" / "layout"
+
+# Tri-state inverter with the 0.42 um N and 0.64 um P fingers of the
+# predrivers, whose enable column is split between EN and ENB.
+NARROW = """\
+.subckt nq_narrow_probe Z A EN VDD VSS
+*.PININFO A:I EN:I Z:O VDD:B VSS:B
+XP0 ENB EN VDD VDD sg13_lv_pmos w=0.64u l=0.13u
+XN0 ENB EN VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+XP1 p1 ENB VDD VDD sg13_lv_pmos w=0.64u l=0.13u
+XP2 Z A p1 VDD sg13_lv_pmos w=0.64u l=0.13u
+XN1 n1 EN VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+XN2 Z A n1 VSS sg13_lv_nmos w=0.42u l=0.13u
+.ends nq_narrow_probe
+"""
 
 
 @pytest.fixture(scope="module")
@@ -27,9 +41,14 @@ def kit():
     return load_rules(), load_template()
 
 
+def circuit_of(kit, name):
+    rules, template = kit
+    return read_netlist(CASES / f"{name}.spice", rules, template)
+
+
 def synthesised(kit, name):
     rules, template = kit
-    return synthesise(read_netlist(CASES / f"{name}.spice", rules, template), rules, template)
+    return synthesise(circuit_of(kit, name), rules, template)
 
 
 @pytest.fixture(scope="module")
@@ -38,76 +57,106 @@ def nor2(kit):
 
 
 @pytest.fixture(scope="module")
-def inv3(kit):
-    return synthesised(kit, "nq_inv3_probe")
-
-
-@pytest.fixture(scope="module")
-def inv2(kit):
-    return synthesised(kit, "nq_inv2_probe")
-
-
-@pytest.fixture(scope="module")
 def nand2(kit):
     return synthesised(kit, "nq_nand2_probe")
 
 
-# -----------------------------------------------------------------------------
-# Two-input gates
-# -----------------------------------------------------------------------------
-
-def test_nand2_routes(nand2):
-    assert set(nand2.pins) == {"A", "B", "Y"}
-    assert nand2.placement.sites >= 4
+@pytest.fixture(scope="module")
+def tinv(built):
+    return built.routing
 
 
-def test_nor2_routes(nor2):
-    assert set(nor2.pins) == {"A", "B", "Y"}
-    assert nor2.placement.sites >= 4
-
-
-def test_first_placement_fails_then_routes(kit, inv3):
+@pytest.fixture(scope="module")
+def narrow(kit, tmp_path_factory):
     rules, template = kit
-    first = place(inv3.placement.circuit, rules, template)
+    path = tmp_path_factory.mktemp("narrow") / "nq_narrow_probe.spice"
+    path.write_text(NARROW)
+    return read_netlist(path, rules, template)
+
+
+# -----------------------------------------------------------------------------
+# Routing choices
+# -----------------------------------------------------------------------------
+
+def test_two_input_gates_route(nand2, nor2):
+    for routing in (nand2, nor2):
+        assert set(routing.pins) == {"A", "B", "Y"}
+        assert routing.placement.sites == 4
+
+
+def test_pins_chosen_at_crossings(kit, nor2):
+    rules, template = kit
+    for net, found in nor2.pins.items():
+        assert len(found) == 1, net
+        x, y = found[0].point
+        assert x % template.site == 0 and 0 < x < nor2.placement.width
+        assert y % template.track_pitch == 0
+    assert not hasattr(nor2.placement, "pins") and not hasattr(nor2.placement, "pads")
+
+
+def test_split_column_routed_to_two_nets(tinv):
+    split = [(column.x, column.net) for column in tinv.fixed.gates if len(column.kinds) == 1]
+    columns = {}
+    for x, net in split:
+        columns.setdefault(x, set()).add(net)
+    assert any(len(nets) == 2 for nets in columns.values()), split
+    routed = set(tinv.nets.values())
+    assert {"EN", "ENB"} <= routed
+
+
+def test_split_column_of_narrow_fingers_at_least_width(kit, narrow, monkeypatch):
+    # Beside narrow fingers both pads of a split column stand over the
+    # column, so the room for pads asks for nothing.
+    rules, template = kit
+    placed = place(narrow, rules, template)
+    monkeypatch.setattr(place_module, "pad_room", lambda *arguments: 0)
+    assert place(narrow, rules, template).sites == placed.sites
+
+
+def test_first_placement_fails_then_routes(kit, nand2):
+    rules, template = kit
+    first = place(nand2.placement.circuit, rules, template)
     with pytest.raises(Infeasible):
         route(first)
-    assert inv3.history, "the routed cell took no widening"
-    assert inv3.placement.widened
+    assert nand2.history[0].status == "unroutable"
+    assert nand2.history[-1].status == "routed"
 
 
-def test_pad_beside_a_second_gate_of_its_net(kit, inv2):
-    # The pad once stood 0.08 um from the second A gate, where the stub that
-    # joins them leaves a notch, so A could not route.
+def test_shortening_falls_back_when_not_optimal(nor2, monkeypatch):
+    layout = prepare(nor2.placement)
+    first, _, _ = solve_routing(layout, only=list(layout.nets))
+    monkeypatch.setattr(route_module, "SHORTEN_WORK", 1e-6)
+    nets, _, shortened = solve_routing(layout)
+    assert not shortened
+    assert nets == first
+
+
+def test_islands_dropped(nor2):
+    # every kept item reaches a terminal of its net
+    layout = prepare(nor2.placement)
+    assert route_module.islands(layout, nor2.nets) == nor2.nets
+
+
+# -----------------------------------------------------------------------------
+# Placement
+# -----------------------------------------------------------------------------
+
+def test_fingers_of_a_device_in_order(kit):
     rules, template = kit
-    placement = inv2.placement
-    columns = [slot.x for slot in placement.rows["p"] if slot.finger.gate == "A"]
-    assert len(columns) == 2
-    for x in columns:
-        distance = abs(placement.pads["A"] - x)
-        assert distance in (0, 215) or distance >= 395
-    assert set(inv2.pins) == {"A", "Y0", "Y1"}
-
-
-def test_aoi21_routes(kit):
-    rules, template = kit
-    circuit = read_netlist(CASES / "nq_aoi21_probe.spice", rules, template)
-    routing = synthesise(circuit, rules, template)
-    assert set(routing.pins) == {"A1", "A2", "B", "Y"}
-
-
-def test_fingers_of_a_device_in_order(inv3):
-    for slots in inv3.placement.rows.values():
+    placement = place(circuit_of(kit, "nq_inv3_probe"), rules, template)
+    for slots in placement.rows.values():
         indices = [slot.finger.index for slot in slots if slot.finger.device in ("XP0", "XN0")]
         assert indices == sorted(indices)
 
 
-def test_widening_follows_fingers(kit, inv3):
+def test_widening_follows_fingers(kit, nand2):
     # A widening names two fingers, so it holds wherever placement puts them.
-    rules, template = kit
-    placement = inv3.placement
+    placement = nand2.placement
     assert placement.widened
-    for (kind, *fingers), amount in [((key[1], *key[2:]), amount) for key, amount in placement.widened.items()
-                                    if key[0] == "pair"]:
+    for key, amount in placement.widened.items():
+        if key[0] != "pair":
+            continue
+        kind, fingers = key[1], key[2:]
         slots = placement.rows[kind]
         keys = [f"{slot.finger.device}.{slot.finger.index}" for slot in slots]
         left, right = sorted((keys.index(fingers[0]), keys.index(fingers[1])))
@@ -146,15 +195,16 @@ def test_ranked_gaps_tie_goes_to_least_widened(nor2):
 
 
 # -----------------------------------------------------------------------------
-# Solver results
+# Solver results and the ledger
 # -----------------------------------------------------------------------------
 
 def test_route_just_past_work_limit(nor2):
-    placement = nor2.placement
+    layout = prepare(nor2.placement)
+    nets, work, _ = solve_routing(layout, only=list(layout.nets))
     with pytest.raises(SolverLimit, match="only OPTIMAL"):
-        route(placement, work=nor2.work * 0.9)
-    again = route(placement, work=nor2.work * 1.1)
-    assert again.nets == nor2.nets
+        solve_routing(layout, only=list(layout.nets), work=work * 0.9)
+    again, _, _ = solve_routing(layout, only=list(layout.nets), work=work * 1.1)
+    assert again == nets
 
 
 def test_unsatisfiable_model():
@@ -166,19 +216,44 @@ def test_unsatisfiable_model():
         solve(model, 1.0, "case")
 
 
+def test_ledger_counts_every_solve(nand2):
+    ledger = nand2.ledger
+    assert ledger.spent == pytest.approx(sum(work for _, work in ledger.solves))
+    assert len(ledger.solves) > len(nand2.history)
+
+
+def test_spent_ledger_names_the_core(kit):
+    # The first try of the NAND is unroutable, so a ledger that covers it
+    # and little more is spent while the conflict is being reduced.
+    rules, template = kit
+    circuit = circuit_of(kit, "nq_nand2_probe")
+    first = Synthesis(circuit, rules, template, Ledger(1000))
+    first.attempt({})
+    ledger = Ledger(first.ledger.spent + 0.05)
+    with pytest.raises(LedgerSpent, match=r"last conflict between nets [A-Z]"):
+        synthesise(circuit, rules, template, ledger=ledger)
+
+
+def test_spent_ledger_before_any_core(kit):
+    rules, template = kit
+    with pytest.raises(LedgerSpent, match="none found yet"):
+        synthesise(circuit_of(kit, "nq_nor2_probe"), rules, template, ledger=Ledger(0.001))
+
+
 def test_unsatisfiable_cell_writes_nothing(kit, tmp_path, monkeypatch):
     rules, template = kit
     monkeypatch.setattr(cli, "synthesise", functools.partial(synthesise, retries=0))
     with pytest.raises(SynthesisError, match="infeasible"):
-        cli.build(CASES / "nq_inv3_probe.spice", tmp_path, rules, template)
+        cli.build(CASES / "nq_nand2_probe.spice", tmp_path, rules, template)
     assert not list(tmp_path.rglob("*.gds")) and not list(tmp_path.rglob("*.lef"))
 
 
 def test_work_limit_writes_nothing(kit, tmp_path, monkeypatch):
     rules, template = kit
 
-    def starved(circuit, rules, template):
-        return route(place(circuit, rules, template), work=0.01)
+    def starved(circuit, rules, template, log=None):
+        layout = prepare(place(circuit, rules, template))
+        return solve_routing(layout, work=0.01)
 
     monkeypatch.setattr(cli, "synthesise", starved)
     with pytest.raises(SolverLimit):
@@ -186,17 +261,26 @@ def test_work_limit_writes_nothing(kit, tmp_path, monkeypatch):
     assert not list(tmp_path.rglob("*.gds")) and not list(tmp_path.rglob("*.lef"))
 
 
+def test_log_has_one_line_a_try(kit):
+    rules, template = kit
+    lines = []
+    routing = synthesise(circuit_of(kit, "nq_nor2_probe"), rules, template, log=lines.append)
+    tries = [line for line in lines if line.startswith("try ")]
+    assert len(tries) == len(routing.history)
+    assert "sites" in tries[-1] and "routed" in tries[-1] and "route work" in tries[-1]
+
+
 # -----------------------------------------------------------------------------
-# Drawn gates
+# Drawn cells
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["nq_nand2_probe", "nq_nor2_probe", "nq_inv3_probe", "nq_inv2_probe"])
-def test_drawn_gate_is_clean(kit, name, request, tmp_path):
-    # A junction narrower than the least width once passed the model here.
-    routing = request.getfixturevalue(name.split("_")[1])
+@pytest.mark.parametrize("name", ["nand2", "nor2", "tinv"])
+def test_drawn_cell_is_clean(name, request, tmp_path):
+    routing = request.getfixturevalue(name)
     path = tmp_path / f"{name}.gds"
     write_gds(routing, path)
     assert check_gates(path) == []
     assert check_pins(path) == []
     assert check_metal_area(path) == []
+    assert check_poly_area(path) == []
     assert check_spacing(path) == []

@@ -107,6 +107,7 @@ def test_band_limit(rules, move, message):
     ("n_top    = 1.44",             "n_top    = 1.442",        r"bands\.n_top: 1\.442 um is off the 5 nm grid"),
     ("activ = [3.63, 3.93]",        "activ = [3.63]",          r"well_tie\.activ: \[3\.63\] is not a pair"),
     ('site_name     = "CoreSite"',  "site_name     = 5",       r"row\.site_name: 5 is not a name"),
+    ("signal_tracks = [2, 7]",      "signal_tracks = [2]",     r"row\.signal_tracks: \[2\] is not the first and last track"),
     ("NWell         = [31, 0]",     'NWell         = "31/0"',  r"layers\.NWell: '31/0' is not a layer"),
 ])
 def test_garbled_template_refused(tmp_path, old, new, message):

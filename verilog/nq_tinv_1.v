@@ -8,8 +8,8 @@ module nq_tinv_1 (Z, A, EN);
   notif1 (Z, A, EN);
 
   specify
-    (A => Z) = (0.1116, 0.0940);
-    (EN => Z) = (0.1273, 0.0924, 0.0073, 0.1273, 0.0669, 0.0924);
+    (A => Z) = (0.1129, 0.0949);
+    (EN => Z) = (0.1292, 0.0929, 0.0074, 0.1292, 0.0681, 0.0929);
   endspecify
 endmodule
 `endcelldefine

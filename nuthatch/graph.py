@@ -1,0 +1,394 @@
+# =============================================================================
+# nuthatch/graph.py    routing grid of poly and Metal1 nodes
+# =============================================================================
+
+from dataclasses import dataclass, field
+from functools import cached_property
+
+from nuthatch import SynthesisError
+from nuthatch.geometry import Box, centred, fixed_shapes
+from nuthatch.template import outer_rows
+
+POLY, METAL, CUT, ACTIV = "GatPoly", "Metal1", "Cont", "Activ"
+
+NODES  = ("metal", "poly")
+BUCKET = 400
+
+
+@dataclass
+class Item:
+    """A node, edge, pad, pin or fixed shape of the routing grid."""
+    name: str
+    kind: str
+    shapes: list
+    net: str = None
+    point: tuple = None
+    lines: tuple = ()
+    cost: int = 0
+    joins: list = field(default_factory=list)
+    after: int = None
+
+    @property
+    def fixed(self):
+        return self.net is not None
+
+    def area(self, layer):
+        return sum((box.x1 - box.x0) * (box.y1 - box.y0) for shape_layer, box in self.shapes
+                   if shape_layer == layer)
+
+    @cached_property
+    def box(self):
+        boxes = [box for layer, box in self.shapes]
+        return Box(min(b.x0 for b in boxes), min(b.y0 for b in boxes),
+                   max(b.x1 for b in boxes), max(b.y1 for b in boxes))
+
+    def bbox(self):
+        return self.box
+
+
+def overlap_area(a, b):
+    return max(0, min(a.x1, b.x1) - max(a.x0, b.x0)) * max(0, min(a.y1, b.y1) - max(a.y0, b.y0))
+
+
+def merge_positions(groups, apart):
+    """Positions in order of preference; one within `apart` of a kept one adds nothing."""
+    kept = []
+    for group in groups:
+        for value in sorted(group):
+            if all(abs(value - other) >= apart for other in kept):
+                kept.append(value)
+    return sorted(kept)
+
+
+# -----------------------------------------------------------------------------
+# Grid
+# -----------------------------------------------------------------------------
+
+class Grid:
+    """Nodes on GatPoly and Metal1 over a placement, with the edges, pads and
+    pins that may join them and the fixed shapes that they must reach."""
+
+    def __init__(self, placement):
+        self.placement = placement
+        rules, template = placement.rules, placement.template
+        self.rules, self.template = rules, template
+        self.fixed = fixed_shapes(placement)
+        self.width = placement.width
+        self.gate_half = rules.nm("Gat.a") // 2
+        self.wire_half = rules.nm("M1.a") // 2
+        self.cut_half = rules.nm("Cnt.a") // 2
+        self.pad_half = rules.nm("Cnt.a") // 2 + rules.nm("Cnt.d")
+        self.pad_metal_half = rules.nm("Cnt.a") // 2 + rules.nm("M1.c1")
+        self.via_long = rules.nm("V1.a") // 2 + rules.nm("V1.c1")
+        self.via_short = rules.nm("V1.a") // 2 + rules.nm("V1.c")
+        self.least_metal = round(rules.value("M1.d") * 1e6)
+        self.least_poly = round(rules.value("Gat.e") * 1e6)
+        self.edge = {METAL: -(-rules.nm("M1.b") // 2), POLY: -(-rules.nm("Gat.b") // 2)}
+
+        # A tall pad, or the same turned on its side, meets M1.d on its own.
+        # Its long half is held to the grid.
+        tall = -(-self.least_metal // (2 * self.pad_metal_half))
+        self.pad_metal_tall_half = -(-tall // 10) * 5
+
+        # rows
+        pitch = template.track_pitch
+        if len(template.signal_tracks) != 2:
+            raise SynthesisError(f"template: no signal track in row.signal_tracks {template.signal_tracks!r}")
+        low, high = template.signal_tracks
+        self.tracks = [pitch * j for j in range(low, high + 1)]
+        outer = outer_rows(rules, template)
+        gate = rules.nm("Gat.a")
+        poly_pitch = gate + rules.nm("Gat.b")
+        under = (outer["under"][0] + outer["under"][1]) // 2
+        over = (outer["over"][0] + outer["over"][1]) // 2
+        base = template.n_band[1] + rules.nm("Gat.d") + self.gate_half
+        gap_rows = [base + poly_pitch * k for k in range(-20, 21)]
+        gap_rows = [y for y in gap_rows if under + poly_pitch <= y <= over - poly_pitch]
+        self.poly_rows = merge_positions(([under, over], self.edge_rows(), self.tracks, gap_rows),
+                                         self.gate_half)
+        self.outer = {"under": under, "over": over}
+
+        # columns
+        self.pin_columns = [template.site * i for i in range(1, placement.sites)]
+        flush = self.pad_half + self.gate_half
+        beside = [column.x + step for column in self.fixed.gates
+                  for step in (flush, -flush, flush + rules.nm("Gat.b"), -flush - rules.nm("Gat.b"))]
+        contacts = [c.x for c in self.fixed.contacts]
+        gates = [c.x for c in self.fixed.gates]
+        self.metal_columns = merge_positions((self.pin_columns, contacts, gates, beside), self.wire_half)
+        self.poly_columns = merge_positions((gates, beside, self.pin_columns, contacts), self.gate_half)
+
+        self.items = []
+        self.index = {}
+        self.build()
+        self.buckets = {}
+        for number, item in enumerate(self.items):
+            if item.kind == "activ":
+                continue
+            box = item.bbox()
+            for bx in range(box.x0 // BUCKET, box.x1 // BUCKET + 1):
+                for by in range(box.y0 // BUCKET, box.y1 // BUCKET + 1):
+                    self.buckets.setdefault((bx, by), []).append(number)
+        self.lines, self.nodes = {}, {}
+        for number, item in enumerate(self.items):
+            for line in item.lines:
+                self.lines.setdefault(line, []).append(number)
+            if item.kind in NODES:
+                self.nodes[item.kind, item.point] = number
+
+    def edge_rows(self):
+        """Rows as close to the diffusion as a poly line and a pad may come:
+        Gat.d from each N Activ top and P Activ bottom for a line, and Gat.d
+        and Cnt.e for a pad. They open the gap beside fingers narrower than
+        their band, where rows at the pitch of the contact row may fall a few
+        nanometres short."""
+        rules = self.rules
+        line = rules.nm("Gat.d") + self.gate_half
+        pad = max(rules.nm("Gat.d") + self.pad_half, rules.nm("Cnt.e") + self.cut_half)
+        rows = set()
+        for kind, box in self.fixed.activ:
+            if kind == "n":
+                rows |= {box.y1 + line, box.y1 + pad}
+            else:
+                rows |= {box.y0 - line, box.y0 - pad}
+        return sorted(rows)
+
+    # -------------------------------------------------------------------------
+    # Items
+    # -------------------------------------------------------------------------
+
+    def add(self, item):
+        self.index[item.name] = len(self.items)
+        self.items.append(item)
+        return len(self.items) - 1
+
+    def join(self, a, b):
+        self.items[a].joins.append(b)
+        self.items[b].joins.append(a)
+
+    def clear_of_activ(self, box, space):
+        for kind, activ in self.fixed.activ:
+            if box_distance(box, activ) < space or overlap_area(box, activ):
+                return False
+        for low, high in (self.template.substrate_tie_activ, self.template.well_tie_activ):
+            tie = Box(0, low, self.width, high)
+            if box_distance(box, tie) < space or overlap_area(box, tie):
+                return False
+        return True
+
+    def inside(self, box, layer):
+        margin = self.edge[layer]
+        return box.x0 >= margin and box.x1 <= self.width - margin
+
+    def build(self):
+        rules, fixed = self.rules, self.fixed
+        gate, wire = self.gate_half, self.wire_half
+
+        # fixed shapes
+        gates = []
+        for number, column in enumerate(fixed.gates):
+            gates.append(self.add(Item(f"gate{number}", "gate", [(POLY, column.box)], net=column.net,
+                                       lines=(("v", POLY, column.x),))))
+        straps = self.straps()
+        for net, box in sorted(fixed.rails.items()):
+            self.add(Item(f"rail{net}", "rail", [(METAL, box)], net=net))
+        for number, (kind, box) in enumerate(fixed.activ):
+            self.add(Item(f"activ{number}", "activ", [(ACTIV, box)], net="~activ"))
+        for name, (low, high) in (("subtie", self.template.substrate_tie_activ),
+                                  ("welltie", self.template.well_tie_activ)):
+            self.add(Item(name, "activ", [(ACTIV, Box(0, low, self.width, high))], net="~activ"))
+
+        # Metal1 nodes and edges
+        metal = {}
+        for x in self.metal_columns:
+            for y in self.tracks:
+                box = centred(x, y, wire, wire)
+                if self.inside(box, METAL):
+                    metal[x, y] = self.add(Item(f"m{x}_{y}", "metal", [(METAL, box)], point=(x, y),
+                                                lines=(("h", METAL, y), ("v", METAL, x))))
+        for (x, y), node in sorted(metal.items()):
+            right = self.next_column(self.metal_columns, x)
+            if right is not None and (right, y) in metal:
+                box = Box(x - wire, y - wire, right + wire, y + wire)
+                edge = self.add(Item(f"mh{x}_{y}", "wire", [(METAL, box)], lines=(("h", METAL, y),),
+                                     cost=4 + (right - x) // 20))
+                self.join(edge, node)
+                self.join(edge, metal[right, y])
+            up = self.next_track(y)
+            if up is not None and (x, up) in metal:
+                box = Box(x - wire, y - wire, x + wire, up + wire)
+                edge = self.add(Item(f"mv{x}_{y}", "wire", [(METAL, box)], lines=(("v", METAL, x),),
+                                     cost=4 + (up - y) // 20))
+                self.join(edge, node)
+                self.join(edge, metal[x, up])
+
+        # poly nodes and edges, Gat.d clear of every Activ
+        gate_d = rules.nm("Gat.d")
+        poly = {}
+        for x in self.poly_columns:
+            for y in self.poly_rows:
+                box = centred(x, y, gate, gate)
+                if self.inside(box, POLY) and self.clear_of_activ(box, gate_d):
+                    poly[x, y] = self.add(Item(f"p{x}_{y}", "poly", [(POLY, box)], point=(x, y),
+                                               lines=(("h", POLY, y), ("v", POLY, x))))
+        for (x, y), node in sorted(poly.items()):
+            right = self.next_column(self.poly_columns, x)
+            if right is not None and (right, y) in poly:
+                box = Box(x - gate, y - gate, right + gate, y + gate)
+                if self.clear_of_activ(box, gate_d):
+                    edge = self.add(Item(f"ph{x}_{y}", "pwire", [(POLY, box)], lines=(("h", POLY, y),),
+                                         cost=6 + (right - x) // 10))
+                    self.join(edge, node)
+                    self.join(edge, poly[right, y])
+            up = self.next_row(y)
+            if up is not None and (x, up) in poly:
+                box = Box(x - gate, y - gate, x + gate, up + gate)
+                if self.clear_of_activ(box, gate_d):
+                    edge = self.add(Item(f"pv{x}_{y}", "pwire", [(POLY, box)], lines=(("v", POLY, x),),
+                                         cost=6 + (up - y) // 10))
+                    self.join(edge, node)
+                    self.join(edge, poly[x, up])
+
+        # gate ends: nodes over a gate join it, and a reach edge runs from
+        # each gate end to the first node beyond it
+        for number, column in zip(gates, fixed.gates):
+            box = column.box
+            x = min(self.poly_columns, key=lambda c: abs(c - column.x))
+            touching = [node for (_, y), node in sorted(poly.items())
+                        if overlap_area(self.items[node].shapes[0][1], box)]
+            for node in touching:
+                self.join(number, node)
+            for end, direction in ((box.y0, -1), (box.y1, 1)):
+                beyond = [y for y in self.poly_rows if (x, y) in poly and (y - end) * direction > 0]
+                if not beyond:
+                    continue
+                y = min(beyond, key=lambda row: abs(row - end))
+                if poly[x, y] in touching:
+                    continue
+                reach_box = Box(min(x, column.x) - gate, min(end, y - gate),
+                                max(x, column.x) + gate, max(end, y + gate))
+                if not self.clear_of_activ(reach_box, gate_d):
+                    continue
+                edge = self.add(Item(f"reach{number}_{y}", "reach", [(POLY, reach_box)],
+                                     lines=(("v", POLY, x),), cost=6 + abs(y - end) // 10))
+                self.join(edge, number)
+                self.join(edge, poly[x, y])
+
+        # Metal1 nodes over a strap or its optional cuts join it
+        for node in metal.values():
+            box = self.items[node].shapes[0][1]
+            for strap in straps:
+                metal_box = next(b for layer, b in self.items[strap].shapes if layer == METAL)
+                if overlap_area(box, metal_box):
+                    self.join(node, strap)
+
+        # Poly contact pads stand on poly nodes, on the tracks and on the rows
+        # between the diffusions, and join every Metal1 node that their
+        # Metal1 overlaps.
+        cut_e = rules.nm("Cnt.e")
+        for (x, y), node in sorted(poly.items()):
+            pad_poly = centred(x, y, self.pad_half, self.pad_half)
+            cut = centred(x, y, self.cut_half, self.cut_half)
+            if not (self.inside(pad_poly, POLY) and self.clear_of_activ(pad_poly, gate_d)
+                    and self.clear_of_activ(cut, cut_e)):
+                continue
+            sizes = (("tall", self.pad_metal_half, self.pad_metal_tall_half),
+                     ("wide", self.pad_metal_tall_half, self.pad_metal_half),
+                     ("short", self.pad_metal_half, wire))
+            for size, half_x, half_y in sizes:
+                pad_metal = centred(x, y, half_x, half_y)
+                landing = [metal[point] for point in sorted(metal)
+                           if overlap_area(self.items[metal[point]].shapes[0][1], pad_metal)]
+                if not self.inside(pad_metal, METAL) or not landing:
+                    continue
+                lines = (("h", POLY, y), ("v", POLY, x), ("v", METAL, x)) + \
+                    ((("h", METAL, y),) if y in self.tracks else ())
+                pad = self.add(Item(f"pad{size}{x}_{y}", "pad", [(POLY, pad_poly), (CUT, cut), (METAL, pad_metal)],
+                                    point=(x, y), lines=lines, cost=30))
+                self.join(pad, node)
+                for other in landing:
+                    self.join(pad, other)
+
+        # pins at every crossing of a Metal2 column and a signal track
+        for x in self.pin_columns:
+            for y in self.tracks:
+                if (x, y) not in metal:
+                    continue
+                for turn, (half_x, half_y) in enumerate(((self.via_long, self.via_short),
+                                                         (self.via_short, self.via_long))):
+                    box = centred(x, y, half_x, half_y)
+                    if not self.inside(box, METAL):
+                        continue
+                    pin = self.add(Item(f"pin{x}_{y}_{turn}", "pin", [(METAL, box)], point=(x, y),
+                                        lines=(("h", METAL, y), ("v", METAL, x)), cost=2))
+                    self.join(pin, metal[x, y])
+
+    def straps(self):
+        """Each diffusion contact keeps one cut, next to its rail or next to
+        the gap between the rows, and may take the others in order, so that
+        a wire can pass a strap that stops short."""
+        end = self.rules.nm("M1.c1")
+        straps = []
+        for number, contact in enumerate(self.fixed.contacts):
+            strap, cuts = contact.strap, sorted(contact.cuts, key=lambda cut: cut.y0)
+            toward_top = (contact.net == "VDD") or (contact.net != "VSS" and contact.kind == "n")
+            if toward_top:
+                cuts.reverse()
+            core = cuts[0]
+            if contact.net in self.fixed.rails:
+                low, high = (strap.y0, core.y1 + end) if contact.net == "VSS" else (core.y0 - end, strap.y1)
+            else:
+                low, high = core.y0 - end, core.y1 + end
+            line = (("v", METAL, contact.x),)
+            first = self.add(Item(f"strap{number}", "strap", [(METAL, Box(strap.x0, low, strap.x1, high)), (CUT, core)],
+                                  net=contact.net, lines=line))
+            straps.append(first)
+            previous = first
+            for count, cut in enumerate(cuts[1:], start=1):
+                low, high = min(low, cut.y0 - end), max(high, cut.y1 + end)
+                extension = self.add(Item(f"strap{number}_{count}", "cut",
+                                          [(METAL, Box(strap.x0, low, strap.x1, high)), (CUT, cut)],
+                                          lines=line, cost=-3))
+                self.items[extension].after = previous
+                self.join(extension, previous)
+                straps.append(extension)
+                previous = extension
+        return straps
+
+    def near(self, hole):
+        """Items whose bounding box meets a box given as x0, y0, x1, y1."""
+        x0, y0, x1, y1 = hole
+        found = set()
+        for bx in range(x0 // BUCKET, x1 // BUCKET + 1):
+            for by in range(y0 // BUCKET, y1 // BUCKET + 1):
+                for number in self.buckets.get((bx, by), ()):
+                    box = self.items[number].bbox()
+                    if box.x0 <= x1 and x0 <= box.x1 and box.y0 <= y1 and y0 <= box.y1:
+                        found.add(number)
+        return found
+
+    @staticmethod
+    def next_column(columns, x):
+        at = columns.index(x)
+        return columns[at + 1] if at + 1 < len(columns) else None
+
+    def next_track(self, y):
+        at = self.tracks.index(y)
+        return self.tracks[at + 1] if at + 1 < len(self.tracks) else None
+
+    def next_row(self, y):
+        at = self.poly_rows.index(y)
+        return self.poly_rows[at + 1] if at + 1 < len(self.poly_rows) else None
+
+
+def box_distance(a, b):
+    dx = max(b.x0 - a.x1, a.x0 - b.x1, 0)
+    dy = max(b.y0 - a.y1, a.y0 - b.y1, 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def build_grid(placement):
+    grid = Grid(placement)
+    if not grid.tracks:
+        raise SynthesisError("template: no signal track")
+    return grid

@@ -1,0 +1,288 @@
+# =============================================================================
+# nuthatch/spacing.py    spacing table of routing grid items
+# =============================================================================
+
+from dataclasses import dataclass, field
+from math import hypot
+
+from nuthatch.graph import ACTIV, CUT, METAL, POLY, box_distance, overlap_area
+
+BUCKET = 600
+PLAIN  = ("metal", "poly", "wire", "pwire", "reach")
+
+
+@dataclass
+class Spacing:
+    """Pairs of items that touch, that come too close, that may never stand
+    together, and the items that no net may use."""
+    touch: set = field(default_factory=set)
+    close: set = field(default_factory=set)
+    bad: set = field(default_factory=set)
+    clash: set = field(default_factory=set)
+    barred: set = field(default_factory=set)
+    fills: dict = field(default_factory=dict)
+
+    def neighbours(self, index):
+        return self.adjacent.get(index, set())
+
+
+def limits(rules):
+    return {"space": {METAL: rules.nm("M1.b"), POLY: rules.nm("Gat.b"), CUT: rules.nm("Cnt.b")},
+            "width": {METAL: rules.nm("M1.a"), POLY: rules.nm("Gat.a")},
+            "rail": rules.nm("M1.e"), "gate_d": rules.nm("Gat.d"), "cut_e": rules.nm("Cnt.e")}
+
+
+def nested(low_a, high_a, low_b, high_b):
+    return (low_b <= low_a and high_a <= high_b) or (low_a <= low_b and high_b <= high_a)
+
+
+def relate(table, first, second):
+    """Flags of one pair: bar, touch, bad, close, clash."""
+    flags = set()
+    if first.fixed and second.fixed:
+        return flags
+    for layer_a, box_a in first.shapes:
+        for layer_b, box_b in second.shapes:
+            if {layer_a, layer_b} == {POLY, ACTIV}:
+                if box_distance(box_a, box_b) < table["gate_d"] or overlap_area(box_a, box_b):
+                    flags.add("bar")
+                continue
+            if {layer_a, layer_b} == {CUT, ACTIV}:
+                if "cut" in (first.kind, second.kind):
+                    continue
+                if box_distance(box_a, box_b) < table["cut_e"] or overlap_area(box_a, box_b):
+                    flags.add("bar")
+                continue
+            if layer_a != layer_b or layer_a == ACTIV:
+                continue
+            distance = box_distance(box_a, box_b)
+            if layer_a == CUT:
+                if distance < table["space"][CUT]:
+                    flags.add("clash")
+                continue
+            space = table["rail"] if layer_a == METAL and "rail" in (first.kind, second.kind) \
+                else table["space"][layer_a]
+            if distance == 0:
+                flags.add("touch")
+                if bad_touch(box_a, box_b, table["width"][layer_a]):
+                    flags.add("bad")
+            elif distance < space:
+                flags.add("close")
+    return flags
+
+
+def bad_touch(a, b, width):
+    """A neck where two shapes meet along less than the least width, or a jog
+    whose inner corners come closer than it."""
+    wide = min(a.x1, b.x1) - max(a.x0, b.x0)
+    tall = min(a.y1, b.y1) - max(a.y0, b.y0)
+    if wide <= 0 or tall <= 0:
+        return max(wide, tall) < width
+    if nested(a.x0, a.x1, b.x0, b.x1) or nested(a.y0, a.y1, b.y0, b.y1):
+        return False
+    return hypot(wide, tall) < width
+
+
+# -----------------------------------------------------------------------------
+# Table
+# -----------------------------------------------------------------------------
+
+def spacing_table(grid):
+    items = grid.items
+    table = limits(grid.rules)
+    buckets = {}
+    for index, item in enumerate(items):
+        if item.kind == "activ" and item.name in ("subtie", "welltie"):
+            continue
+        box = item.bbox()
+        for bx in range(box.x0 // BUCKET - 1, box.x1 // BUCKET + 2):
+            for by in range(box.y0 // BUCKET - 1, box.y1 // BUCKET + 2):
+                buckets.setdefault((bx, by), []).append(index)
+    spacing = Spacing()
+    seen = set()
+    for members in buckets.values():
+        for i, a in enumerate(members):
+            for b in members[i + 1:]:
+                pair = (a, b) if a < b else (b, a)
+                if pair in seen:
+                    continue
+                seen.add(pair)
+                flags = relate(table, items[pair[0]], items[pair[1]])
+                if "bar" in flags:
+                    spacing.barred.update(index for index in pair if not items[index].fixed)
+                for flag in ("touch", "close", "bad", "clash"):
+                    if flag in flags:
+                        getattr(spacing, flag).add(pair)
+
+    # ties sit under every column, so they are checked against each poly item alone
+    for index, item in enumerate(items):
+        if item.fixed:
+            continue
+        for name in ("subtie", "welltie"):
+            tie = items[grid.index[name]]
+            if "bar" in relate(table, item, tie):
+                spacing.barred.add(index)
+
+    spacing.adjacent = {}
+    for a, b in spacing.touch:
+        spacing.adjacent.setdefault(a, set()).add(b)
+        spacing.adjacent.setdefault(b, set()).add(a)
+    for pair in sorted(spacing.close | spacing.bad):
+        spacing.fills[pair] = fill_options(grid, spacing, table, *pair)
+    return spacing
+
+
+# -----------------------------------------------------------------------------
+# Fills
+# -----------------------------------------------------------------------------
+
+def span(item, line):
+    orientation, layer, _ = line
+    boxes = [box for shape_layer, box in item.shapes if shape_layer == layer]
+    if orientation == "h":
+        return min(box.x0 for box in boxes), max(box.x1 for box in boxes)
+    return min(box.y0 for box in boxes), max(box.y1 for box in boxes)
+
+
+def run(grid, a, b, line):
+    """Items on a line that close the gap between a and b, or None."""
+    items = grid.items
+    span_a, span_b = span(items[a], line), span(items[b], line)
+    low, high = min(span_a[1], span_b[1]), max(span_a[0], span_b[0])
+    if high <= low:
+        return []
+    chain = [index for index in grid.lines.get(line, ()) if items[index].kind in PLAIN
+             and index not in (a, b) and span(items[index], line)[0] < high and span(items[index], line)[1] > low]
+    reach = low
+    for start, end in sorted(span(items[index], line) for index in chain):
+        if start > reach:
+            break
+        reach = max(reach, end)
+    return chain if reach >= high else None
+
+
+def fill_options(grid, spacing, table, a, b):
+    """Sets of items, any one of which, used whole, fills the gap between a
+    and b. An empty set means that a fixed shape fills it already."""
+    items = grid.items
+    first, second = items[a], items[b]
+    options = []
+
+    # straight run on a shared line
+    for line in first.lines:
+        if line in second.lines:
+            chain = run(grid, a, b, line)
+            if chain:
+                options.append(set(chain))
+
+    # an L through a corner node
+    if first.point and second.point and first.point[0] != second.point[0] and first.point[1] != second.point[1]:
+        for layer in (METAL, POLY):
+            kind = "metal" if layer == METAL else "poly"
+            for corner in ((first.point[0], second.point[1]), (second.point[0], first.point[1])):
+                node = grid.nodes.get((kind, corner))
+                if node is None:
+                    continue
+                legs = []
+                for end in (a, b):
+                    line = ("h", layer, corner[1]) if items[end].point[1] == corner[1] else ("v", layer, corner[0])
+                    if line not in items[end].lines:
+                        legs = None
+                        break
+                    legs.append(run(grid, end, node, line))
+                if legs and all(leg is not None for leg in legs):
+                    options.append({node, *legs[0], *legs[1]})
+
+    # A shape touching both fills a neck or jog when it meets each cleanly.
+    holes = gaps(table, first, second)
+    if not holes:
+        for c in sorted(spacing.neighbours(a) & spacing.neighbours(b)):
+            if tuple(sorted((a, c))) in spacing.bad or tuple(sorted((b, c))) in spacing.bad:
+                continue
+            if items[c].fixed:
+                return [set()]
+            options.append({c})
+        return options
+
+    # A space is filled by one or two shapes that cover the gap between them.
+    # A pair is measured exactly only when its two shares could add up.
+    near = set()
+    for layer, hole in holes:
+        near |= {c for c in grid.near(hole) if c not in (a, b)
+                 and any(shape_layer == layer and covered(hole, [box]) > 0 for shape_layer, box in items[c].shapes)}
+    near = sorted(near)
+    needed = [area(hole) for layer, hole in holes]
+    boxes = {c: [[box for shape_layer, box in items[c].shapes if shape_layer == layer] for layer, hole in holes]
+             for c in near}
+    share = {c: [covered(hole, boxes[c][k]) for k, (layer, hole) in enumerate(holes)] for c in near}
+    for c in near:
+        if all(share[c][k] >= needed[k] for k in range(len(holes))):
+            if items[c].fixed:
+                return [set()]
+            options.append({c})
+    alone = {c for option in options for c in option if len(option) == 1}
+    for count, c in enumerate(near):
+        if c in alone:
+            continue
+        for d in near[count + 1:]:
+            if d in alone or any(share[c][k] + share[d][k] < needed[k] for k in range(len(holes))):
+                continue
+            if all(covered(hole, boxes[c][k] + boxes[d][k]) >= needed[k] for k, (layer, hole) in enumerate(holes)):
+                if items[c].fixed and items[d].fixed:
+                    return [set()]
+                options.append({c, d})
+    return options
+
+
+def gaps(table, first, second):
+    """Gaps between shapes of a pair that stand closer than their spacing.
+    Shapes that touch leave no gap, since a neck or jog is filled by a shape
+    that meets both cleanly."""
+    found = []
+    for layer_a, box_a in first.shapes:
+        for layer_b, box_b in second.shapes:
+            if layer_a != layer_b or layer_a in (ACTIV, CUT):
+                continue
+            distance = box_distance(box_a, box_b)
+            if 0 < distance < table["space"][layer_a]:
+                found.append((layer_a, between(box_a, box_b)))
+    return found
+
+
+def between(a, b):
+    def side(low_a, high_a, low_b, high_b):
+        if high_a < low_b:
+            return high_a, low_b
+        if high_b < low_a:
+            return high_b, low_a
+        return max(low_a, low_b), min(high_a, high_b)
+    x0, x1 = side(a.x0, a.x1, b.x0, b.x1)
+    y0, y1 = side(a.y0, a.y1, b.y0, b.y1)
+    return x0, y0, x1, y1
+
+
+def area(hole):
+    x0, y0, x1, y1 = hole
+    return max(1, (x1 - x0)) * max(1, (y1 - y0))
+
+
+def covered(hole, boxes):
+    """Area of a gap that one or two boxes cover. A gap of no width along one
+    side counts as one unit across, so that a box touching it covers it."""
+    x0, y0, x1, y1 = hole
+    x1, y1 = max(x1, x0 + 1), max(y1, y0 + 1)
+
+    def part(box):
+        return (max(0, min(x1, box.x1) - max(x0, box.x0)), max(0, min(y1, box.y1) - max(y0, box.y0)),
+                max(x0, box.x0), max(y0, box.y0))
+    total = 0
+    pieces = [part(box) for box in boxes]
+    for wide, tall, _, _ in pieces:
+        total += wide * tall
+    if len(boxes) == 2:
+        (_, _, ax, ay), (_, _, bx, by) = pieces
+        first, second = boxes
+        wide = max(0, min(x1, first.x1, second.x1) - max(x0, first.x0, second.x0))
+        tall = max(0, min(y1, first.y1, second.y1) - max(y0, first.y0, second.y0))
+        total -= wide * tall
+    return total

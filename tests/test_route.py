@@ -1,0 +1,300 @@
+# =============================================================================
+# tests/test_route.py    routing grid, spacing flags and fills
+# =============================================================================
+
+from dataclasses import replace
+from types import SimpleNamespace
+
+import pytest
+
+from nuthatch import ROOT, SynthesisError
+from nuthatch.geometry import Box
+from nuthatch.graph import ACTIV, CUT, METAL, POLY, Item, build_grid
+from nuthatch.netlist import read_netlist
+from nuthatch.place import place
+from nuthatch.rules import load_rules
+from nuthatch.spacing import area, between, covered, limits, relate, span, spacing_table
+from nuthatch.template import finger_span, load_template, outer_rows
+
+RULES    = load_rules()
+TEMPLATE = load_template()
+TABLE    = limits(RULES)
+CASES    = ROOT / "tests" / "cases" / "layout"
+STEP     = 5
+
+NARROW_INVERTER = """\
+* nq_inv_narrow inverter whose fingers leave the outer poly rows open
+.subckt nq_inv_narrow Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+XP0 Y A VDD VDD sg13_lv_pmos w=0.70u l=0.13u
+XN0 Y A VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+.ends nq_inv_narrow
+"""
+
+
+def placed(path):
+    circuit = read_netlist(path, RULES, TEMPLATE)
+    return place(circuit, RULES, TEMPLATE)
+
+
+def free(kind, layer, box):
+    return Item(f"free_{kind}", kind, [(layer, box)])
+
+
+def fixed(kind, layer, box, net="A"):
+    return Item(f"fixed_{kind}", kind, [(layer, box)], net=net)
+
+
+def shape(item, layer):
+    return next(box for shape_layer, box in item.shapes if shape_layer == layer)
+
+
+@pytest.fixture(scope="module")
+def nand2():
+    placement = placed(CASES / "nq_nand2_probe.spice")
+    grid = build_grid(placement)
+    return SimpleNamespace(placement=placement, grid=grid, spacing=spacing_table(grid))
+
+
+@pytest.fixture(scope="module")
+def narrow(tmp_path_factory):
+    path = tmp_path_factory.mktemp("narrow") / "nq_inv_narrow.spice"
+    path.write_text(NARROW_INVERTER)
+    return build_grid(placed(path))
+
+
+# -----------------------------------------------------------------------------
+# Spacing flags
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("layer, rule, kinds, flag", [
+    (POLY,  "Gat.b", ("poly", "gate"),   "close"),
+    (POLY,  "Gat.b", ("poly", "pwire"),  "close"),
+    (METAL, "M1.b",  ("metal", "strap"), "close"),
+    (METAL, "M1.b",  ("metal", "wire"),  "close"),
+    (CUT,   "Cnt.b", ("pad", "strap"),   "clash"),
+    (CUT,   "Cnt.b", ("pad", "cut"),     "clash"),
+])
+def test_space_inside_and_at_rule(layer, rule, kinds, flag):
+    space = RULES.nm(rule)
+    first_kind, second_kind = kinds
+    first = free(first_kind, layer, Box(0, 0, 160, 160))
+
+    def second(gap):
+        box = Box(160 + gap, 0, 320 + gap, 160)
+        return fixed(second_kind, layer, box) if second_kind in ("gate", "strap") else free(second_kind, layer, box)
+
+    assert relate(TABLE, first, second(space - STEP)) == {flag}
+    assert relate(TABLE, first, second(space)) == set()
+
+
+def test_metal_beside_rail_keeps_rail_space():
+    rail = fixed("rail", METAL, Box(0, -220, 1920, 220), net="VSS")
+    strap = fixed("strap", METAL, Box(0, -220, 1920, 220))
+    rail_space, space = RULES.nm("M1.e"), RULES.nm("M1.b")
+    assert rail_space > space
+
+    def node(gap):
+        return free("metal", METAL, Box(400, 220 + gap, 560, 380 + gap))
+
+    assert relate(TABLE, node(rail_space - STEP), rail) == {"close"}
+    assert relate(TABLE, node(rail_space), rail) == set()
+    assert relate(TABLE, node(space), rail) == {"close"}
+    assert relate(TABLE, node(space), strap) == set()
+
+
+@pytest.mark.parametrize("second, flags", [
+    (Box(160, 0, 320, 160),   {"touch"}),
+    (Box(160, 100, 320, 260), {"touch", "bad"}),
+    (Box(100, 100, 260, 260), {"touch", "bad"}),
+    (Box(100, 0, 260, 160),   {"touch"}),
+])
+def test_touching_metal_neck(second, flags):
+    first = free("metal", METAL, Box(0, 0, 160, 160))
+    assert relate(TABLE, first, free("wire", METAL, second)) == flags
+
+
+def test_fixed_pair_is_never_flagged():
+    gate = fixed("gate", POLY, Box(0, 0, 130, 1000), net="A")
+    other = fixed("gate", POLY, Box(150, 0, 280, 1000), net="B")
+    assert relate(TABLE, gate, other) == set()
+
+
+# -----------------------------------------------------------------------------
+# Pins
+# -----------------------------------------------------------------------------
+
+def test_pin_landing_size(nand2):
+    grid = nand2.grid
+    long = RULES.nm("V1.a") + 2 * RULES.nm("V1.c1")
+    short = RULES.nm("V1.a") + 2 * RULES.nm("V1.c")
+    pins = [item for item in grid.items if item.kind == "pin"]
+    assert pins
+    for pin in pins:
+        box = shape(pin, METAL)
+        assert (box.x1 - box.x0, box.y1 - box.y0) in ((long, short), (short, long))
+        assert pin.point[0] in grid.pin_columns and pin.point[1] in grid.tracks
+
+
+@pytest.mark.parametrize("turn", [0, 1])
+def test_pin_landing_decides_space(nand2, turn):
+    grid = nand2.grid
+    x, y = grid.pin_columns[0], grid.tracks[2]
+    pin = grid.items[grid.index[f"pin{x}_{y}_{turn}"]]
+    node = grid.items[grid.index[f"m{x}_{y}"]]
+    landing, wire = shape(pin, METAL), shape(node, METAL)
+    space = RULES.nm("M1.b")
+
+    # A strap beside the long side of the landing, M1.b clear of the wire.
+    if turn == 0:
+        beside = Box(wire.x0 - space - 160, y - 80, wire.x0 - space, y + 80)
+        clear = Box(landing.x0 - space - 160, y - 80, landing.x0 - space, y + 80)
+    else:
+        beside = Box(x - 80, wire.y0 - space - 160, x + 80, wire.y0 - space)
+        clear = Box(x - 80, landing.y0 - space - 160, x + 80, landing.y0 - space)
+
+    assert relate(TABLE, node, fixed("strap", METAL, beside)) == set()
+    assert relate(TABLE, pin, fixed("strap", METAL, beside)) == {"close"}
+    assert relate(TABLE, pin, fixed("strap", METAL, clear)) == set()
+
+
+def test_pin_close_where_wire_is_clear(nand2):
+    grid, spacing = nand2.grid, nand2.spacing
+    flagged = spacing.touch | spacing.close | spacing.bad
+    found = []
+    for a, b in sorted(spacing.close):
+        for pin, other in ((a, b), (b, a)):
+            item = grid.items[pin]
+            if item.kind != "pin" or grid.items[other].kind == "pin":
+                continue
+            node = grid.index[f"m{item.point[0]}_{item.point[1]}"]
+            if node != other and tuple(sorted((node, other))) not in flagged:
+                found.append((item.name, grid.items[other].name))
+    assert found
+
+
+# -----------------------------------------------------------------------------
+# Fills
+# -----------------------------------------------------------------------------
+
+def test_neighbour_nodes_fill_with_their_wire(nand2):
+    grid, spacing = nand2.grid, nand2.spacing
+    checked = 0
+    for (kind, (x, y)), node in sorted(grid.nodes.items()):
+        if kind != "metal":
+            continue
+        right = grid.nodes.get(("metal", (grid.next_column(grid.metal_columns, x), y)))
+        pair = tuple(sorted((node, right))) if right is not None else None
+        if pair not in spacing.close:
+            continue
+        assert {grid.index[f"mh{x}_{y}"]} in spacing.fills[pair]
+        checked += 1
+    assert checked
+
+
+def test_straight_fill_lies_between_pair(nand2):
+    grid, spacing = nand2.grid, nand2.spacing
+    checked = 0
+    for (a, b), options in sorted(spacing.fills.items()):
+        first, second = grid.items[a], grid.items[b]
+        if first.kind != "metal" or second.kind != "metal" or first.point[1] != second.point[1]:
+            continue
+        line = ("h", METAL, first.point[1])
+        (_, low), (high, _) = sorted((span(first, line), span(second, line)))
+        runs = [option for option in options if all(line in grid.items[c].lines for c in option)]
+        assert runs, (first.name, second.name)
+        for option in runs:
+            spans = sorted(span(grid.items[c], line) for c in option)
+            assert all(start < high and end > low for start, end in spans)
+            reach = low
+            for start, end in spans:
+                assert start <= reach
+                reach = max(reach, end)
+            assert reach >= high
+        checked += 1
+    assert checked
+
+
+def test_gate_end_notch_has_no_fill(nand2):
+    grid, spacing = nand2.grid, nand2.spacing
+    empty = [(a, b) for (a, b), options in sorted(spacing.fills.items())
+             if options == [] and (a, b) in spacing.close
+             and {grid.items[a].kind, grid.items[b].kind} == {"gate", "poly"}]
+    assert empty
+    for a, b in empty:
+        first, second = grid.items[a], grid.items[b]
+        assert not set(first.lines) & set(second.lines)
+        hole = between(shape(first, POLY), shape(second, POLY))
+        for other in grid.near(hole) - {a, b}:
+            for layer, box in grid.items[other].shapes:
+                if layer == POLY:
+                    assert covered(hole, [box]) < area(hole), grid.items[other].name
+
+
+# -----------------------------------------------------------------------------
+# Finger positions
+# -----------------------------------------------------------------------------
+
+def test_narrow_fingers_clear_outer_rows():
+    rows = outer_rows(RULES, TEMPLATE)
+    clear = RULES.nm("Gat.b") + RULES.nm("Gat.c")
+    low, high = finger_span(RULES, TEMPLATE, "n", 300)
+    assert (low - rows["under"][1], high - low) == (clear, 300)
+    low, high = finger_span(RULES, TEMPLATE, "p", 300)
+    assert (rows["over"][0] - high, high - low) == (clear, 300)
+
+
+@pytest.mark.parametrize("kind, width, rail_side", [
+    ("n", 730,  False),
+    ("n", 735,  True),
+    ("p", 1010, False),
+    ("p", 1015, True),
+])
+def test_finger_moves_to_rail_side(kind, width, rail_side):
+    low, high = finger_span(RULES, TEMPLATE, kind, width)
+    assert high - low == width
+    band_low, band_high = TEMPLATE.band(kind)
+    assert band_low <= low and high <= band_high
+    edge = low == band_low if kind == "n" else high == band_high
+    assert edge == rail_side
+
+
+# -----------------------------------------------------------------------------
+# Narrow fingers on the grid
+# -----------------------------------------------------------------------------
+
+def test_under_row_passes_narrow_gate_end(narrow):
+    gate = next(item for item in narrow.items if item.kind == "gate")
+    x = gate.lines[0][2]
+    node = narrow.items[narrow.nodes["poly", (x, narrow.outer["under"])]]
+    assert relate(TABLE, node, gate) == set()
+
+    # gate of a finger spanning the full N band
+    column = shape(gate, POLY)
+    end = TEMPLATE.n_band[0] - RULES.nm("Gat.c")
+    full = fixed("gate", POLY, Box(column.x0, end, column.x1, column.y1))
+    assert relate(TABLE, node, full) == {"close"}
+
+
+def test_full_band_bars_node_beside_narrow_finger(narrow):
+    gate = next(item for item in narrow.items if item.kind == "gate")
+    x = gate.lines[0][2]
+    finger = next(box for kind, box in narrow.fixed.activ if kind == "n")
+    row = finger.y1 + RULES.nm("Gat.d") + RULES.nm("Gat.a") // 2
+    node = narrow.items[narrow.nodes["poly", (x, row)]]
+    activ = fixed("activ", ACTIV, finger, net="~activ")
+    assert relate(TABLE, node, activ) == set()
+
+    band = Box(finger.x0, TEMPLATE.n_band[0], finger.x1, TEMPLATE.n_band[1])
+    assert relate(TABLE, node, fixed("activ", ACTIV, band, net="~activ")) == {"bar"}
+
+
+# -----------------------------------------------------------------------------
+# Bad input
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("tracks", [(), (7, 2)])
+def test_grid_without_signal_track_fails(nand2, tracks):
+    template = replace(TEMPLATE, signal_tracks=tracks)
+    with pytest.raises(SynthesisError, match="no signal track"):
+        build_grid(replace(nand2.placement, template=template))

@@ -11,9 +11,9 @@ Two commands cover normal work. Both are run from the repository's root.
 | command     | does                                                                                   |
 |-------------|----------------------------------------------------------------------------------------|
 | `make`      | sets up the virtual environment in .venv if it is missing, then builds, extracts and characterises every cell and writes its views under build/ |
-| `make test` | builds, runs pytest, runs `signoff run signoff/nq.toml`, then prints signoff/pending    |
+| `make test` | builds, runs pytest, runs `signoff run signoff/nq.toml` and the drc, lvs and lef checks of signoff/probes.toml, then prints signoff/pending |
 
-A single cell can be built with `python -m nuthatch build spice/CELL.spice --out build`, and `make layout` builds only the GDS and LEF. `make benchmark` prints the synthesis time, the number of widenings and the routing work of nq_tinv_1 and of the two-input gates under tests/cases/layout, then the characterisation time of each corner on one core; it reports and never fails on time. `make views` copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and doc/, and is run only when a change is meant to move the committed views. `make clean` removes build/. Make runs as many jobs as the machine has cores, so the three corners are characterised side by side.
+A single cell can be built with `python -m nuthatch build spice/CELL.spice --out build`, and `make layout` builds only the GDS and LEF. `make probes` builds the layout engine's probe cells of tests/cases/layout into build/probes. `make benchmark` prints, for nq_tinv_1 and each probe, the width, the tries, the widenings, the work of each solve and the wall time with graph building, then the characterisation time of each corner on one core; it reports and never fails on time. `make views` copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and doc/, and is run only when a change is meant to move the committed views. `make clean` removes build/. Make runs as many jobs as the machine has cores, so the three corners are characterised side by side.
 
 ## 2. Netlists
 
@@ -21,7 +21,9 @@ Each cell is one `.subckt` in spice/CELL.spice, written as source, with sg13_lv_
 
 ## 3. Synthesis
 
-Placement orders the fingers of each row and fixes one poly contact pad for each gate net, on its gate or beside it on a stub, 0.395 um clear of other gates and 0.48 um from other pads. Each input that drives only gates also gets a Metal2 crossing on the pad row within half a site of its pad, clear of other pads and of the Metal1 passage of every net that joins N and P diffusion. The fingers of one device stay in order. Placement minimises sites, then unshared gate columns, then the span of each net, then diffusion breaks. Routing then chooses poly stubs, Metal1 wires, diffusion contact cuts and pins on a grid of the contact, pad and Metal2 track columns and the Metal1 tracks 2 to 7. Each diffusion contact keeps the cut next to its rail, or next to the contact row for a signal net, and may add the others, so that a wire can pass a strap that stops short. A rail contact's cuts start Cnt.c from the band edge on the rail side for the same reason. Shapes of one layer that meet in a jog, or along an edge shorter than the least width, are never used together. When routing is proven infeasible, the conflicting nets are reduced one at a time, the gaps that hold most of them are tried with one Metal1 pitch added, and the first that routes is kept. After four such steps the build fails.
+Placement orders the fingers of each row and fixes the gate and diffusion contact columns. The fingers of one device stay in order, and each finger stands toward the rail side of its band (N diffusion from y 0.71 um, P to 3.07 um, wider fingers against the band's rail edge), so narrow fingers leave a wide gap between the rows. Placement minimises sites, then unshared gate columns, then the span of each net, then diffusion breaks. It chooses no pad or pin, and keeps only a lower bound on the width that the pads need.
+
+Routing then decides everything that connects the devices on a grid of GatPoly and Metal1 nodes: poly stubs, poly contact pads, diffusion contact cuts beyond the one each contact keeps, Metal1 wires and one pin a port at a crossing of a Metal1 track (2 to 7) and a Metal2 column. A pad may stand on any poly node where its poly keeps Gat.d and its cut Cnt.e from the diffusion, so a gate net takes a pad at any of its gate columns. Pads meet M1.d on their own (0.26 by 0.35 um, either way round) or, at 0.26 by 0.16 um, with the wire they touch. Every pair of items that would break a spacing rule is in a table computed once from the rule table, and two close items of one net are used together only when the gap between them is filled. The model is solved first with no objective, inside each net's bounding box and one Metal1 pitch around it and then without the boxes, and a second solve shortens the wires and is kept only when optimal. When routing is proven infeasible, the conflict is reduced to a least set of nets, the gaps that hold most of them are tried with one Metal1 pitch added, and the first that routes is kept. After four such steps the build fails. Each cell has 60 units of solver work over all its solves, and a build prints one line a try, with its width, status and work.
 
 ## 4. Characterisation
 
@@ -73,4 +75,4 @@ The folders follow the kit's own library layout, with the synthesiser as one Pyt
 
 ## 7. Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help` describes it), and ngspice. It is configured in signoff/nq.toml and runs the kit's DRC, LVS against the netlists in spice/, the LEF, abutment and originality checks, the logic, Liberty and arc checks against fresh ngspice runs, and the comparisons of committed and rebuilt views. It does not simulate disable arcs, the output's capacitance with the driver off or the enable pin's energy, so tests/test_crosscheck.py simulates each of them once more at 0.1 ns and 10 fF with a deck of its own and ngspice's meas. The same file runs the noise sequence on the schematic of nq_tinv_1 with the output devices' probes written by name, and holds the bench's four figures to it within 5 %. The last line of its output decides the result, and only SIGNOFF PASS means that the library is signed off. Items that are known to be open are listed in signoff/pending, one row each, and CI prints that list after every run. Each planted fault is a [[fault]] entry: a patch under tests/faults/ that `signoff` applies to a copy of the project, rebuilds and must see fail the check that it names.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help` describes it), and ngspice. It is configured in signoff/nq.toml and runs the kit's DRC, LVS against the netlists in spice/, the LEF, abutment and originality checks, the logic, Liberty and arc checks against fresh ngspice runs, and the comparisons of committed and rebuilt views. It does not simulate disable arcs, the output's capacitance with the driver off or the enable pin's energy, so tests/test_crosscheck.py simulates each of them once more at 0.1 ns and 10 fF with a deck of its own and ngspice's meas. The same file runs the noise sequence on the schematic of nq_tinv_1 with the output devices' probes written by name, and holds the bench's four figures to it within 5 %. The last line of its output decides the result, and only SIGNOFF PASS means that the library is signed off. Items that are known to be open are listed in signoff/pending, one row each, and CI prints that list after every run. A second configuration, signoff/probes.toml, holds the probe cells to the kit's DRC and LVS and to the LEF check; they have no corners or models, so `make test` runs it with `--only drc,lvs,lef`, whose last line is SIGNOFF PARTIAL. Each planted fault is a [[fault]] entry: a patch under tests/faults/ that `signoff` applies to a copy of the project, rebuilds and must see fail the check that it names.

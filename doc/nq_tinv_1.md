@@ -8,14 +8,14 @@ The nq_tinv_1 cell has drive strength 1 and is placed in the 3.78 um row of the 
 
 ![nq_tinv_1 layout](nq_tinv_1.svg)
 
-The picture is drawn from build/gds/nq_tinv_1.gds, which `python -m nuthatch build spice/nq_tinv_1.spice` wrote together with build/lef/nq_tinv_1.lef. The cell is 2.88 um wide and 3.78 um high. Its area is compared with that of sg13g2_einvn_2 in the table below.
+The picture is drawn from build/gds/nq_tinv_1.gds, which `python -m nuthatch build spice/nq_tinv_1.spice` wrote together with build/lef/nq_tinv_1.lef. The cell is 2.4 um wide and 3.78 um high. Its area is compared with that of sg13g2_einvn_2 in the table below.
 
 | Cell           | Area (um2) | Source                                                                        |
 | -------------- | ---------: | ----------------------------------------------------------------------------- |
-| nq_tinv_1      |    10.8864 | build/lef/nq_tinv_1.lef from `python -m nuthatch build spice/nq_tinv_1.spice` |
+| nq_tinv_1      |     9.0720 | build/lef/nq_tinv_1.lef from `python -m nuthatch build spice/nq_tinv_1.spice` |
 | sg13g2_einvn_2 |    16.3296 | libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib of ihp-sg13g2    |
 
-The area ratio of nq_tinv_1 to sg13g2_einvn_2 is 0.67.
+The area ratio of nq_tinv_1 to sg13g2_einvn_2 is 0.56.
 
 ## 2. Pins
 
@@ -23,9 +23,9 @@ The pins are listed below with capacitances from `python -m nuthatch characteris
 
 | Pin | Direction          | Capacitance (fF) |
 | --- | ------------------ | ---------------: |
-| A   | input              |             2.42 |
-| EN  | input              |             4.43 |
-| Z   | three-state output |             2.70 |
+| A   | input              |             2.66 |
+| EN  | input              |             4.44 |
+| Z   | three-state output |             2.81 |
 
 The capacitance of Z is measured with the driver off, while EN is low.
 
@@ -46,24 +46,24 @@ Delays in ps are listed below by input slew and load, from `python -m nuthatch c
 
 | Arc              | Output | Slew (ps) |  5 fF | 10 fF | 20 fF | 50 fF |
 | ---------------- | ------ | --------: | ----: | ----: | ----: | ----: |
-| A to Z           | 0 to 1 |        20 |  54.4 |  83.9 | 141.8 | 314.1 |
-| A to Z           | 0 to 1 |       100 |  82.4 | 111.6 | 169.7 | 342.7 |
-| A to Z           | 0 to 1 |       500 | 156.1 | 215.3 | 304.0 | 490.9 |
-| A to Z           | 1 to 0 |        20 |  42.2 |  63.0 | 103.9 | 225.9 |
-| A to Z           | 1 to 0 |       100 |  71.9 |  94.0 | 135.1 | 257.5 |
-| A to Z           | 1 to 0 |       500 | 145.6 | 196.2 | 270.2 | 418.6 |
-| EN to Z, enable  | Z to 1 |        20 |  70.9 |  99.6 | 156.9 | 328.8 |
-| EN to Z, enable  | Z to 1 |       100 |  98.6 | 127.3 | 184.6 | 356.5 |
-| EN to Z, enable  | Z to 1 |       500 | 157.3 | 186.6 | 243.0 | 414.5 |
-| EN to Z, enable  | Z to 0 |        20 |  41.9 |  62.2 | 102.8 | 224.6 |
-| EN to Z, enable  | Z to 0 |       100 |  71.1 |  92.4 | 133.1 | 254.9 |
-| EN to Z, enable  | Z to 0 |       500 | 139.7 | 187.2 | 255.5 | 401.1 |
-| EN to Z, disable | 0 to Z |        20 |  13.7 |  13.7 |  13.8 |  13.8 |
-| EN to Z, disable | 0 to Z |       100 |   7.3 |   7.3 |   7.4 |   7.6 |
-| EN to Z, disable | 0 to Z |       500 |  -1.9 |  -2.0 |  -2.3 |  -2.8 |
-| EN to Z, disable | 1 to Z |        20 |  42.2 |  42.2 |  42.2 |  42.3 |
-| EN to Z, disable | 1 to Z |       100 |  66.9 |  66.9 |  67.0 |  67.1 |
-| EN to Z, disable | 1 to Z |       500 | 103.8 | 103.8 | 103.7 | 103.6 |
+| A to Z           | 0 to 1 |        20 |  55.9 |  85.4 | 143.4 | 315.8 |
+| A to Z           | 0 to 1 |       100 |  83.7 | 112.9 | 171.1 | 344.2 |
+| A to Z           | 0 to 1 |       500 | 158.2 | 217.1 | 305.6 | 492.2 |
+| A to Z           | 1 to 0 |        20 |  43.2 |  64.1 | 105.1 | 227.1 |
+| A to Z           | 1 to 0 |       100 |  72.9 |  94.9 | 136.1 | 258.6 |
+| A to Z           | 1 to 0 |       500 | 147.3 | 197.6 | 271.4 | 419.6 |
+| EN to Z, enable  | Z to 1 |        20 |  72.3 | 101.0 | 158.3 | 330.2 |
+| EN to Z, enable  | Z to 1 |       100 | 100.6 | 129.2 | 186.5 | 358.5 |
+| EN to Z, enable  | Z to 1 |       500 | 160.8 | 189.8 | 246.8 | 418.4 |
+| EN to Z, enable  | Z to 0 |        20 |  42.4 |  62.7 | 103.3 | 225.1 |
+| EN to Z, enable  | Z to 0 |       100 |  71.6 |  92.9 | 133.6 | 255.4 |
+| EN to Z, enable  | Z to 0 |       500 | 141.0 | 188.2 | 256.2 | 401.6 |
+| EN to Z, disable | 0 to Z |        20 |  14.7 |  14.7 |  14.7 |  14.7 |
+| EN to Z, disable | 0 to Z |       100 |   7.4 |   7.4 |   7.5 |   7.7 |
+| EN to Z, disable | 0 to Z |       500 |  -1.7 |  -1.9 |  -2.2 |  -2.7 |
+| EN to Z, disable | 1 to Z |        20 |  43.2 |  43.2 |  43.2 |  43.3 |
+| EN to Z, disable | 1 to Z |       100 |  68.1 |  68.1 |  68.2 |  68.4 |
+| EN to Z, disable | 1 to Z |       500 | 105.8 | 105.8 | 105.7 | 105.6 |
 
 A disable delay runs from the enable's 50 % point until the cell's current into the output, held at half VDD as another driver on the bus would hold it, has fallen to 10 % of its driven value. It is nearly the same at every load, and it can be negative for a slow enable edge, because the output transistor gated by the enable pin turns off before that pin reaches 50 %.
 
@@ -75,6 +75,6 @@ The noise bench drives nq_tinv_1 and sg13g2_einvn_2, each loaded with 10 fF, thr
 
 | Corner          | Shoot-through (fC) | sg13g2_einvn_2 (fC) | Peak VDD current (uA) | sg13g2_einvn_2 (uA) | Mean delay (ps) | sg13g2_einvn_2 (ps) |
 | --------------- | -----------------: | ------------------: | --------------------: | ------------------: | --------------: | ------------------: |
-| typ_1p20V_25C   |             0.0296 |              0.0699 |                   108 |                 209 |            84.6 |                59.4 |
-| slow_1p08V_125C |             0.0566 |              0.1234 |                    72 |                 126 |           124.1 |                82.9 |
-| fast_1p32V_m40C |             0.0658 |              0.2175 |                   181 |                 327 |            62.3 |                45.5 |
+| typ_1p20V_25C   |             0.0310 |              0.0699 |                   108 |                 209 |            85.7 |                59.4 |
+| slow_1p08V_125C |             0.0600 |              0.1234 |                    76 |                 126 |           126.1 |                82.9 |
+| fast_1p32V_m40C |             0.0561 |              0.2175 |                   182 |                 327 |            63.0 |                45.5 |
