@@ -328,3 +328,5 @@ The table below lists the findings of the probes of the earlier layout path (18 
      - minor
      - Placement keeps the pad pitch over the pad heights that its narrowest fingers leave. A P and an N gate of different nets either share a column or stand a poly pitch apart, and a shared column whose fingers leave less than 0.92 um between them (two pads at Gat.d and Cnt.e from the diffusion, Gat.b apart) keeps its neighbours 0.61 um away on both sides, for a pad flush beside it. nq_tinv_1 now routes at its first placement, in 5 sites where the earlier path took 6.
      - ``test_split_column_of_narrow_fingers_at_least_width``.
+
+A port whose pads are joined in poly can have Metal1 pieces that hold no pin. ``test_probe_invariants`` found one on the three-finger inverter probe, whose pin layer then held a piece with no Via1 landing. Only the pieces that hold the pin's landing are now drawn on Metal1.pin and listed under the LEF pin, and the others go under OBS. nq_tinv_1's GDS and LEF are unchanged by it.

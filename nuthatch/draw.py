@@ -127,6 +127,7 @@ class CellShapes:
     def pin_patches(self, routing):
         """Label point of each port: a pin patch centre, or the middle of a rail."""
         points = {}
+        self.landings = {}
         for port in self.circuit.signal_ports:
             if port not in self.metal:
                 raise SynthesisError(f"{self.name}: port {port} has no Metal1")
@@ -137,15 +138,23 @@ class CellShapes:
                 raise SynthesisError(f"{self.name}: port {port} has no pin")
             patch = min(patches, key=lambda b: (b.x0, b.y0, b.x1, b.y1))
             points[port] = ((patch.x0 + patch.x1) // 2, (patch.y0 + patch.y1) // 2)
+            self.landings[port] = db.Region([box(b.x0, b.y0, b.x1, b.y1) for b in patches])
         for net, rail in self.rails.items():
             points[net] = (rail.center().x, rail.center().y)
         return points
 
+    def pin_metal(self, port):
+        """Metal1 pieces of a signal port that hold its pin. A port whose
+        pads are joined in poly has other pieces, which Metal2 cannot reach."""
+        return self.metal[port].merged().interacting(self.landings[port])
+
     def obstruction(self):
-        """Metal1 that belongs to no pin: inner nets and the rail straps."""
+        """Metal1 that belongs to no pin: inner nets, the rail straps and the
+        pieces of a port that hold no pin."""
         region = db.Region()
         for net, metal in sorted(self.metal.items()):
             if net in self.circuit.signal_ports:
+                region += metal.merged() - self.pin_metal(net)
                 continue
             if net in self.rails:
                 metal = metal - db.Region(self.rails[net])
@@ -182,7 +191,7 @@ def build_layout(routing):
         if port in shapes.rails:
             pin_layer.insert(shapes.rails[port])
         else:
-            for polygon in polygons(shapes.metal[port]):
+            for polygon in polygons(shapes.pin_metal(port)):
                 pin_layer.insert(polygon)
         x, y = shapes.pins[port]
         text = db.Text(port, db.Trans(db.Point(x, y)))

@@ -55,7 +55,7 @@ def lef_text(routing):
             boxes = [shapes.rails[port]]
         else:
             lines += [f"    DIRECTION {DIRECTIONS[circuit.directions[port]]} ;", "    USE SIGNAL ;"]
-            boxes = rectangles(shapes.metal[port])
+            boxes = rectangles(shapes.pin_metal(port))
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += rect_lines(boxes, "        ")
         lines += ["    END", f"  END {port}"]

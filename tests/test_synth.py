@@ -104,13 +104,32 @@ def test_split_column_routed_to_two_nets(tinv):
     assert {"EN", "ENB"} <= routed
 
 
+def split_columns(placement):
+    p_gates = {slot.x: slot.gate for slot in placement.rows["p"]}
+    return [slot.x for slot in placement.rows["n"] if slot.x in p_gates and p_gates[slot.x] != slot.gate]
+
+
 def test_split_column_of_narrow_fingers_at_least_width(kit, narrow, monkeypatch):
     # Beside narrow fingers both pads of a split column stand over the
     # column, so the room for pads asks for nothing.
     rules, template = kit
     placed = place(narrow, rules, template)
     monkeypatch.setattr(place_module, "pad_room", lambda *arguments: 0)
+    monkeypatch.setattr(place_module, "split_room", lambda *arguments: None)
     assert place(narrow, rules, template).sites == placed.sites
+
+
+def test_split_column_of_wide_fingers_keeps_room_beside(kit, tinv):
+    # a pad flush beside the column and Gat.b to the next gate
+    rules, template = kit
+    reach = rules.nm("Cnt.a") + 2 * rules.nm("Cnt.d") + rules.nm("Gat.a") + rules.nm("Gat.b")
+    placement = tinv.placement
+    columns = sorted({slot.x for slots in placement.rows.values() for slot in slots})
+    split = split_columns(placement)
+    assert split
+    for x in split:
+        neighbours = [other for other in columns if other != x]
+        assert min(abs(other - x) for other in neighbours) >= reach
 
 
 def test_first_placement_fails_then_routes(kit, nand2):
