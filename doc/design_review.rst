@@ -329,4 +329,109 @@ The table below lists the findings of the probes of the earlier layout path (18 
      - Placement keeps the pad pitch over the pad heights that its narrowest fingers leave. A P and an N gate of different nets either share a column or stand a poly pitch apart, and a shared column whose fingers leave less than 0.92 um between them (two pads at Gat.d and Cnt.e from the diffusion, Gat.b apart) keeps its neighbours 0.61 um away on both sides, for a pad flush beside it. nq_tinv_1 now routes at its first placement, in 5 sites where the earlier path took 6.
      - ``test_split_column_of_narrow_fingers_at_least_width``.
 
+The probes were built by ``tests/benchmark_synthesis.py`` (``make benchmark``) on this change, one cell after another on the 2-core machine while a clean-clone CI ran beside it, and held to the kit's DRC and LVS by ``signoff run signoff/probes.toml --only drc,lvs,lef`` in that CI. The table below gives each cell's width against the kit cell of the same function, its tries and widenings, the solver work over all its solves and the wall time with graph building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 8 8 10 8 8 24
+
+   * - Cell
+     - Kit cell (sites)
+     - Sites
+     - Tries
+     - Widenings
+     - Work
+     - Time (s)
+     - drc and lvs
+   * - nq_tinv_1
+     - sg13g2_einvn_2 (9)
+     - 5
+     - 1
+     - 0
+     - 6.1
+     - 16
+     - clean (signoff/nq.toml)
+   * - two-finger inverter
+     - sg13g2_inv_2 (4)
+     - 4
+     - 1
+     - 0
+     - 1.8
+     - 7
+     - clean
+   * - three-finger inverter
+     - none
+     - 5
+     - 1
+     - 0
+     - 6.6
+     - 23
+     - clean
+   * - two-input NAND
+     - sg13g2_nand2_1 (4)
+     - 4
+     - 2
+     - 1
+     - 5.7
+     - 16
+     - clean
+   * - two-input NOR
+     - sg13g2_nor2_1 (4)
+     - 4
+     - 1
+     - 0
+     - 1.0
+     - 6
+     - clean
+   * - three-input NAND
+     - sg13g2_nand3_1 (5)
+     - 5
+     - 2
+     - 1
+     - 22.4
+     - 48
+     - clean
+   * - and-or-invert
+     - sg13g2_a21oi_1 (5)
+     - 5
+     - 2
+     - 1
+     - 13.1
+     - 38
+     - clean
+   * - or-and-invert
+     - sg13g2_o21ai_1 (5)
+     - 5
+     - 2
+     - 1
+     - 17.4
+     - 41
+     - clean
+   * - exclusive or
+     - sg13g2_xor2_1 (8)
+     - none
+     - 4
+     - 1
+     - 60.7
+     - 236
+     - no layout, ledger spent
+   * - tri-state inverter, drive 2
+     - sg13g2_einvn_2 (9)
+     - none
+     - 6
+     - 2
+     - 60.1
+     - 203
+     - no layout, ledger spent
+   * - gated-inverter multiplexer
+     - sg13g2_mux2_1 (10)
+     - none
+     - 1
+     - 0
+     - 60.0
+     - 109
+     - no layout, ledger spent
+
+The widenings of the NAND, the three-input NAND, the and-or-invert and the or-and-invert each moved a pair of fingers one Metal1 pitch apart inside the same width. The three cells without a layout stand in signoff/pending with their conflicts. In the exclusive or, net A alone is proven unroutable at the first placement (8 sites), because every pad that its N gate could reach stands within Gat.b of the B or BN gate or within M1.b of the Y or p1 strap. The tri-state inverter of drive 2 keeps the conflict Z, n1 at 8 sites, where Z lies between the two A fingers of each row, so n1 and p1 must cross it. The multiplexer's first placement (7 sites) is proven unroutable, and the ledger is spent while its conflict of nine nets is reduced. The placement loop of the next issue, which places again with a cut before it widens, is the next step for all three.
+
 A port whose pads are joined in poly can have Metal1 pieces that hold no pin. ``test_probe_invariants`` found one on the three-finger inverter probe, whose pin layer then held a piece with no Via1 landing. Only the pieces that hold the pin's landing are now drawn on Metal1.pin and listed under the LEF pin, and the others go under OBS. nq_tinv_1's GDS and LEF are unchanged by it.
