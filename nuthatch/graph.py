@@ -198,56 +198,12 @@ class Grid:
                                   ("welltie", self.template.well_tie_activ)):
             self.add(Item(name, "activ", [(ACTIV, Box(0, low, self.width, high))], net="~activ"))
 
-        # Metal1 nodes and edges
-        metal = {}
-        for x in self.metal_columns:
-            for y in self.tracks:
-                box = centred(x, y, wire, wire)
-                if self.inside(box, METAL):
-                    metal[x, y] = self.add(Item(f"m{x}_{y}", "metal", [(METAL, box)], point=(x, y),
-                                                lines=(("h", METAL, y), ("v", METAL, x))))
-        for (x, y), node in sorted(metal.items()):
-            right = self.next_column(self.metal_columns, x)
-            if right is not None and (right, y) in metal:
-                box = Box(x - wire, y - wire, right + wire, y + wire)
-                edge = self.add(Item(f"mh{x}_{y}", "wire", [(METAL, box)], lines=(("h", METAL, y),),
-                                     cost=4 + (right - x) // 20))
-                self.join(edge, node)
-                self.join(edge, metal[right, y])
-            up = self.next_track(y)
-            if up is not None and (x, up) in metal:
-                box = Box(x - wire, y - wire, x + wire, up + wire)
-                edge = self.add(Item(f"mv{x}_{y}", "wire", [(METAL, box)], lines=(("v", METAL, x),),
-                                     cost=4 + (up - y) // 20))
-                self.join(edge, node)
-                self.join(edge, metal[x, up])
-
-        # poly nodes and edges, Gat.d clear of every Activ
+        # Metal1 and poly nodes and edges, poly Gat.d clear of every Activ
         gate_d = rules.nm("Gat.d")
-        poly = {}
-        for x in self.poly_columns:
-            for y in self.poly_rows:
-                box = centred(x, y, gate, gate)
-                if self.inside(box, POLY) and self.clear_of_activ(box, gate_d):
-                    poly[x, y] = self.add(Item(f"p{x}_{y}", "poly", [(POLY, box)], point=(x, y),
-                                               lines=(("h", POLY, y), ("v", POLY, x))))
-        for (x, y), node in sorted(poly.items()):
-            right = self.next_column(self.poly_columns, x)
-            if right is not None and (right, y) in poly:
-                box = Box(x - gate, y - gate, right + gate, y + gate)
-                if self.clear_of_activ(box, gate_d):
-                    edge = self.add(Item(f"ph{x}_{y}", "pwire", [(POLY, box)], lines=(("h", POLY, y),),
-                                         cost=6 + (right - x) // 10))
-                    self.join(edge, node)
-                    self.join(edge, poly[right, y])
-            up = self.next_row(y)
-            if up is not None and (x, up) in poly:
-                box = Box(x - gate, y - gate, x + gate, up + gate)
-                if self.clear_of_activ(box, gate_d):
-                    edge = self.add(Item(f"pv{x}_{y}", "pwire", [(POLY, box)], lines=(("v", POLY, x),),
-                                         cost=6 + (up - y) // 10))
-                    self.join(edge, node)
-                    self.join(edge, poly[x, up])
+        metal = self.lattice(METAL, self.metal_columns, self.tracks, wire, ("metal", "wire", "m"), (4, 20),
+                             lambda box: True)
+        poly = self.lattice(POLY, self.poly_columns, self.poly_rows, gate, ("poly", "pwire", "p"), (6, 10),
+                            lambda box: self.clear_of_activ(box, gate_d))
 
         # gate ends: nodes over a gate join it, and a reach edge runs from
         # each gate end to the first node beyond it
@@ -323,6 +279,33 @@ class Grid:
                                         lines=(("h", METAL, y), ("v", METAL, x)), cost=2))
                     self.join(pin, metal[x, y])
 
+    def lattice(self, layer, columns, rows, half, names, cost, keep):
+        """Nodes of one layer at the crossings of columns and rows, and the
+        edges between neighbours, where `keep` allows their shapes."""
+        node_kind, edge_kind, prefix = names
+        base, per = cost
+        nodes = {}
+        for x in columns:
+            for y in rows:
+                box = centred(x, y, half, half)
+                if self.inside(box, layer) and keep(box):
+                    nodes[x, y] = self.add(Item(f"{prefix}{x}_{y}", node_kind, [(layer, box)], point=(x, y),
+                                                lines=(("h", layer, y), ("v", layer, x))))
+        for (x, y), node in sorted(nodes.items()):
+            right, up = following(columns, x), following(rows, y)
+            for orientation, (far_x, far_y) in (("h", (right, y)), ("v", (x, up))):
+                if far_x is None or far_y is None or (far_x, far_y) not in nodes:
+                    continue
+                box = Box(x - half, y - half, far_x + half, far_y + half)
+                if not keep(box):
+                    continue
+                line = ("h", layer, y) if orientation == "h" else ("v", layer, x)
+                edge = self.add(Item(f"{prefix}{orientation}{x}_{y}", edge_kind, [(layer, box)], lines=(line,),
+                                     cost=base + (far_x - x + far_y - y) // per))
+                self.join(edge, node)
+                self.join(edge, nodes[far_x, far_y])
+        return nodes
+
     def straps(self):
         """Each diffusion contact keeps one cut, next to its rail or next to
         the gap between the rows, and may take the others in order, so that
@@ -367,18 +350,10 @@ class Grid:
                         found.add(number)
         return found
 
-    @staticmethod
-    def next_column(columns, x):
-        at = columns.index(x)
-        return columns[at + 1] if at + 1 < len(columns) else None
-
-    def next_track(self, y):
-        at = self.tracks.index(y)
-        return self.tracks[at + 1] if at + 1 < len(self.tracks) else None
-
-    def next_row(self, y):
-        at = self.poly_rows.index(y)
-        return self.poly_rows[at + 1] if at + 1 < len(self.poly_rows) else None
+def following(values, value):
+    """Next entry of a sorted list, or None after the last."""
+    at = values.index(value)
+    return values[at + 1] if at + 1 < len(values) else None
 
 
 def box_distance(a, b):

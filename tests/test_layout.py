@@ -258,24 +258,22 @@ def check_width(gds_path, lef_path):
     return faults
 
 
-def check_metal_area(path):
+def check_area(path, layer, rule):
     layout, cell = read_cell(path)
-    metal = region(layout, cell, "Metal1")
-    least = round(RULES.value("M1.d") * 1e6)
-    if metal.is_empty():
-        return ["no Metal1"]
-    return [f"Metal1 piece {um(piece.bbox())} covers {piece.area()} nm2, below M1.d ({least} nm2)"
-            for piece in pieces(metal) if piece.area() < least]
+    shapes = region(layout, cell, layer)
+    least = round(RULES.value(rule) * 1e6)
+    if shapes.is_empty():
+        return [f"no {layer}"]
+    return [f"{layer} piece {um(piece.bbox())} covers {piece.area()} nm2, below {rule} ({least} nm2)"
+            for piece in pieces(shapes) if piece.area() < least]
+
+
+def check_metal_area(path):
+    return check_area(path, "Metal1", "M1.d")
 
 
 def check_poly_area(path):
-    layout, cell = read_cell(path)
-    poly = region(layout, cell, "GatPoly")
-    least = round(RULES.value("Gat.e") * 1e6)
-    if poly.is_empty():
-        return ["no GatPoly"]
-    return [f"GatPoly piece {um(piece.bbox())} covers {piece.area()} nm2, below Gat.e ({least} nm2)"
-            for piece in pieces(poly) if piece.area() < least]
+    return check_area(path, "GatPoly", "Gat.e")
 
 
 def check_spacing(path):
@@ -578,40 +576,29 @@ M1_A       = RULES.nm("M1.a")
 M1_LENGTH  = -(-LEAST_AREA // M1_A // STEP) * STEP
 
 
-def test_metal_area_check_passes_the_least_piece(tmp_path):
-    path = draw(tmp_path / "metal.gds", {"Metal1": [(0, 0, M1_A, M1_LENGTH)]})
-    assert check_metal_area(path) == []
-
-
-def test_metal_area_check_finds_a_short_piece(tmp_path):
-    path = draw(tmp_path / "metal.gds", {"Metal1": [(0, 0, M1_A, M1_LENGTH - STEP)]})
-    faults = check_metal_area(path)
-    assert len(faults) == 1 and "below M1.d" in faults[0]
-
-
-def test_metal_area_check_needs_metal(tmp_path):
-    path = draw(tmp_path / "metal.gds", {"Activ": [ACTIV]})
-    assert check_metal_area(path) == ["no Metal1"]
-
-
 POLY_LEAST  = round(RULES.value("Gat.e") * 1e6)
 POLY_LENGTH = -(-POLY_LEAST // GAT_A // STEP) * STEP
+AREA_CASES  = [(check_metal_area, "Metal1", M1_A, M1_LENGTH, "M1.d"),
+               (check_poly_area, "GatPoly", GAT_A, POLY_LENGTH, "Gat.e")]
 
 
-def test_poly_area_check_passes_the_least_piece(tmp_path):
-    path = draw(tmp_path / "poly.gds", {"GatPoly": [(0, 0, GAT_A, POLY_LENGTH)]})
-    assert check_poly_area(path) == []
+@pytest.mark.parametrize("check, layer, width, length, rule", AREA_CASES)
+def test_area_check_passes_the_least_piece(tmp_path, check, layer, width, length, rule):
+    path = draw(tmp_path / "piece.gds", {layer: [(0, 0, width, length)]})
+    assert check(path) == []
 
 
-def test_poly_area_check_finds_a_short_piece(tmp_path):
-    path = draw(tmp_path / "poly.gds", {"GatPoly": [(0, 0, GAT_A, POLY_LENGTH - STEP)]})
-    faults = check_poly_area(path)
-    assert len(faults) == 1 and "below Gat.e" in faults[0]
+@pytest.mark.parametrize("check, layer, width, length, rule", AREA_CASES)
+def test_area_check_finds_a_short_piece(tmp_path, check, layer, width, length, rule):
+    path = draw(tmp_path / "piece.gds", {layer: [(0, 0, width, length - STEP)]})
+    faults = check(path)
+    assert len(faults) == 1 and f"below {rule}" in faults[0]
 
 
-def test_poly_area_check_needs_poly(tmp_path):
-    path = draw(tmp_path / "poly.gds", {"Activ": [ACTIV]})
-    assert check_poly_area(path) == ["no GatPoly"]
+@pytest.mark.parametrize("check, layer, width, length, rule", AREA_CASES)
+def test_area_check_needs_its_layer(tmp_path, check, layer, width, length, rule):
+    path = draw(tmp_path / "piece.gds", {"Activ": [ACTIV]})
+    assert check(path) == [f"no {layer}"]
 
 
 @pytest.mark.parametrize("layer, width, space", [("GatPoly", "Gat.a", "Gat.b"), ("Metal1", "M1.a", "M1.b")])

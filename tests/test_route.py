@@ -9,7 +9,7 @@ import pytest
 
 from nuthatch import ROOT, SynthesisError
 from nuthatch.geometry import Box
-from nuthatch.graph import ACTIV, CUT, METAL, POLY, Item, build_grid
+from nuthatch.graph import ACTIV, CUT, METAL, POLY, Item, build_grid, following
 from nuthatch.netlist import read_netlist
 from nuthatch.place import place
 from nuthatch.rules import load_rules
@@ -183,7 +183,7 @@ def test_neighbour_nodes_fill_with_their_wire(nand2):
     for (kind, (x, y)), node in sorted(grid.nodes.items()):
         if kind != "metal":
             continue
-        right = grid.nodes.get(("metal", (grid.next_column(grid.metal_columns, x), y)))
+        right = grid.nodes.get(("metal", (following(grid.metal_columns, x), y)))
         pair = tuple(sorted((node, right))) if right is not None else None
         if pair not in spacing.close:
             continue
