@@ -21,6 +21,7 @@ class Routing:
     work: float = 0.0
     shortened: bool = False
     history: list = field(default_factory=list)
+    ledger: object = None
 
     def shapes(self):
         """Every GatPoly, Cont and Metal1 shape of the cell, with its net."""
