@@ -26,6 +26,10 @@ class Box:
         tall = min(self.y1, other.y1) - max(self.y0, other.y0)
         return wide >= 0 and tall >= 0 and (wide > 0 or tall > 0) and not (wide == 0 and tall == 0)
 
+    def shared_area(self, other):
+        return (max(0, min(self.x1, other.x1) - max(self.x0, other.x0))
+                * max(0, min(self.y1, other.y1) - max(self.y0, other.y0)))
+
     def inside(self, other):
         return other.x0 <= self.x0 and other.y0 <= self.y0 and self.x1 <= other.x1 and self.y1 <= other.y1
 

@@ -46,10 +46,6 @@ class Item:
         return self.box
 
 
-def overlap_area(a, b):
-    return max(0, min(a.x1, b.x1) - max(a.x0, b.x0)) * max(0, min(a.y1, b.y1) - max(a.y0, b.y0))
-
-
 def merge_positions(groups, apart):
     """Positions in order of preference; one within `apart` of a kept one adds nothing."""
     kept = []
@@ -168,11 +164,11 @@ class Grid:
 
     def clear_of_activ(self, box, space):
         for kind, activ in self.fixed.activ:
-            if box_distance(box, activ) < space or overlap_area(box, activ):
+            if box.distance(activ) < space:
                 return False
         for low, high in (self.template.substrate_tie_activ, self.template.well_tie_activ):
             tie = Box(0, low, self.width, high)
-            if box_distance(box, tie) < space or overlap_area(box, tie):
+            if box.distance(tie) < space:
                 return False
         return True
 
@@ -211,7 +207,7 @@ class Grid:
             box = column.box
             x = min(self.poly_columns, key=lambda c: abs(c - column.x))
             touching = [node for (_, y), node in sorted(poly.items())
-                        if overlap_area(self.items[node].shapes[0][1], box)]
+                        if self.items[node].shapes[0][1].shared_area(box)]
             for node in touching:
                 self.join(number, node)
             for end, direction in ((box.y0, -1), (box.y1, 1)):
@@ -235,7 +231,7 @@ class Grid:
             box = self.items[node].shapes[0][1]
             for strap in straps:
                 metal_box = next(b for layer, b in self.items[strap].shapes if layer == METAL)
-                if overlap_area(box, metal_box):
+                if box.shared_area(metal_box):
                     self.join(node, strap)
 
         # Poly contact pads stand on poly nodes, on the tracks and on the rows
@@ -254,7 +250,7 @@ class Grid:
             for size, half_x, half_y in sizes:
                 pad_metal = centred(x, y, half_x, half_y)
                 landing = [metal[point] for point in sorted(metal)
-                           if overlap_area(self.items[metal[point]].shapes[0][1], pad_metal)]
+                           if self.items[metal[point]].shapes[0][1].shared_area(pad_metal)]
                 if not self.inside(pad_metal, METAL) or not landing:
                     continue
                 lines = (("h", POLY, y), ("v", POLY, x), ("v", METAL, x)) + \
@@ -354,12 +350,6 @@ def following(values, value):
     """Next entry of a sorted list, or None after the last."""
     at = values.index(value)
     return values[at + 1] if at + 1 < len(values) else None
-
-
-def box_distance(a, b):
-    dx = max(b.x0 - a.x1, a.x0 - b.x1, 0)
-    dy = max(b.y0 - a.y1, a.y0 - b.y1, 0)
-    return (dx * dx + dy * dy) ** 0.5
 
 
 def build_grid(placement):

@@ -134,15 +134,14 @@ def solve_routing(layout, only=None, boxes=True, ledger=None, work=ROUTE_WORK):
     return islands(layout, flow.result(shorter)), total, True
 
 
-def route(placement, only=None, ledger=None, layout=None):
+def route(placement, ledger=None, layout=None):
     """Route every signal net, inside the net boxes first and then without
-    them before the placement counts as unroutable. `only` limits the nets
-    that must be complete."""
+    them before the placement counts as unroutable."""
     layout = layout or prepare(placement)
     try:
-        nets, work, shortened = solve_routing(layout, only, True, ledger)
+        nets, work, shortened = solve_routing(layout, boxes=True, ledger=ledger)
     except Infeasible:
-        nets, work, shortened = solve_routing(layout, only, False, ledger)
+        nets, work, shortened = solve_routing(layout, boxes=False, ledger=ledger)
     items = layout.grid.items
     pins = {}
     for i, net in nets.items():

@@ -5,7 +5,7 @@
 from dataclasses import dataclass, field
 from math import hypot
 
-from nuthatch.graph import ACTIV, CUT, METAL, POLY, box_distance, overlap_area
+from nuthatch.graph import ACTIV, CUT, METAL, POLY
 
 BUCKET = 600
 PLAIN  = ("metal", "poly", "wire", "pwire", "reach")
@@ -44,18 +44,18 @@ def relate(table, first, second):
     for layer_a, box_a in first.shapes:
         for layer_b, box_b in second.shapes:
             if {layer_a, layer_b} == {POLY, ACTIV}:
-                if box_distance(box_a, box_b) < table["gate_d"] or overlap_area(box_a, box_b):
+                if box_a.distance(box_b) < table["gate_d"]:
                     flags.add("bar")
                 continue
             if {layer_a, layer_b} == {CUT, ACTIV}:
                 if "cut" in (first.kind, second.kind):
                     continue
-                if box_distance(box_a, box_b) < table["cut_e"] or overlap_area(box_a, box_b):
+                if box_a.distance(box_b) < table["cut_e"]:
                     flags.add("bar")
                 continue
             if layer_a != layer_b or layer_a == ACTIV:
                 continue
-            distance = box_distance(box_a, box_b)
+            distance = box_a.distance(box_b)
             if layer_a == CUT:
                 if distance < table["space"][CUT]:
                     flags.add("clash")
@@ -243,7 +243,7 @@ def gaps(table, first, second):
         for layer_b, box_b in second.shapes:
             if layer_a != layer_b or layer_a in (ACTIV, CUT):
                 continue
-            distance = box_distance(box_a, box_b)
+            distance = box_a.distance(box_b)
             if 0 < distance < table["space"][layer_a]:
                 found.append((layer_a, between(box_a, box_b)))
     return found
