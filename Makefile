@@ -2,7 +2,9 @@
 # Makefile    build, views and sign-off of the nq library
 # =============================================================================
 
+# Cells characterised so far, and cells drawn and signed off for layout only
 CELLS   = nq_tinv_1
+DRAWN   = nq_tbufq_2 nq_mux2i_1
 CORNERS = typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 KITCELLS = sg13g2_einvn_2
 TYPICAL = typ_1p20V_25C
@@ -17,6 +19,8 @@ SOURCES  = $(wildcard nuthatch/*.py) $(wildcard tech/*.toml)
 
 GDS       = $(CELLS:%=build/gds/%.gds)
 LEF       = $(CELLS:%=build/lef/%.lef)
+DRAWN_GDS = $(DRAWN:%=build/gds/%.gds)
+DRAWN_LEF = $(DRAWN:%=build/lef/%.lef)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 LIB       = $(CORNERS:%=build/lib/nq_%.lib)
 VERILOG   = $(CELLS:%=build/verilog/%.v)
@@ -28,11 +32,11 @@ PROBE_LEF = $(PROBES:%=build/probes/lef/%.lef)
 # Corners are characterised side by side, one ngspice process each.
 MAKEFLAGS += --jobs=$(shell nproc) --output-sync=target
 
-.PHONY: all layout probes views test benchmark clean
+.PHONY: all layout drawn probes views test benchmark clean
 
 all: layout $(LIB) $(VERILOG) $(NOISE) $(DOC) $(KITCELLS:%=build/extracted/%.spice)
 
-layout: $(GDS) $(LEF)
+layout: $(GDS) $(LEF) drawn
 
 # -----------------------------------------------------------------------------
 # Environment
@@ -47,8 +51,16 @@ $(READY): pyproject.toml
 # Cells
 # -----------------------------------------------------------------------------
 
+# Old views are removed first, so a cell that no longer routes is judged
+# missing rather than by its last layout.
 build/gds/%.gds build/lef/%.lef: spice/%.spice $(SOURCES) | $(READY)
+	rm -f build/gds/$*.gds build/lef/$*.lef
 	$(PYTHON) -m nuthatch build $< --out build
+
+# A drawn cell that fails to route has no GDS or LEF, so signoff/nq.toml fails
+# its drawn checks and signoff/pending lists them.
+drawn:
+	-$(MAKE) --keep-going $(DRAWN_GDS) $(DRAWN_LEF)
 
 # One extraction for every cell and the kit cells that the noise benches run
 # beside, because signoff extract shares its work folder
@@ -85,9 +97,9 @@ build/noise/%.json: $(EXTRACTED) $(KITCELLS:%=build/extracted/%.spice) cells.tom
 build/doc/%.md: build/lib/nq_$(TYPICAL).lib build/noise/%.json build/gds/%.gds build/lef/%.lef cells.toml | $(READY)
 	$(PYTHON) -m nuthatch datasheet $*
 
-views: $(LEF) $(LIB) $(VERILOG) $(DOC)
+views: $(LEF) $(LIB) $(VERILOG) $(DOC) drawn
 	mkdir -p lef lib verilog doc
-	cp $(LEF) lef/
+	cp $(LEF) $(wildcard $(DRAWN_LEF)) lef/
 	cp $(LIB) lib/
 	cp $(VERILOG) verilog/
 	cp $(DOC) $(DOC:.md=.svg) doc/

@@ -173,7 +173,8 @@ class FlowModel:
         for i, item in enumerate(items):
             if item.kind not in ("pad", "strap", "gate") or not self.present(i):
                 continue
-            if item.net in grid.fixed.rails:
+            # a model of fewer nets leaves the others' terminals to theirs
+            if item.net in grid.fixed.rails or (item.fixed and item.net not in self.nets):
                 continue
             layer, least = (POLY, grid.least_poly) if item.kind == "gate" else (METAL, grid.least_metal)
             short = least - item.area(layer)

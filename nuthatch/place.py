@@ -78,6 +78,24 @@ def ceil_to(value, grid=UNIT):
     return int(-(-value // grid) * grid)
 
 
+def signature(slot):
+    """What routing sees of a slot: its gate, the nets on either side and its width."""
+    return slot.gate, slot.left, slot.right, slot.w
+
+
+def arrangement(placement, nets):
+    """The slots of a placement whose fingers carry one of the nets, each
+    with what stands in it. A placement cut excludes this arrangement."""
+    nets = set(nets)
+    return tuple((kind, s, signature(slot)) for kind, slots in sorted(placement.rows.items())
+                 for s, slot in enumerate(slots) if nets & {slot.gate, slot.left, slot.right})
+
+
+def mirrored(cut, counts):
+    """The same arrangement seen from the other side of the cell."""
+    return tuple((kind, counts[kind] - 1 - s, (gate, right, left, w)) for kind, s, (gate, left, right, w) in cut)
+
+
 def internal_nets(circuit):
     """Nets with two diffusion terminals and nothing else, which need no contact when shared."""
     nets = set()
@@ -186,7 +204,10 @@ def net_spans(model, circuit, rows, position, gate_net, left_net, right_net, lim
 # Model
 # -----------------------------------------------------------------------------
 
-def place(circuit, rules, template, widened=None, ledger=None):
+def place(circuit, rules, template, widened=None, ledger=None, cuts=(), sites=None):
+    """Least-width placement of the fingers in two rows. Each cut excludes
+    one arrangement of slots and its mirror image; sites, when given, fixes
+    the width."""
     widened = dict(widened or {})
     pair_widening = {(key[1], key[2], key[3]): amount for key, amount in widened.items() if key[0] == "pair"}
     end_widening = {(key[1], key[2], key[3]): amount for key, amount in widened.items() if key[0] == "end"}
@@ -207,6 +228,7 @@ def place(circuit, rules, template, widened=None, ledger=None):
     limit = span // UNIT + 1
 
     slot_of, orient, position, left_net, right_net, gate_net, width_of, share = {}, {}, {}, {}, {}, {}, {}, {}
+    holds = {}
     for kind, fingers in rows.items():
         count = len(fingers)
         for f, finger in enumerate(fingers):
@@ -235,6 +257,7 @@ def place(circuit, rules, template, widened=None, ledger=None):
                     model.AddBoolAnd([slot_of[kind, f, s], orient[kind, f] if flip else orient[kind, f].Not()]).OnlyEnforceIf(both)
                     model.AddBoolOr([slot_of[kind, f, s].Not(), (orient[kind, f] if flip else orient[kind, f].Not()).Not()]).OnlyEnforceIf(both.Not())
                     left, right = (finger.source, finger.drain) if flip else (finger.drain, finger.source)
+                    holds.setdefault((kind, s, (finger.gate, left, right, finger.w)), []).append(both)
                     terms_left[left].append(both)
                     terms_right[right].append(both)
             for net in nets:
@@ -271,8 +294,19 @@ def place(circuit, rules, template, widened=None, ledger=None):
                    + (pitch["break"] - pitch["plain"]) // UNIT * share[kind, s].Not())
             model.Add(position[kind, s + 1] - position[kind, s] >= gap)
 
+    # cuts, each with its mirror image
+    counts = {kind: len(fingers) for kind, fingers in rows.items()}
+    for cut in cuts:
+        if not cut:
+            raise SynthesisError(f"{circuit.path}: a placement cut names no slot")
+        for image in (tuple(cut), mirrored(cut, counts)):
+            model.Add(sum(sum(holds.get(entry, [])) for entry in image) <= len(image) - 1)
+
     # cell extent
+    fixed_sites = sites
     sites = model.NewIntVar(1, span // template.site + 2, "sites")
+    if fixed_sites is not None:
+        model.Add(sites == fixed_sites)
     site_units = template.site // UNIT
     # P diffusion keeps pSD.c inside the cell's own pSD, which stops just past the side.
     edge = max(pitch["edge"], ceil_to(rules.nm("pSD.c") - template.psd_overhang))

@@ -93,8 +93,14 @@ def islands(layout, nets):
     return kept
 
 
-def flow_model(layout, boxes):
-    """The flow model of a layout, built once with its net boxes and once without."""
+def flow_model(layout, boxes, nets=None):
+    """The flow model of a layout for a set of nets. The model of every net
+    is built once with the net boxes and once without them; a model of fewer
+    nets holds only their items and flows, so that a conflict between a few
+    nets is proven on a small model, and is built for its solve."""
+    if nets is not None:
+        return FlowModel(layout.grid, layout.spacing, nets, [port for port in layout.ports if port in nets],
+                         layout.boxes if boxes else None)
     key = "boxes" if boxes else "free"
     if key not in layout.models:
         layout.models[key] = FlowModel(layout.grid, layout.spacing, layout.nets, layout.ports,
@@ -105,11 +111,14 @@ def flow_model(layout, boxes):
 def solve_routing(layout, only=None, boxes=True, ledger=None, work=ROUTE_WORK):
     """First a routing with no objective, then a shorter one from it as a hint,
     kept only when proven optimal. Each solve is on a copy of the model with
-    the nets that must be complete fixed routed."""
+    the nets that must be complete fixed routed. A subset of the nets is
+    solved on its own model and not shortened."""
     circuit = layout.placement.circuit
-    flow = flow_model(layout, boxes)
     wanted = [net for net in layout.nets if only is None or net in only]
+    flow = flow_model(layout, boxes, None if only is None else wanted)
     what = f"{circuit.path}: routing" + (" in net boxes" if boxes else "")
+    if only is not None:
+        what += " of " + " ".join(wanted)
 
     model = flow.model.clone()
     for net in wanted:

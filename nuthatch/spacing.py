@@ -221,17 +221,45 @@ def fill_options(grid, spacing, table, a, b):
                 return [set()]
             options.append({c})
     alone = {c for option in options for c in option if len(option) == 1}
-    for count, c in enumerate(near):
-        if c in alone:
-            continue
-        for d in near[count + 1:]:
-            if d in alone or any(share[c][k] + share[d][k] < needed[k] for k in range(len(holes))):
+    rest = [c for c in near if c not in alone]
+    clipped = {c: [clip(hole, boxes[c][k]) for k, (layer, hole) in enumerate(holes)] for c in rest}
+    for count, c in enumerate(rest):
+        for d in rest[count + 1:]:
+            if not pair_covers(holes, needed, share, clipped, boxes, c, d):
                 continue
-            if all(covered(hole, boxes[c][k] + boxes[d][k]) >= needed[k] for k, (layer, hole) in enumerate(holes)):
-                if items[c].fixed and items[d].fixed:
-                    return [set()]
-                options.append({c, d})
+            if items[c].fixed and items[d].fixed:
+                return [set()]
+            options.append({c, d})
     return options
+
+
+def clip(hole, boxes):
+    """The part of a gap that a single box covers, or None for several boxes."""
+    if len(boxes) != 1:
+        return None
+    x0, y0, x1, y1 = hole
+    x1, y1 = max(x1, x0 + 1), max(y1, y0 + 1)
+    box = boxes[0]
+    return max(x0, box.x0), max(y0, box.y0), min(x1, box.x1), min(y1, box.y1)
+
+
+def pair_covers(holes, needed, share, clipped, boxes, c, d):
+    """Whether items c and d together cover every gap: their shares less
+    the part that both cover."""
+    for k, (layer, hole) in enumerate(holes):
+        if share[c][k] + share[d][k] < needed[k]:
+            return False
+    for k, (layer, hole) in enumerate(holes):
+        first, second = clipped[c][k], clipped[d][k]
+        if first is None or second is None:
+            total = covered(hole, boxes[c][k] + boxes[d][k])
+        else:
+            wide = min(first[2], second[2]) - max(first[0], second[0])
+            tall = min(first[3], second[3]) - max(first[1], second[1])
+            total = share[c][k] + share[d][k] - (wide * tall if wide > 0 and tall > 0 else 0)
+        if total < needed[k]:
+            return False
+    return True
 
 
 def gaps(table, first, second):

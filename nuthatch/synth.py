@@ -1,29 +1,30 @@
 # =============================================================================
-# nuthatch/synth.py    placement and routing with the widening retry
+# nuthatch/synth.py    placement and routing in the loop of cuts and widenings
 # =============================================================================
 
 from dataclasses import dataclass
 
 from nuthatch import SynthesisError
-from nuthatch.place import finger_key, place
+from nuthatch.place import arrangement, finger_key, place
 from nuthatch.route import prepare, route, solve_routing
 from nuthatch.solver import Infeasible, Ledger, LedgerSpent, SolverLimit
 
-RETRIES = 4
-TRIALS  = 3
+CUTS       = 4
+WIDENINGS  = 4
 
 
 @dataclass
 class Try:
     sites: int
     widened: dict
+    cuts: int
     status: str
     place_work: float
     route_work: float
 
     def line(self, number):
         widened = ", ".join(f"{key[1]}:{'/'.join(key[2:])}" for key in sorted(self.widened)) or "none"
-        return (f"try {number}: {self.sites} sites, widened {widened}, {self.status}, "
+        return (f"try {number}: {self.sites} sites, widened {widened}, cuts {self.cuts}, {self.status}, "
                 f"place work {self.place_work:.2f}, route work {self.route_work:.2f}")
 
 
@@ -35,8 +36,11 @@ def reduce_core(placement, layout, core, ledger):
     """Least set of nets that stays infeasible: one net alone where that
     fails, otherwise the set left by dropping one net at a time while it
     stays infeasible. Only the model without net boxes decides, since a set
-    that fails inside the boxes may still route without them. A net whose
-    solve ends undecided stays in the core."""
+    that fails inside the boxes may still route without them. Proofs inside
+    the boxes are cheap, so the set is first reduced inside them; when what
+    is left routes without the boxes, the nets nearest it are added back one
+    at a time until it does not, and that set is reduced. A net whose solve
+    ends undecided stays in the core."""
     def infeasible(nets, boxes=False):
         try:
             solve_routing(layout, only=nets, boxes=boxes, ledger=ledger)
@@ -46,16 +50,54 @@ def reduce_core(placement, layout, core, ledger):
             return False
         return False
 
+    def inside(nets):
+        try:
+            solve_routing(layout, only=nets, boxes=True, ledger=ledger)
+        except Infeasible:
+            return True
+        except SolverLimit:
+            return False
+        return False
+
+    def deletion(nets, test):
+        kept = list(nets)
+        for net in list(nets):
+            trial = [other for other in kept if other != net]
+            if len(trial) > 1 and test(trial):
+                kept = trial
+        return kept
+
     # One net alone nearly always routes inside its box, the cheaper model.
     for net in core:
         if infeasible([net], boxes=True):
             return [net]
-    kept = list(core)
-    for net in list(core):
-        trial = [other for other in kept if other != net]
-        if len(trial) > 1 and infeasible(trial):
-            kept = trial
-    return kept
+    # The whole conflict is infeasible inside the boxes, since it is
+    # infeasible without them or was proven so inside them first. A set that
+    # routes inside the boxes routes without them, so when nothing can be
+    # dropped inside them nothing can be dropped at all.
+    kept = deletion(core, inside)
+    if kept == list(core):
+        return kept
+    grown = list(kept)
+    for net in nearest(layout.boxes, kept, [net for net in core if net not in kept]):
+        if infeasible(grown):
+            return deletion(grown, infeasible)
+        grown.append(net)
+    return deletion(core, infeasible)
+
+
+def nearest(boxes, kept, others):
+    """Other nets, most overlap of their box with the kept nets' box first,
+    then in the order given."""
+    x0 = min(boxes[net][0] for net in kept)
+    y0 = min(boxes[net][1] for net in kept)
+    x1 = max(boxes[net][2] for net in kept)
+    y1 = max(boxes[net][3] for net in kept)
+
+    def overlap(net):
+        bx0, by0, bx1, by1 = boxes[net]
+        return max(0, min(x1, bx1) - max(x0, bx0)) * max(0, min(y1, by1) - max(y0, by0))
+    return sorted(others, key=lambda net: -overlap(net))
 
 
 def gaps(placement):
@@ -93,66 +135,95 @@ class Synthesis:
         self.tries = []
         self.core = ()
 
-    def attempt(self, widened):
-        """One placement and its routing, or the conflict that stops it."""
-        placement = place(self.circuit, self.rules, self.template, widened, self.ledger)
+    def attempt(self, widened, cuts=(), sites=None):
+        """One placement and its routing, or the conflict that stops it. With
+        cuts in force the placement may be proven impossible, and then the
+        placement is None."""
+        spent = self.ledger.spent
+        try:
+            placement = place(self.circuit, self.rules, self.template, widened, self.ledger, cuts, sites)
+        except Infeasible as error:
+            if not cuts:
+                raise
+            self.record(sites, widened, cuts, "no placement left", self.ledger.spent - spent, 0.0)
+            return None, None, None, error
         spent = self.ledger.spent
         layout = prepare(placement)
         try:
+            self.last_conflict(layout)
             routing = route(placement, ledger=self.ledger, layout=layout)
         except Infeasible as error:
-            self.record(placement, widened, "unroutable", self.ledger.spent - spent)
+            self.record(placement.sites, widened, cuts, "unroutable", placement.work, self.ledger.spent - spent)
             return placement, layout, None, error
         except LedgerSpent:
-            self.record(placement, widened, "ledger spent", self.ledger.spent - spent)
+            self.record(placement.sites, widened, cuts, "ledger spent", placement.work, self.ledger.spent - spent)
             raise
-        self.record(placement, widened, "routed", self.ledger.spent - spent)
+        self.record(placement.sites, widened, cuts, "routed", placement.work, self.ledger.spent - spent)
         routing.history = list(self.tries)
         routing.ledger = self.ledger
         return placement, layout, routing, None
 
-    def record(self, placement, widened, status, work):
-        self.tries.append(Try(placement.sites, dict(widened), status, placement.work, work))
+    def last_conflict(self, layout):
+        """Raise Infeasible when the nets of the last core still cannot be
+        routed together, which proves the placement unroutable on a model of
+        those nets alone. A solve that ends undecided leaves the question to
+        the routing of every net."""
+        if not self.core:
+            return
+        try:
+            solve_routing(layout, only=self.core, boxes=False, ledger=self.ledger)
+        except SolverLimit:
+            pass
+
+    def record(self, sites, widened, cuts, status, place_work, route_work):
+        self.tries.append(Try(sites, dict(widened), len(cuts), status, place_work, route_work))
         self.log(self.tries[-1].line(len(self.tries)))
 
-    def run(self, retries=RETRIES, trials=TRIALS):
-        """Place and route, widening one gap at a time while routing is
-        infeasible. Each step tries the best few gaps of the reduced conflict
-        and keeps the first that routes; when none does, the best gap stays
-        widened."""
+    def reduce(self, placement, layout, conflict):
+        spent = self.ledger.spent
+        self.core = conflict.core
+        self.core = sorted(reduce_core(placement, layout, conflict.core, self.ledger))
+        self.log(f"core of the last unroutable try: {' '.join(self.core)}, "
+                 f"work {self.ledger.spent - spent:.2f}")
+
+    def widen(self, placement, widened):
+        """The widening after the tries at one width: the first ranked gap
+        of the last core, one Metal1 pitch more."""
+        ranked = ranked_gaps(placement, self.core, widened)
+        if not ranked:
+            raise SynthesisError(f"{self.circuit.path}: routing is infeasible and no gap holds a net of "
+                                 f"the conflict {', '.join(self.core)}")
+        key = ranked[0]
+        return {**widened, key: widened.get(key, 0) + metal_pitch(self.rules)}
+
+    def run(self, cuts=CUTS, widenings=WIDENINGS):
+        """Place and route. While routing is proven infeasible, place again at
+        the same width with a cut on the arrangement of the reduced core's
+        fingers and its mirror image, up to the given number of cuts; then
+        widen the first gap of the last core and try again in the same way."""
         path = self.circuit.path
-        widened = {}
+        widened, last = {}, None
         try:
-            placement, layout, routing, conflict = self.attempt(widened)
-            if routing is not None:
-                return routing
-            for step in range(retries):
-                spent = self.ledger.spent
-                self.core = conflict.core
-                self.core = reduce_core(placement, layout, conflict.core, self.ledger)
-                self.log(f"core of the last unroutable try: {' '.join(self.core)}, "
-                         f"work {self.ledger.spent - spent:.2f}")
-                candidates = ranked_gaps(placement, self.core, widened)[:trials]
-                if not candidates:
-                    raise SynthesisError(f"{path}: routing is infeasible and no gap holds a net of "
-                                         f"the conflict {', '.join(self.core)}") from conflict
-                first = None
-                for key in candidates:
-                    trial = dict(widened)
-                    trial[key] = trial.get(key, 0) + metal_pitch(self.rules)
-                    trial_placement, trial_layout, routing, error = self.attempt(trial)
+            for step in range(widenings + 1):
+                if step:
+                    widened = self.widen(last, widened)
+                excluded, sites = [], None
+                for _ in range(cuts + 1):
+                    placement, layout, routing, conflict = self.attempt(widened, excluded, sites)
                     if routing is not None:
                         return routing
-                    if first is None:
-                        first = (trial, trial_placement, trial_layout, error)
-                widened, placement, layout, conflict = first
+                    if placement is None:
+                        break
+                    last, sites = placement, placement.sites
+                    self.reduce(placement, layout, conflict)
+                    excluded.append(arrangement(placement, self.core))
         except LedgerSpent as error:
             core = ", ".join(self.core) or "none found yet"
             raise LedgerSpent(f"{path}: the work ledger of {self.ledger.total:g} is spent after "
                               f"{len(self.tries)} tries; last conflict between nets {core}") from error
-        raise SynthesisError(f"{path}: routing still infeasible after {retries} widenings; "
-                             f"last reduced conflict between nets {', '.join(self.core)}") from conflict
+        raise SynthesisError(f"{path}: routing still infeasible after {len(self.tries)} tries and "
+                             f"{widenings} widenings; last reduced conflict between nets {', '.join(self.core)}")
 
 
-def synthesise(circuit, rules, template, retries=RETRIES, trials=TRIALS, ledger=None, log=None):
-    return Synthesis(circuit, rules, template, ledger, log).run(retries, trials)
+def synthesise(circuit, rules, template, cuts=CUTS, widenings=WIDENINGS, ledger=None, log=None):
+    return Synthesis(circuit, rules, template, ledger, log).run(cuts, widenings)

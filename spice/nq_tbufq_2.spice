@@ -6,25 +6,32 @@
 * A and the inverted enable. Each predriver turns its output device off through
 * a strong parallel pair and on through a weak series pair, so the device that
 * is turning off always leads the one turning on.
+* Every finger is 1.12 um (P) or 0.74 um (N), the widths of the output stage,
+* so that the rows share diffusion and the gap between them stays narrow. With
+* 0.64 and 0.42 um predrivers the first placement (9 sites) left room for 612
+* poly pads, against 238 with these widths, and its first routing solve ended
+* UNKNOWN at the work limit. Scaling every predriver by one factor keeps the
+* ratio of each parallel pair to its series pair, which sets the
+* break-before-make order.
 
 .subckt nq_tbufq_2 Z A EN VDD VSS
 *.PININFO A:I EN:I Z:O VDD:B VSS:B
 
 * enable inverter
-XP0 ENB EN VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
-XN0 ENB EN VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XP0 ENB EN VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+XN0 ENB EN VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 
 * PMOS predriver: NAND of A and EN
-XP1 PG A VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
-XP2 PG EN VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
-XN1 PG A nd VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XN2 nd EN VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XP1 PG A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+XP2 PG EN VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+XN1 PG A nd VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XN2 nd EN VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 
 * NMOS predriver: NOR of A and ENB
-XP3 nr A VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
-XP4 NG ENB nr VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
-XN3 NG A VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XN4 NG ENB VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XP3 nr A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+XP4 NG ENB nr VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+XN3 NG A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XN4 NG ENB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 
 * output stage
 XP5 Z PG VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1

@@ -18,10 +18,13 @@ from nuthatch.template import load_template
 
 
 def default_cells():
-    with (ROOT / "signoff" / "probes.toml").open("rb") as handle:
-        probes = tomllib.load(handle)["library"]["cells"]
-    return [ROOT / "spice" / "nq_tinv_1.spice"] + [ROOT / "tests" / "cases" / "layout" / f"{name}.spice"
-                                                    for name in probes]
+    """Every cell of the library that has a netlist, then every probe."""
+    cells = []
+    for config, folder in (("nq.toml", ROOT / "spice"), ("probes.toml", ROOT / "tests" / "cases" / "layout")):
+        with (ROOT / "signoff" / config).open("rb") as handle:
+            names = tomllib.load(handle)["library"]["cells"]
+        cells += [folder / f"{name}.spice" for name in names if (folder / f"{name}.spice").exists()]
+    return cells
 
 
 def run(path, rules, template):

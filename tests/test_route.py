@@ -13,7 +13,7 @@ from nuthatch.graph import ACTIV, CUT, METAL, POLY, Item, build_grid, following
 from nuthatch.netlist import read_netlist
 from nuthatch.place import place
 from nuthatch.rules import load_rules
-from nuthatch.spacing import area, between, covered, limits, relate, span, spacing_table
+from nuthatch.spacing import area, between, clip, covered, limits, pair_covers, relate, span, spacing_table
 from nuthatch.template import finger_span, load_template, outer_rows
 
 RULES    = load_rules()
@@ -213,6 +213,23 @@ def test_straight_fill_lies_between_pair(nand2):
             assert reach >= high
         checked += 1
     assert checked
+
+
+@pytest.mark.parametrize("second, covers", [
+    (Box(40, -5, 100, 15), True),     # the two meet over the gap
+    (Box(30, -5, 99, 15), False),     # overlapping, 1 nm short at the end
+    (Box(61, -5, 100, 15), False),    # apart, 1 nm short in the middle
+])
+def test_two_boxes_fill_a_gap(second, covers):
+    hole = (0, 0, 100, 10)
+    first = Box(0, -5, 60, 15)
+    holes, needed = [(METAL, hole)], [area(hole)]
+    for c, d in ((first, second), (second, first)):
+        boxes = {0: [[c]], 1: [[d]]}
+        share = {i: [covered(hole, boxes[i][0])] for i in boxes}
+        clipped = {i: [clip(hole, boxes[i][0])] for i in boxes}
+        assert pair_covers(holes, needed, share, clipped, boxes, 0, 1) == covers
+        assert (covered(hole, [c, d]) >= needed[0]) == covers
 
 
 def test_gate_end_notch_has_no_fill(nand2):

@@ -1,5 +1,5 @@
 # =============================================================================
-# tests/test_synth.py    placement, routing and the widening retry
+# tests/test_synth.py    placement, routing and the loop of cuts and widenings
 # =============================================================================
 
 import functools
@@ -10,11 +10,11 @@ from ortools.sat.python import cp_model
 from nuthatch import ROOT, SynthesisError, cli, place as place_module, route as route_module
 from nuthatch.draw import write_gds
 from nuthatch.netlist import read_netlist
-from nuthatch.place import place
+from nuthatch.place import arrangement, mirrored, place
 from nuthatch.route import prepare, route, solve_routing
 from nuthatch.rules import load_rules
 from nuthatch.solver import Infeasible, Ledger, LedgerSpent, SolverLimit, solve
-from nuthatch.synth import Synthesis, gaps, ranked_gaps, synthesise
+from nuthatch.synth import Synthesis, gaps, nearest, ranked_gaps, synthesise
 from nuthatch.template import load_template
 
 from test_layout import built, check_gates, check_metal_area, check_pins, check_poly_area, check_spacing
@@ -59,6 +59,15 @@ def nor2(kit):
 @pytest.fixture(scope="module")
 def nand2(kit):
     return synthesised(kit, "nq_nand2_probe")
+
+
+@pytest.fixture(scope="module")
+def aoi21(kit):
+    # the and-or-invert probe, whose first placement does not route
+    rules, template = kit
+    lines = []
+    routing = synthesise(circuit_of(kit, "nq_aoi21_probe"), rules, template, log=lines.append)
+    return routing, lines
 
 
 @pytest.fixture(scope="module")
@@ -189,6 +198,16 @@ def test_widening_of_unknown_finger_refused(kit, nor2):
         place(nor2.placement.circuit, rules, template, {("pair", "n", "XN0.0", "XN9.0"): 340})
 
 
+def test_nearest_nets_by_overlap():
+    # B overlaps the kept box more than C, then the other way round
+    boxes = {"A": (0, 0, 100, 100), "B": (50, 0, 150, 100), "C": (90, 0, 300, 100), "D": (500, 0, 600, 100)}
+    assert nearest(boxes, ["A"], ["C", "D", "B"]) == ["B", "C", "D"]
+    boxes["B"], boxes["C"] = (90, 0, 300, 100), (50, 0, 150, 100)
+    assert nearest(boxes, ["A"], ["C", "D", "B"]) == ["C", "B", "D"]
+    # no overlap keeps the order given
+    assert nearest(boxes, ["D"], ["C", "B"]) == ["C", "B"]
+
+
 def test_ranked_gaps_order(nor2):
     placement = nor2.placement
     core = ["Y", "B"]
@@ -211,6 +230,82 @@ def test_ranked_gaps_tie_goes_to_least_widened(nor2):
     assert order.index(second) < order.index(first)
     order = ranked_gaps(placement, core, {first: 340, second: 680})
     assert order.index(first) < order.index(second)
+
+
+# -----------------------------------------------------------------------------
+# Placement cuts
+# -----------------------------------------------------------------------------
+
+def test_mirror_of_an_arrangement():
+    cut = (("n", 0, ("A", "VSS", "n1", 740)), ("n", 2, ("B", "Y", "n1", 740)), ("p", 1, ("A", "VDD", "Y", 1120)))
+    image = mirrored(cut, {"n": 3, "p": 2})
+    assert image == (("n", 2, ("A", "n1", "VSS", 740)), ("n", 0, ("B", "n1", "Y", 740)),
+                     ("p", 0, ("A", "Y", "VDD", 1120)))
+    assert mirrored(image, {"n": 3, "p": 2}) == cut
+
+
+@pytest.mark.parametrize("which", ["cut", "mirror"])
+def test_cut_excludes_arrangement_and_mirror(kit, nor2, which):
+    # A cut on either image of the first arrangement leaves neither.
+    rules, template = kit
+    first = nor2.placement
+    counts = {kind: len(slots) for kind, slots in first.rows.items()}
+    nets = sorted(set(first.circuit.nets) - set(first.circuit.rails))
+    cut = arrangement(first, nets)
+    given = cut if which == "cut" else mirrored(cut, counts)
+    again = place(first.circuit, rules, template, cuts=[given], sites=first.sites)
+    assert again.sites == first.sites
+    assert arrangement(again, nets) not in (cut, mirrored(cut, counts))
+
+
+def test_cut_keeps_other_fingers_free(kit, nor2):
+    # a cut on one net's fingers names only the slots that carry it
+    first = nor2.placement
+    cut = arrangement(first, ["A"])
+    assert cut and all("A" in entry[2][:3] for entry in cut)
+    assert len(cut) < sum(len(slots) for slots in first.rows.values())
+
+
+def test_empty_cut_refused(kit, nor2):
+    rules, template = kit
+    with pytest.raises(SynthesisError, match="names no slot"):
+        place(nor2.placement.circuit, rules, template, cuts=[()])
+
+
+def test_no_placement_left(kit, nor2):
+    # A cut on the whole arrangement at a width that holds nothing else.
+    rules, template = kit
+    first = nor2.placement
+    nets = sorted(set(first.circuit.nets) - set(first.circuit.rails))
+    lines = []
+    synthesis = Synthesis(first.circuit, rules, template, Ledger(1000), lines.append)
+    placement, _, routing, error = synthesis.attempt({}, [arrangement(first, nets)], 1)
+    assert placement is None and routing is None and isinstance(error, Infeasible)
+    assert "1 sites" in lines[-1] and "cuts 1, no placement left" in lines[-1]
+
+
+def test_cut_placement_routes(aoi21):
+    # The first placement is proven unroutable and a cut placement at the
+    # same width routes, with no widening.
+    routing, lines = aoi21
+    history = routing.history
+    assert history[0].status == "unroutable" and history[0].cuts == 0
+    assert history[-1].status == "routed" and history[-1].cuts >= 1
+    assert all(attempt.sites == history[0].sites and not attempt.widened for attempt in history)
+    tries = [line for line in lines if line.startswith("try ")]
+    assert len(tries) == len(history)
+    assert "cuts 0, unroutable" in tries[0] and f"cuts {history[-1].cuts}, routed" in tries[-1]
+    assert any(line.startswith("core of the last unroutable try: ") for line in lines)
+
+
+def test_last_core_decides_the_next_try(aoi21):
+    # A try whose last core is still unroutable costs one solve of those
+    # nets, and the reduction that follows; no routing of every net.
+    routing, _ = aoi21
+    names = [what.split(": ", 1)[1] for what, _ in routing.ledger.solves]
+    decided = [i for i in range(1, len(names) - 1) if names[i - 1] == "placement"
+               and names[i].startswith("routing of ") and " of " in names[i + 1]]
+    assert decided, names
 
 
 # -----------------------------------------------------------------------------
@@ -259,11 +354,16 @@ def test_spent_ledger_before_any_core(kit):
         synthesise(circuit_of(kit, "nq_nor2_probe"), rules, template, ledger=Ledger(0.001))
 
 
-def test_unsatisfiable_cell_writes_nothing(kit, tmp_path, monkeypatch):
+def test_loop_stops_after_last_try(kit, tmp_path, monkeypatch, capsys):
+    # one cut and no widening: two tries of the NAND, both unroutable
     rules, template = kit
-    monkeypatch.setattr(cli, "synthesise", functools.partial(synthesise, retries=0))
-    with pytest.raises(SynthesisError, match="infeasible"):
+    monkeypatch.setattr(cli, "synthesise", functools.partial(synthesise, cuts=1, widenings=0))
+    with pytest.raises(SynthesisError, match=r"infeasible after 2 tries and 0 widenings; "
+                                             r"last reduced conflict between nets [A-Z]"):
         cli.build(CASES / "nq_nand2_probe.spice", tmp_path, rules, template)
+    tries = [line for line in capsys.readouterr().out.splitlines() if ": try " in line]
+    assert len(tries) == 2 and all("unroutable" in line for line in tries)
+    assert "cuts 0" in tries[0] and "cuts 1" in tries[1]
     assert not list(tmp_path.rglob("*.gds")) and not list(tmp_path.rglob("*.lef"))
 
 

@@ -13,7 +13,7 @@ Two commands cover normal work. Both are run from the repository's root.
 | `make`      | sets up the virtual environment in .venv if it is missing, then builds, extracts and characterises every cell and writes its views under build/ |
 | `make test` | builds, runs pytest, runs `signoff run signoff/nq.toml` and the drc, lvs and lef checks of signoff/probes.toml, then prints signoff/pending |
 
-A single cell can be built with `python -m nuthatch build spice/CELL.spice --out build`, and `make layout` builds only the GDS and LEF. `make probes` builds the layout engine's probe cells of tests/cases/layout into build/probes. `make benchmark` prints, for nq_tinv_1 and each probe, the width, the tries, the widenings, the work of each solve and the wall time with graph building, then the characterisation time of each corner on one core; it reports and never fails on time. `make views` copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and doc/, and is run only when a change is meant to move the committed views. `make clean` removes build/. Make runs as many jobs as the machine has cores, so the three corners are characterised side by side.
+A single cell can be built with `python -m nuthatch build spice/CELL.spice --out build`, and `make layout` builds only the GDS and LEF of the drawn cells (nq_tinv_1, nq_tbufq_2 and nq_mux2i_1); only nq_tinv_1 is characterised so far. `make probes` builds the layout engine's probe cells of tests/cases/layout into build/probes. `make benchmark` prints, for each drawn cell and each probe, the width, the tries, the widenings, the work of each solve and the wall time with graph building, then the characterisation time of each corner on one core; it reports and never fails on time. `make views` copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and doc/, and is run only when a change is meant to move the committed views. `make clean` removes build/. Make runs as many jobs as the machine has cores, so the three corners are characterised side by side.
 
 ## 2. Netlists
 
@@ -23,7 +23,7 @@ Each cell is one `.subckt` in spice/CELL.spice, written as source, with sg13_lv_
 
 Placement orders the fingers of each row and fixes the gate and diffusion contact columns. The fingers of one device stay in order, and each finger stands toward the rail side of its band (N diffusion from y 0.71 um, P to 3.07 um, wider fingers against the band's rail edge), so narrow fingers leave a wide gap between the rows. Placement minimises sites, then unshared gate columns, then the span of each net, then diffusion breaks. It chooses no pad or pin, and keeps only a lower bound on the width that the pads need.
 
-Routing then decides everything that connects the devices on a grid of GatPoly and Metal1 nodes: poly stubs, poly contact pads, diffusion contact cuts beyond the one each contact keeps, Metal1 wires and one pin a port at a crossing of a Metal1 track (2 to 7) and a Metal2 column. A pad may stand on any poly node where its poly keeps Gat.d and its cut Cnt.e from the diffusion, so a gate net takes a pad at any of its gate columns. Pads meet M1.d on their own (0.26 by 0.35 um, either way round) or, at 0.26 by 0.16 um, with the wire they touch. Every pair of items that would break a spacing rule is in a table computed once from the rule table, and two close items of one net are used together only when the gap between them is filled. The model is solved first with no objective, inside each net's bounding box and one Metal1 pitch around it and then without the boxes, and a second solve shortens the wires and is kept only when optimal. When routing is proven infeasible, the conflict is reduced to a least set of nets, the gaps that hold most of them are tried with one Metal1 pitch added, and the first that routes is kept. After four such steps the build fails. Each cell has 60 units of solver work over all its solves, and a build prints one line a try, with its width, status and work.
+Routing then decides everything that connects the devices on a grid of GatPoly and Metal1 nodes: poly stubs, poly contact pads, diffusion contact cuts beyond the one each contact keeps, Metal1 wires and one pin a port at a crossing of a Metal1 track (2 to 7) and a Metal2 column. A pad may stand on any poly node where its poly keeps Gat.d and its cut Cnt.e from the diffusion, so a gate net takes a pad at any of its gate columns. Pads meet M1.d on their own (0.26 by 0.35 um, either way round) or, at 0.26 by 0.16 um, with the wire they touch. Every pair of items that would break a spacing rule is in a table computed once from the rule table, and two close items of one net are used together only when the gap between them is filled. The model is solved first with no objective, inside each net's bounding box and one Metal1 pitch around it and then without the boxes, and a second solve shortens the wires and is kept only when optimal. When routing is proven infeasible, the conflict is reduced to a least set of nets, and the fingers that carry those nets are placed again at the same width with a cut that excludes their arrangement and its mirror image. After four cuts the gap that holds most nets of the last conflict gets one Metal1 pitch more, and the same tries follow; after four widenings the build fails and names the last conflict. A set of nets is solved on a model of its own items, so a conflict is proven on a small model, and a new placement on which the last conflict still cannot route counts as unroutable without a routing of every net. Each cell has 60 units of solver work over all its solves, and a build prints one line a try, with its width, cuts, widenings, status and work.
 
 ## 4. Characterisation
 
