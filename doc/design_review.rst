@@ -432,6 +432,177 @@ The probes were built by ``tests/benchmark_synthesis.py`` (``make benchmark``) o
      - 109
      - no layout, ledger spent
 
-The widenings of the NAND, the three-input NAND, the and-or-invert and the or-and-invert each moved a pair of fingers one Metal1 pitch apart inside the same width. The three cells without a layout stand in signoff/pending with their conflicts. In the exclusive or, net A alone is proven unroutable at the first placement (8 sites), because every pad that its N gate could reach stands within Gat.b of the B or BN gate or within M1.b of the Y or p1 strap. The tri-state inverter of drive 2 keeps the conflict Z, n1 at 8 sites, where Z lies between the two A fingers of each row, so n1 and p1 must cross it. The multiplexer's first placement (7 sites) is proven unroutable, and the ledger is spent while its conflict of nine nets is reduced. The placement loop of the next issue, which places again with a cut before it widens, is the next step for all three.
+The widenings of the NAND, the three-input NAND, the and-or-invert and the or-and-invert each moved a pair of fingers one Metal1 pitch apart inside the same width. The three cells without a layout stand in signoff/pending with their conflicts. In the exclusive or, net A alone is proven unroutable at the first placement (8 sites), because every pad that its N gate could reach stands within Gat.b of the B or BN gate or within M1.b of the Y or p1 strap. The tri-state inverter of drive 2 keeps the conflict Z, n1 at 8 sites, where Z lies between the two A fingers of each row, so n1 and p1 must cross it. The multiplexer's first placement (7 sites) is proven unroutable, and the ledger is spent while its conflict of nine nets is reduced. Section 7 gives the same probes under the placement loop, which places again with a cut before it widens.
 
 A port whose pads are joined in poly can have Metal1 pieces that hold no pin. ``test_probe_invariants`` found one on the three-finger inverter probe, whose pin layer then held a piece with no Via1 landing. Only the pieces that hold the pin's landing are now drawn on Metal1.pin and listed under the LEF pin, and the others go under OBS. nq_tinv_1's GDS and LEF are unchanged by it.
+
+7. The placement loop
+=====================
+
+Routing that is proven infeasible now leads back to placement, as section 8 of the architecture orders. The reduced conflict names a set of nets; the slots of both rows whose fingers carry one of them form an arrangement, and placement runs again at the same width with a cut that excludes that arrangement and its mirror image. After four cuts, or earlier when the cuts leave no placement, the gap that holds most nets of the last conflict gets one Metal1 pitch more, and the same tries follow at the width that the widened model needs. After four widenings the build fails and names the last conflict. Placement is still one model of the whole cell, so the cut goes into that model; the cut in each channel-connected group's model waits on placement by groups and stands in signoff/pending as brief:placement_cut.
+
+7.1 Findings
+------------
+
+The table below lists the findings of the loop's first runs, each with the fix as built and the test or run that covers it. The runs were ``tests/benchmark_synthesis.py`` on the cells and probes, five at a time on the 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - Every try of the loop needs a reduced conflict, and a reduction that drops one net at a time from the model of every net spent the rest of the ledger on the multiplexer's first conflict of nine nets, before any cut.
+     - major
+     - A set of nets is solved on a model of its own items and flows. Such a model asks nothing of other nets' terminals, so it is looser than the whole, and a set that it proves unroutable is unroutable in the whole. A conflict is first reduced inside the net boxes, where proofs are cheap. When what is left routes without the boxes, the nets whose boxes overlap it most are added back one at a time until it does not, and that set is reduced. A new placement on which the last conflict still cannot route counts as unroutable with no routing of every net.
+     - ``test_nearest_nets_by_overlap``, ``test_last_core_decides_the_next_try``; the benchmark runs (the multiplexer's first conflict, A0, SN, Y, in 23.6 units).
+   * - 33
+     - A cut on fingers by name can miss the mirror image. The fingers of one device are kept in order, so the mirrored order of a device's fingers is barred, and the same geometry stands with the fingers renamed.
+     - major
+     - A cut names each slot by what routing sees there: the gate net, the nets on either side and the width. The mirror image reverses each row and swaps the side nets. Placement may be given a fixed width, and a cut that names no slot is refused.
+     - ``test_mirror_of_an_arrangement``, ``test_cut_excludes_arrangement_and_mirror`` (a cut on either image leaves neither), ``test_cut_keeps_other_fingers_free``, ``test_empty_cut_refused``, ``test_no_placement_left``, ``test_cut_placement_routes``.
+   * - 34
+     - The 0.64 and 0.42 um predrivers of nq_tbufq_2 left room for 612 poly pads in the gap at 9 sites. Building the spacing table took 147 s, and the first routing solve inside the boxes ended UNKNOWN at the work limit of 20.
+     - major
+     - Every finger of nq_tbufq_2 is now 1.12 um (P) or 0.74 um (N). The netlist gives the reason. The gap then holds 238 pads, and the first routing is proven infeasible in 14.6 units. Every predriver is scaled by one factor, so the ratio of each parallel pair to its series pair, which sets the break-before-make order, is unchanged. The schematic figures of 5.2 are those of the narrow predrivers.
+     - The benchmark run of nq_tbufq_2. Its noise figures at these widths come with its characterisation (nq:spec:tbufq_2_shoot_through).
+   * - 35
+     - Most of the spacing table's time goes to testing the pairs of items near a gap for a fill. Under the profiler, that was 6.5 s of the 7.4 s of nq_tinv_1's table.
+     - minor
+     - A pair is tested on the parts of the gap that each item covers, less the part that both cover. The result is the same table: a script that is not kept compared it entry by entry on nq_tinv_1 and the multiplexer probe. On the multiplexer probe's grid the table took 26.7 s, where it took 31.4 s before, with both timed while a CI run shared the machine. The table is still most of a try's wall time on the larger cells.
+     - ``test_two_boxes_fill_a_gap``. nq_tinv_1's GDS and LEF are byte-identical to those of the last build.
+   * - 36
+     - A widening now adds one Metal1 pitch to the first ranked gap of the last conflict, in the fixed order of section 9. The earlier loop tried the best three gaps at each step and kept the first that routed.
+     - minor
+     - As section 9 says. The three-input NAND and the or-and-invert routed after one widening inside their width in the earlier loop. Now they spend the ledger in the cut tries at 5 sites and have no layout, and signoff/pending lists them.
+     - ``test_loop_stops_after_last_try``; probes:drc, probes:lvs and probes:lef rows of the two probes in signoff/pending.
+
+7.2 Results
+-----------
+
+The figures come from ``tests/benchmark_synthesis.py`` (what ``make benchmark`` runs) on this change, five cells at a time on the 8-core machine, so the wall times include waiting for a core. The drc and lvs column for the cells that route is from ``signoff run signoff/nq.toml`` and ``signoff run signoff/probes.toml --only drc,lvs,lef`` in the clean-clone CI of this change. Tries count every placement, including the cut ones, and the work is summed over all solves of the cell. A cell without a layout has no width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 8 8 10 8 8 24
+
+   * - Cell
+     - Kit cell (sites)
+     - Sites
+     - Tries
+     - Widenings
+     - Work
+     - Time (s)
+     - drc and lvs
+   * - nq_tinv_1
+     - sg13g2_einvn_2 (9)
+     - 5
+     - 1
+     - 0
+     - 6.1
+     - 20
+     - clean (signoff/nq.toml)
+   * - nq_tbufq_2
+     - sg13g2_ebufn_2 (10)
+     - none
+     - 5
+     - 0
+     - 60.0
+     - 245
+     - no layout, ledger spent
+   * - nq_mux2i_1
+     - sg13g2_mux2_1 (10)
+     - none
+     - 2
+     - 0
+     - 60.1
+     - 168
+     - no layout, ledger spent
+   * - two-finger inverter
+     - sg13g2_inv_2 (4)
+     - 4
+     - 1
+     - 0
+     - 1.8
+     - 8
+     - clean
+   * - three-finger inverter
+     - none
+     - 5
+     - 1
+     - 0
+     - 6.6
+     - 24
+     - clean
+   * - two-input NAND
+     - sg13g2_nand2_1 (4)
+     - 4
+     - 6
+     - 1
+     - 23.6
+     - 77
+     - clean
+   * - two-input NOR
+     - sg13g2_nor2_1 (4)
+     - 4
+     - 1
+     - 0
+     - 1.0
+     - 5
+     - clean
+   * - three-input NAND
+     - sg13g2_nand3_1 (5)
+     - none
+     - 6
+     - 1
+     - 60.0
+     - 171
+     - no layout, ledger spent
+   * - and-or-invert
+     - sg13g2_a21oi_1 (5)
+     - 5
+     - 4
+     - 0
+     - 18.1
+     - 70
+     - clean
+   * - or-and-invert
+     - sg13g2_o21ai_1 (5)
+     - none
+     - 6
+     - 1
+     - 60.0
+     - 168
+     - no layout, ledger spent
+   * - exclusive or
+     - sg13g2_xor2_1 (8)
+     - none
+     - 6
+     - 1
+     - 60.0
+     - 265
+     - no layout, ledger spent
+   * - tri-state inverter, drive 2
+     - sg13g2_einvn_2 (9)
+     - none
+     - 17
+     - 3
+     - 60.4
+     - 327
+     - no layout, ledger spent
+   * - gated-inverter multiplexer
+     - sg13g2_mux2_1 (10)
+     - none
+     - 2
+     - 0
+     - 60.1
+     - 165
+     - no layout, ledger spent
+
+Against the loop before cuts, nq_tinv_1, the two inverters and the NOR are unchanged. The NAND now takes six tries and one widening where it took two. The and-or-invert routes at its fourth try, a cut placement at the kit's width, with no widening. The three-input NAND and the or-and-invert have lost their layouts (finding 36). nq_tbufq_2's first placement (9 sites, kit 10) and its four cuts are proven unroutable. The conflict is NG, PG, Z, and then NG, PG: the two output gates and the output between them. The ledger runs out while the fifth conflict is reduced. nq_mux2i_1 is the multiplexer probe under its library name, and it stops as the probe does. Its first placement (7 sites, kit 10) is proven unroutable in 16.4 units, and reducing its conflict to A0, SN, Y takes 23.6. The second try, the first cut, is proven unroutable in 14.8 units, and the ledger is spent while that conflict is reduced. With a ledger of 1000, a run that is not kept tried nq_tbufq_2 further and was still unroutable at 9 sites after a widening. Both cells stand in signoff/pending with their drawn checks.
+
+Where the ledger goes: on the larger cells one routing of every net that is proven infeasible costs 10 to 16 units, and a first reduction from all nets costs 20 to 24. Neither is paid again while the last conflict still holds, which is what carries the tri-state inverter of drive 2 through 16 tries. But every cut that moves the conflict pays both again. At 60 units, a cell of ten or more devices whose least placement is two or three sites under the kit cannot reach a widening.
