@@ -41,23 +41,21 @@ def reduce_core(placement, layout, core, ledger):
     is left routes without the boxes, the nets nearest it are added back one
     at a time until it does not, and that set is reduced. A net whose solve
     ends undecided stays in the core."""
-    def infeasible(nets, boxes=False):
+    def proven(nets, boxes):
+        """Whether the nets are proven unroutable together."""
         try:
             solve_routing(layout, only=nets, boxes=boxes, ledger=ledger)
-        except Infeasible:
-            return not boxes or infeasible(nets)
-        except SolverLimit:
-            return False
-        return False
-
-    def inside(nets):
-        try:
-            solve_routing(layout, only=nets, boxes=True, ledger=ledger)
         except Infeasible:
             return True
         except SolverLimit:
             return False
         return False
+
+    def inside(nets):
+        return proven(nets, True)
+
+    def infeasible(nets):
+        return proven(nets, False)
 
     def deletion(nets, test):
         kept = list(nets)
@@ -69,7 +67,7 @@ def reduce_core(placement, layout, core, ledger):
 
     # One net alone nearly always routes inside its box, the cheaper model.
     for net in core:
-        if infeasible([net], boxes=True):
+        if inside([net]) and infeasible([net]):
             return [net]
     # The whole conflict is infeasible inside the boxes, since it is
     # infeasible without them or was proven so inside them first. A set that
