@@ -444,7 +444,7 @@ Routing that is proven infeasible now leads back to placement, as section 8 of t
 7.1 Findings
 ------------
 
-The table below lists the findings of the loop's first runs, each with the fix as built and the test or run that covers it. The runs were ``tests/benchmark_synthesis.py`` on the cells and probes, five at a time on the 8-core machine.
+The table below lists the findings of the loop's first runs, each with the fix as built and the test or run that covers it. The runs were ``tests/benchmark_synthesis.py`` on the cells and probes, five to seven at a time on the 8-core machine.
 
 .. list-table::
    :header-rows: 1
@@ -458,8 +458,8 @@ The table below lists the findings of the loop's first runs, each with the fix a
    * - 32
      - Every try of the loop needs a reduced conflict, and a reduction that drops one net at a time from the model of every net spent the rest of the ledger on the multiplexer's first conflict of nine nets, before any cut.
      - major
-     - A set of nets is solved on a model of its own items and flows. Such a model asks nothing of other nets' terminals, so it is looser than the whole, and a set that it proves unroutable is unroutable in the whole. A conflict is first reduced inside the net boxes, where proofs are cheap. When what is left routes without the boxes, the nets whose boxes overlap it most are added back one at a time until it does not, and that set is reduced. A new placement on which the last conflict still cannot route counts as unroutable with no routing of every net.
-     - ``test_nearest_nets_by_overlap``, ``test_last_core_decides_the_next_try``; the benchmark runs (the multiplexer's first conflict, A0, SN, Y, in 23.6 units).
+     - A set of nets is solved on a model of its own items and flows. Such a model asks nothing of other nets' terminals, so it is looser than the whole, and a set that it proves unroutable is unroutable in the whole. A conflict is first reduced inside the net boxes, where proofs are cheap. When what is left routes without the boxes, the whole conflict is reduced again without them, with what was left first. Each reduction halves its candidates (QuickXplain) rather than dropping one net at a time. A new placement on which the last conflict still cannot route counts as unroutable with no routing of every net.
+     - ``test_core_reduced_to_least_set`` (in both orders of the nets), ``test_core_of_one_net``, ``test_core_reduced_again_without_boxes``, ``test_undecided_set_is_not_a_core`` and ``test_last_core_decides_the_next_try``. In the benchmark runs the multiplexer's first conflict took 31.4 units on models of their own nets, dropping one net at a time without the boxes, then 23.6 when it was reduced inside the boxes first, and 8.1 with halving.
    * - 33
      - A cut on fingers by name can miss the mirror image. The fingers of one device are kept in order, so the mirrored order of a device's fingers is barred, and the same geometry stands with the fingers renamed.
      - major
@@ -478,13 +478,18 @@ The table below lists the findings of the loop's first runs, each with the fix a
    * - 36
      - A widening now adds one Metal1 pitch to the first ranked gap of the last conflict, in the fixed order of section 9. The earlier loop tried the best three gaps at each step and kept the first that routed.
      - minor
-     - As section 9 says. The three-input NAND and the or-and-invert routed after one widening inside their width in the earlier loop. Now they spend the ledger in the cut tries at 5 sites and have no layout, and signoff/pending lists them.
-     - ``test_loop_stops_after_last_try``; probes:drc, probes:lvs and probes:lef rows of the two probes in signoff/pending.
+     - As section 9 says. The or-and-invert routed after one widening inside its width in the earlier loop. Now it spends the ledger in its cut tries at 5 sites and has no layout, and signoff/pending lists it. The three-input NAND still routes after one widening.
+     - ``test_loop_stops_after_last_try``; the probes:drc, probes:lvs and probes:lef rows of the or-and-invert in signoff/pending.
+   * - 37
+     - nq_tbufq_2 and nq_mux2i_1 find no routing at any width that the loop reaches. The conflicts that stay are pairs of nets that must cross the same stretch of the cell. In nq_tbufq_2 they are A, from its gate at the left to its gate in the middle, and ENB, from its inverter at the right end to its gate at the left. In nq_mux2i_1 they are A0 and A1, or A0 and SN. Where a column's P and N gates share a net, its poly runs through the gap, so only Metal1 can cross the column. Metal1 runs only on the six signal tracks. With the template's fingers, the row in the gap (1.68 um) crosses every column, and the top row (2.94 um) crosses every contact column but VDD's. The other four rows stand within M1.b of every contact strap, which holds its one kept cut next to the gap (0.04 and 0.05 um from the rows at 2.10 and 0.84 um) or covers the row (1.26 and 2.52 um). Placement does not count the nets that must cross each column, so it packs shared columns that leave one or two ways across for three or more nets.
+     - major
+     - Not fixed here. Two fixes are open: a placement bound on the nets that cross each column, counted from the rows that can pass it, and Metal1 rows between the tracks where the straps leave room. Both change sections 8 and 9 and wait for their own review.
+     - The drawn rows of nq_tbufq_2 and nq_mux2i_1 in signoff/pending.
 
 7.2 Results
 -----------
 
-The figures come from ``tests/benchmark_synthesis.py`` (what ``make benchmark`` runs) on this change, five cells at a time on the 8-core machine, so the wall times include waiting for a core. The drc and lvs column for the cells that route is from ``signoff run signoff/nq.toml`` and ``signoff run signoff/probes.toml --only drc,lvs,lef`` in the clean-clone CI of this change. Tries count every placement, including the cut ones, and the work is summed over all solves of the cell. A cell without a layout has no width.
+The figures come from ``tests/benchmark_synthesis.py`` (what ``make benchmark`` runs) on this change, seven cells at a time on the 8-core machine, so the wall times include waiting for a core. The drc and lvs column for the cells that route is from ``signoff run signoff/nq.toml`` and ``signoff run signoff/probes.toml --only drc,lvs,lef`` in the clean-clone CI of this change. Tries count every placement, including the cut ones and one that ran out of ledger. Widenings count the gaps widened by the end, and the work is summed over all solves of the cell. A cell without a layout has no width.
 
 .. list-table::
    :header-rows: 1
@@ -504,23 +509,23 @@ The figures come from ``tests/benchmark_synthesis.py`` (what ``make benchmark`` 
      - 1
      - 0
      - 6.1
-     - 20
+     - 18
      - clean (signoff/nq.toml)
    * - nq_tbufq_2
      - sg13g2_ebufn_2 (10)
      - none
-     - 5
-     - 0
+     - 11
+     - 2
      - 60.0
-     - 245
+     - 348
      - no layout, ledger spent
    * - nq_mux2i_1
      - sg13g2_mux2_1 (10)
      - none
-     - 2
+     - 4
      - 0
-     - 60.1
-     - 168
+     - 60.5
+     - 171
      - no layout, ledger spent
    * - two-finger inverter
      - sg13g2_inv_2 (4)
@@ -528,7 +533,7 @@ The figures come from ``tests/benchmark_synthesis.py`` (what ``make benchmark`` 
      - 1
      - 0
      - 1.8
-     - 8
+     - 7
      - clean
    * - three-finger inverter
      - none
@@ -536,15 +541,15 @@ The figures come from ``tests/benchmark_synthesis.py`` (what ``make benchmark`` 
      - 1
      - 0
      - 6.6
-     - 24
+     - 22
      - clean
    * - two-input NAND
      - sg13g2_nand2_1 (4)
      - 4
      - 6
      - 1
-     - 23.6
-     - 77
+     - 16.9
+     - 56
      - clean
    * - two-input NOR
      - sg13g2_nor2_1 (4)
@@ -556,53 +561,55 @@ The figures come from ``tests/benchmark_synthesis.py`` (what ``make benchmark`` 
      - clean
    * - three-input NAND
      - sg13g2_nand3_1 (5)
-     - none
+     - 5
      - 6
      - 1
-     - 60.0
-     - 171
-     - no layout, ledger spent
+     - 33.2
+     - 105
+     - clean
    * - and-or-invert
      - sg13g2_a21oi_1 (5)
      - 5
      - 4
      - 0
-     - 18.1
-     - 70
+     - 17.4
+     - 64
      - clean
    * - or-and-invert
      - sg13g2_o21ai_1 (5)
      - none
-     - 6
-     - 1
+     - 5
+     - 0
      - 60.0
-     - 168
+     - 143
      - no layout, ledger spent
    * - exclusive or
      - sg13g2_xor2_1 (8)
      - none
-     - 6
-     - 1
+     - 11
+     - 2
      - 60.0
-     - 265
+     - 316
      - no layout, ledger spent
    * - tri-state inverter, drive 2
      - sg13g2_einvn_2 (9)
      - none
-     - 17
-     - 3
-     - 60.4
-     - 327
+     - 10
+     - 1
+     - 60.0
+     - 243
      - no layout, ledger spent
    * - gated-inverter multiplexer
      - sg13g2_mux2_1 (10)
      - none
-     - 2
+     - 4
      - 0
-     - 60.1
-     - 165
+     - 60.5
+     - 171
      - no layout, ledger spent
 
-Against the loop before cuts, nq_tinv_1, the two inverters and the NOR are unchanged. The NAND now takes six tries and one widening where it took two. The and-or-invert routes at its fourth try, a cut placement at the kit's width, with no widening. The three-input NAND and the or-and-invert have lost their layouts (finding 36). nq_tbufq_2's first placement (9 sites, kit 10) and its four cuts are proven unroutable. The conflict is NG, PG, Z, and then NG, PG: the two output gates and the output between them. The ledger runs out while the fifth conflict is reduced. nq_mux2i_1 is the multiplexer probe under its library name, and it stops as the probe does. Its first placement (7 sites, kit 10) is proven unroutable in 16.4 units, and reducing its conflict to A0, SN, Y takes 23.6. The second try, the first cut, is proven unroutable in 14.8 units, and the ledger is spent while that conflict is reduced. With a ledger of 1000, a run that is not kept tried nq_tbufq_2 further and was still unroutable at 9 sites after a widening. Both cells stand in signoff/pending with their drawn checks.
+Against the loop before cuts, nq_tinv_1, the two inverters and the NOR route as before, and nq_tinv_1's GDS and LEF are byte-identical. The NAND takes six tries and one widening, where it took two tries. The three-input NAND routes after one widening at the kit's width, as before, in six tries where it took two. The and-or-invert routes at its fourth try, a cut placement at the kit's width, with no widening. The or-and-invert has lost its layout (finding 36).
 
-Where the ledger goes: on the larger cells one routing of every net that is proven infeasible costs 10 to 16 units, and a first reduction from all nets costs 20 to 24. Neither is paid again while the last conflict still holds, which is what carries the tri-state inverter of drive 2 through 16 tries. But every cut that moves the conflict pays both again. At 60 units, a cell of ten or more devices whose least placement is two or three sites under the kit cannot reach a widening.
+nq_tbufq_2's first placement (9 sites, kit 10) is proven unroutable. After four cuts and one widening at 9 sites, with conflict A, ENB in nine of the ten tries, the second widening takes it to 10 sites, and the ledger runs out on that try. nq_mux2i_1 is the multiplexer probe under its library name, and it stops as the probe does. Its first placement (7 sites, kit 10) is proven unroutable in 16.4 units, and its conflict A0, A1 costs 8.1 units to reduce. Two cuts are proven unroutable, and the ledger runs out on the third. Both cells stand in signoff/pending with their drawn checks (finding 37).
+
+Two runs that are not kept bound what a larger ledger or cheaper proofs would give. With a ledger of 1000 and reduction by dropping nets, nq_tbufq_2 was still unroutable at 9 sites after 12 tries and two widenings. With CP-SAT's presolve probing off (``cp_model_probing_level`` 0), each routing proof on the multiplexer took about a quarter of the work: 1.7 units in the boxes where it took 6.6, and 1.9 without them where it took 9.9. nq_tbufq_2 then ran all 25 tries of the loop and reached 10 sites, and it stopped unroutable with the conflict A, ENB in 23 of them. The multiplexer reached 8 sites in 16 tries. Probing off also changed nq_tinv_1's layout and put the and-or-invert at 6 sites, so it was not kept. Finding 37 gives the cause that both runs point to.

@@ -33,14 +33,14 @@ def metal_pitch(rules):
 
 
 def reduce_core(placement, layout, core, ledger):
-    """Least set of nets that stays infeasible: one net alone where that
-    fails, otherwise the set left by dropping one net at a time while it
-    stays infeasible. Only the model without net boxes decides, since a set
-    that fails inside the boxes may still route without them. Proofs inside
-    the boxes are cheap, so the set is first reduced inside them; when what
-    is left routes without the boxes, the nets nearest it are added back one
-    at a time until it does not, and that set is reduced. A net whose solve
-    ends undecided stays in the core."""
+    """Least set of nets that stays infeasible. Only the model without net
+    boxes decides, since a set that fails inside the boxes may still route
+    without them; but proofs inside the boxes are cheap, so the conflict is
+    reduced inside them first. When what is left routes without the boxes,
+    the whole conflict is reduced again without them, with what was left
+    first. Each reduction halves its candidates
+    (QuickXplain). A solve that ends undecided proves nothing, so its set
+    is never named."""
     def proven(nets, boxes):
         """Whether the nets are proven unroutable together."""
         try:
@@ -57,13 +57,18 @@ def reduce_core(placement, layout, core, ledger):
     def infeasible(nets):
         return proven(nets, False)
 
-    def deletion(nets, test):
-        kept = list(nets)
-        for net in list(nets):
-            trial = [other for other in kept if other != net]
-            if len(trial) > 1 and test(trial):
-                kept = trial
-        return kept
+    def quick(test, background, candidates, tested):
+        """Least part of the candidates that, with the background, stays
+        infeasible under the test."""
+        if tested and test(background):
+            return []
+        if len(candidates) == 1:
+            return list(candidates)
+        half = len(candidates) // 2
+        first, second = candidates[:half], candidates[half:]
+        right = quick(test, background + first, second, True)
+        left = quick(test, background + right, first, bool(right))
+        return left + right
 
     # One net alone nearly always routes inside its box, the cheaper model.
     for net in core:
@@ -73,29 +78,11 @@ def reduce_core(placement, layout, core, ledger):
     # infeasible without them or was proven so inside them first. A set that
     # routes inside the boxes routes without them, so when nothing can be
     # dropped inside them nothing can be dropped at all.
-    kept = deletion(core, inside)
-    if kept == list(core):
+    kept = quick(inside, [], list(core), False)
+    if sorted(kept) == sorted(core) or infeasible(kept):
         return kept
-    grown = list(kept)
-    for net in nearest(layout.boxes, kept, [net for net in core if net not in kept]):
-        if infeasible(grown):
-            return deletion(grown, infeasible)
-        grown.append(net)
-    return deletion(core, infeasible)
-
-
-def nearest(boxes, kept, others):
-    """Other nets, most overlap of their box with the kept nets' box first,
-    then in the order given."""
-    x0 = min(boxes[net][0] for net in kept)
-    y0 = min(boxes[net][1] for net in kept)
-    x1 = max(boxes[net][2] for net in kept)
-    y1 = max(boxes[net][3] for net in kept)
-
-    def overlap(net):
-        bx0, by0, bx1, by1 = boxes[net]
-        return max(0, min(x1, bx1) - max(x0, bx0)) * max(0, min(y1, by1) - max(y0, by0))
-    return sorted(others, key=lambda net: -overlap(net))
+    order = kept + [net for net in core if net not in kept]
+    return quick(infeasible, [], order, False)
 
 
 def gaps(placement):

@@ -3,18 +3,19 @@
 # =============================================================================
 
 import functools
+from types import SimpleNamespace
 
 import pytest
 from ortools.sat.python import cp_model
 
-from nuthatch import ROOT, SynthesisError, cli, place as place_module, route as route_module
+from nuthatch import ROOT, SynthesisError, cli, place as place_module, route as route_module, synth as synth_module
 from nuthatch.draw import write_gds
 from nuthatch.netlist import read_netlist
 from nuthatch.place import arrangement, mirrored, place
 from nuthatch.route import prepare, route, solve_routing
 from nuthatch.rules import load_rules
 from nuthatch.solver import Infeasible, Ledger, LedgerSpent, SolverLimit, solve
-from nuthatch.synth import Synthesis, gaps, nearest, ranked_gaps, synthesise
+from nuthatch.synth import Synthesis, gaps, ranked_gaps, reduce_core, synthesise
 from nuthatch.template import load_template
 
 from test_layout import built, check_gates, check_metal_area, check_pins, check_poly_area, check_spacing
@@ -198,14 +199,53 @@ def test_widening_of_unknown_finger_refused(kit, nor2):
         place(nor2.placement.circuit, rules, template, {("pair", "n", "XN0.0", "XN9.0"): 340})
 
 
-def test_nearest_nets_by_overlap():
-    # B overlaps the kept box more than C, then the other way round
-    boxes = {"A": (0, 0, 100, 100), "B": (50, 0, 150, 100), "C": (90, 0, 300, 100), "D": (500, 0, 600, 100)}
-    assert nearest(boxes, ["A"], ["C", "D", "B"]) == ["B", "C", "D"]
-    boxes["B"], boxes["C"] = (90, 0, 300, 100), (50, 0, 150, 100)
-    assert nearest(boxes, ["A"], ["C", "D", "B"]) == ["C", "B", "D"]
-    # no overlap keeps the order given
-    assert nearest(boxes, ["D"], ["C", "B"]) == ["C", "B"]
+def fake_routing(monkeypatch, inside, free, undecided=()):
+    """Routing that fails for any set holding one of the given conflicts,
+    inside the boxes or without them, and ends undecided on the sets given."""
+    solved = []
+
+    def solve_routing(layout, only=None, boxes=True, ledger=None):
+        nets = set(only)
+        solved.append((tuple(only), boxes))
+        if frozenset(nets) in undecided:
+            raise SolverLimit("undecided")
+        if any(conflict <= nets for conflict in (inside if boxes else []) + free):
+            raise Infeasible("infeasible")
+        return {}, 0.0, False
+    monkeypatch.setattr(synth_module, "solve_routing", solve_routing)
+    return solved
+
+
+NETS = ["A", "B", "C", "D", "E", "F"]
+
+
+@pytest.mark.parametrize("order", [NETS, NETS[::-1]])
+def test_core_reduced_to_least_set(monkeypatch, order):
+    fake_routing(monkeypatch, inside=[{"B", "D"}], free=[{"B", "D"}])
+    layout = SimpleNamespace()
+    assert sorted(reduce_core(None, layout, list(order), None)) == ["B", "D"]
+
+
+def test_core_of_one_net(monkeypatch):
+    fake_routing(monkeypatch, inside=[{"E"}], free=[{"E"}, {"A", "B"}])
+    assert reduce_core(None, SimpleNamespace(), NETS, None) == ["E"]
+
+
+def test_core_reduced_again_without_boxes(monkeypatch):
+    # B, D conflict only inside the boxes; without them C is needed too, and
+    # the set is proven without the boxes
+    solved = fake_routing(monkeypatch, inside=[{"B", "D"}], free=[{"B", "C", "D"}])
+    core = reduce_core(None, SimpleNamespace(), NETS, None)
+    assert sorted(core) == ["B", "C", "D"]
+    assert ((tuple(sorted(core)), False) in [(tuple(sorted(nets)), boxes) for nets, boxes in solved])
+
+
+def test_undecided_set_is_not_a_core(monkeypatch):
+    # The solve of B, D alone ends undecided, so B, D is never named.
+    fake_routing(monkeypatch, inside=[{"B", "D"}], free=[{"B", "D"}],
+                 undecided=[frozenset({"B", "D"})])
+    core = reduce_core(None, SimpleNamespace(), NETS, None)
+    assert set(core) > {"B", "D"}
 
 
 def test_ranked_gaps_order(nor2):
@@ -298,14 +338,31 @@ def test_cut_placement_routes(aoi21):
     assert any(line.startswith("core of the last unroutable try: ") for line in lines)
 
 
-def test_last_core_decides_the_next_try(aoi21):
-    # A try whose last core is still unroutable costs one solve of those
-    # nets, and the reduction that follows; no routing of every net.
-    routing, _ = aoi21
-    names = [what.split(": ", 1)[1] for what, _ in routing.ledger.solves]
-    decided = [i for i in range(1, len(names) - 1) if names[i - 1] == "placement"
-               and names[i].startswith("routing of ") and " of " in names[i + 1]]
-    assert decided, names
+@pytest.mark.parametrize("still", [True, False])
+def test_last_core_decides_the_next_try(kit, nor2, monkeypatch, still):
+    # While the last core cannot route, the try ends on a solve of those nets
+    # alone; once it can, every net is routed.
+    rules, template = kit
+    synthesis = Synthesis(nor2.placement.circuit, rules, template, Ledger(1000))
+    synthesis.core = ["A", "Y"]
+    calls, routed = [], []
+
+    def solve_routing(layout, only=None, boxes=True, ledger=None):
+        calls.append((list(only), boxes))
+        if still:
+            raise Infeasible("infeasible", core=only)
+        return {}, 0.0, False
+
+    def route(placement, ledger=None, layout=None):
+        routed.append(layout)
+        raise Infeasible("infeasible", core=list(layout.nets))
+    monkeypatch.setattr(synth_module, "solve_routing", solve_routing)
+    monkeypatch.setattr(synth_module, "route", route)
+    placement, _, routing, error = synthesis.attempt({})
+    assert calls == [(["A", "Y"], False)]
+    assert routing is None and synthesis.tries[-1].status == "unroutable"
+    assert len(routed) == (0 if still else 1)
+    assert error.core == (["A", "Y"] if still else list(routed[0].nets))
 
 
 # -----------------------------------------------------------------------------
