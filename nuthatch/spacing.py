@@ -243,6 +243,14 @@ def clip(hole, boxes):
     return max(x0, box.x0), max(y0, box.y0), min(x1, box.x1), min(y1, box.y1)
 
 
+def common(first, second):
+    """Area that two clipped parts share; a part's area is what it shares
+    with itself."""
+    wide = min(first[2], second[2]) - max(first[0], second[0])
+    tall = min(first[3], second[3]) - max(first[1], second[1])
+    return wide * tall if wide > 0 and tall > 0 else 0
+
+
 def pair_covers(holes, needed, share, clipped, boxes, c, d):
     """Whether items c and d together cover every gap: their shares less
     the part that both cover."""
@@ -254,9 +262,7 @@ def pair_covers(holes, needed, share, clipped, boxes, c, d):
         if first is None or second is None:
             total = covered(hole, boxes[c][k] + boxes[d][k])
         else:
-            wide = min(first[2], second[2]) - max(first[0], second[0])
-            tall = min(first[3], second[3]) - max(first[1], second[1])
-            total = share[c][k] + share[d][k] - (wide * tall if wide > 0 and tall > 0 else 0)
+            total = share[c][k] + share[d][k] - common(first, second)
         if total < needed[k]:
             return False
     return True
@@ -297,20 +303,8 @@ def area(hole):
 def covered(hole, boxes):
     """Area of a gap that one or two boxes cover. A gap of no width along one
     side counts as one unit across, so that a box touching it covers it."""
-    x0, y0, x1, y1 = hole
-    x1, y1 = max(x1, x0 + 1), max(y1, y0 + 1)
-
-    def part(box):
-        return (max(0, min(x1, box.x1) - max(x0, box.x0)), max(0, min(y1, box.y1) - max(y0, box.y0)),
-                max(x0, box.x0), max(y0, box.y0))
-    total = 0
-    pieces = [part(box) for box in boxes]
-    for wide, tall, _, _ in pieces:
-        total += wide * tall
-    if len(boxes) == 2:
-        (_, _, ax, ay), (_, _, bx, by) = pieces
-        first, second = boxes
-        wide = max(0, min(x1, first.x1, second.x1) - max(x0, first.x0, second.x0))
-        tall = max(0, min(y1, first.y1, second.y1) - max(y0, first.y0, second.y0))
-        total -= wide * tall
+    parts = [clip(hole, [box]) for box in boxes]
+    total = sum(common(part, part) for part in parts)
+    if len(parts) == 2:
+        total -= common(*parts)
     return total
