@@ -483,7 +483,7 @@ The table below lists the findings of the loop's first runs, each with the fix a
    * - 37
      - nq_tbufq_2 and nq_mux2i_1 find no routing at any width that the loop reaches. The conflicts that stay are pairs of nets that must cross the same stretch of the cell. In nq_tbufq_2 they are A, from its gate at the left to its gate in the middle, and ENB, from its inverter at the right end to its gate at the left. In nq_mux2i_1 they are A0 and A1, or A0 and SN. Where a column's P and N gates share a net, its poly runs through the gap, so only Metal1 can cross the column. Metal1 runs only on the six signal tracks. With the template's fingers, the row in the gap (1.68 um) crosses every column, and the top row (2.94 um) crosses every contact column but VDD's. The other four rows stand within M1.b of every contact strap, which holds its one kept cut next to the gap (0.04 and 0.05 um from the rows at 2.10 and 0.84 um) or covers the row (1.26 and 2.52 um). Placement does not count the nets that must cross each column, so it packs shared columns that leave one or two ways across for three or more nets.
      - major
-     - Not fixed here. Two fixes are open: a placement bound on the nets that cross each column, counted from the rows that can pass it, and Metal1 rows between the tracks where the straps leave room. Both change sections 8 and 9 and wait for their own review. Two probes on a copy, which are not kept, did not route the two cells. A term in the placement objective that counted the nets crossing each gate column, ranked above the unshared columns, gave nq_tbufq_2 the same first placement. Keeping each signal contact's cut at the rail side frees the rows at 1.26 and 2.10 um. It routed the NAND, the three-input NAND and the and-or-invert at their first placement. But every proof on the larger cells took more work, and nq_tbufq_2's first routing alone took 25.4 units.
+     - Not fixed here. Two fixes are open: a placement bound on the nets that cross each column, counted from the rows that can pass it, and Metal1 rows between the tracks where the straps leave room. Both change sections 8 and 9 and wait for their own review. Two probes on a copy, which are not kept, did not route the two cells. One added a term to the placement objective that counts the nets crossing each gate column. Ranked below the unshared columns and counting only columns that both rows share, it moved nq_tbufq_2's fingers, but the first two tries kept the conflict A, ENB. Ranked above the unshared columns, it gave the same first placement as before. The other probe kept each signal contact's cut at the rail side, which frees the rows at 1.26 and 2.10 um. It routed the NAND, the three-input NAND and the and-or-invert at their first placement. But every proof on the larger cells took more work, and nq_tbufq_2's first routing alone took 25.4 units.
      - The drawn rows of nq_tbufq_2 and nq_mux2i_1 in signoff/pending.
 
 7.2 Results
