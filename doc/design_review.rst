@@ -612,4 +612,4 @@ Against the loop before cuts, nq_tinv_1, the two inverters and the NOR route as 
 
 nq_tbufq_2's first placement (9 sites, kit 10) is proven unroutable. After four cuts and one widening at 9 sites, with conflict A, ENB in nine of the ten tries, the second widening takes it to 10 sites, and the ledger runs out on that try. nq_mux2i_1 is the multiplexer probe under its library name, and it stops as the probe does. Its first placement (7 sites, kit 10) is proven unroutable in 16.4 units, and its conflict A0, A1 costs 8.1 units to reduce. Two cuts are proven unroutable, and the ledger runs out on the third. Both cells stand in signoff/pending with their drawn checks (finding 37).
 
-Two runs that are not kept bound what a larger ledger or cheaper proofs would give. With a ledger of 1000 and reduction by dropping nets, nq_tbufq_2 was still unroutable at 9 sites after 12 tries and two widenings. With CP-SAT's presolve probing off (``cp_model_probing_level`` 0), each routing proof on the multiplexer took about a quarter of the work: 1.7 units in the boxes where it took 6.6, and 1.9 without them where it took 9.9. nq_tbufq_2 then ran all 25 tries of the loop and reached 10 sites, and it stopped unroutable with the conflict A, ENB in 23 of them. The multiplexer reached 8 sites in 16 tries. Probing off also changed nq_tinv_1's layout and put the and-or-invert at 6 sites, so it was not kept. Finding 37 gives the cause that both runs point to.
+Two runs that are not kept bound what a larger ledger or cheaper proofs would give. With a ledger of 1000 and reduction by dropping nets, nq_tbufq_2 was still unroutable at 9 sites after 12 tries and two widenings, when the run was stopped. With CP-SAT's presolve probing off (``cp_model_probing_level`` 0), each routing proof on the multiplexer took about a quarter of the work: 1.7 units in the boxes where it took 6.6, and 1.9 without them where it took 9.9. nq_tbufq_2 then ran all 25 tries of the loop and reached 10 sites, and it stopped unroutable with the conflict A, ENB in 23 of them. The multiplexer reached 8 sites in 16 tries before its ledger ran out. Probing off also changed nq_tinv_1's layout and put the and-or-invert at 6 sites, so it was not kept. Finding 37 gives the cause that both runs point to.
