@@ -7,7 +7,8 @@ from math import hypot
 
 from nuthatch.graph import ACTIV, CUT, METAL, POLY
 
-BUCKET = 600
+# Items farther apart than this never meet a spacing rule.
+REACH  = 600
 PLAIN  = ("metal", "poly", "wire", "pwire", "reach")
 
 
@@ -90,38 +91,29 @@ def bad_touch(a, b, width):
 def spacing_table(grid):
     items = grid.items
     table = limits(grid.rules)
-    buckets = {}
-    for index, item in enumerate(items):
-        if item.kind == "activ" and item.name in ("subtie", "welltie"):
+    spacing = Spacing()
+    for a, item in enumerate(items):
+        if item.kind == "activ":
             continue
         box = item.bbox()
-        for bx in range(box.x0 // BUCKET - 1, box.x1 // BUCKET + 2):
-            for by in range(box.y0 // BUCKET - 1, box.y1 // BUCKET + 2):
-                buckets.setdefault((bx, by), []).append(index)
-    spacing = Spacing()
-    seen = set()
-    for members in buckets.values():
-        for i, a in enumerate(members):
-            for b in members[i + 1:]:
-                pair = (a, b) if a < b else (b, a)
-                if pair in seen:
-                    continue
-                seen.add(pair)
-                flags = relate(table, items[pair[0]], items[pair[1]])
-                if "bar" in flags:
-                    spacing.barred.update(index for index in pair if not items[index].fixed)
-                for flag in ("touch", "close", "bad", "clash"):
-                    if flag in flags:
-                        getattr(spacing, flag).add(pair)
+        for b in sorted(grid.near((box.x0 - REACH, box.y0 - REACH, box.x1 + REACH, box.y1 + REACH))):
+            if b <= a:
+                continue
+            flags = relate(table, item, items[b])
+            if "bar" in flags:
+                spacing.barred.update(index for index in (a, b) if not items[index].fixed)
+            for flag in ("touch", "close", "bad", "clash"):
+                if flag in flags:
+                    getattr(spacing, flag).add((a, b))
 
-    # ties sit under every column, so they are checked against each poly item alone
+    # Activ, which the grid does not index, bars a free item only; there are
+    # few pieces, and the ties sit under every column.
+    activ = [index for index, item in enumerate(items) if item.kind == "activ"]
     for index, item in enumerate(items):
         if item.fixed:
             continue
-        for name in ("subtie", "welltie"):
-            tie = items[grid.index[name]]
-            if "bar" in relate(table, item, tie):
-                spacing.barred.add(index)
+        if any("bar" in relate(table, item, items[other]) for other in activ):
+            spacing.barred.add(index)
 
     spacing.adjacent = {}
     for a, b in spacing.touch:
