@@ -87,11 +87,7 @@ class Grid:
         self.pad_metal_tall_half = -(-tall // 10) * 5
 
         # rows
-        pitch = template.track_pitch
-        if len(template.signal_tracks) != 2:
-            raise SynthesisError(f"template: no signal track in row.signal_tracks {template.signal_tracks!r}")
-        low, high = template.signal_tracks
-        self.tracks = [pitch * j for j in range(low, high + 1)]
+        self.tracks = template.tracks()
         outer = outer_rows(rules, template)
         gate = rules.nm("Gat.a")
         poly_pitch = gate + rules.nm("Gat.b")

@@ -117,9 +117,7 @@ def pad_heights(circuit, rules, template):
     half = rules.nm("Cnt.a") // 2 + rules.nm("Cnt.e")
     n_top = min(finger_span(rules, template, "n", f.w)[1] for f in circuit.fingers if f.kind == "n")
     p_bottom = max(finger_span(rules, template, "p", f.w)[0] for f in circuit.fingers if f.kind == "p")
-    low, high = template.signal_tracks
-    tracks = [template.track_pitch * j for j in range(low, high + 1)]
-    return [y for y in tracks if n_top + half <= y <= p_bottom - half]
+    return [y for y in template.tracks() if n_top + half <= y <= p_bottom - half]
 
 
 def pad_room(circuit, rules, template, pitch):

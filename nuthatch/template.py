@@ -33,6 +33,13 @@ class Template:
     contact_row: tuple
     layers: dict
 
+    def tracks(self):
+        """Heights of the signal tracks, from the first to the last."""
+        if len(self.signal_tracks) != 2:
+            raise SynthesisError(f"template: no signal track in row.signal_tracks {self.signal_tracks!r}")
+        low, high = self.signal_tracks
+        return [self.track_pitch * j for j in range(low, high + 1)]
+
     def band(self, kind):
         return self.n_band if kind == "n" else self.p_band
 
