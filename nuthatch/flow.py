@@ -84,7 +84,9 @@ class FlowModel:
     def ends(self, i):
         """Items that must carry the net of item i when it is used."""
         item = self.grid.items[i]
-        if item.kind in ("wire", "pwire", "reach", "pad", "pin"):
+        if item.kind == "pad":
+            return [j for j in item.joins if self.grid.items[j].kind == "poly"]
+        if item.kind in ("wire", "pwire", "reach", "pin"):
             return [j for j in item.joins if self.grid.items[j].kind not in ("gate", "strap", "cut")
                     or item.kind == "reach"]
         if item.kind == "cut":

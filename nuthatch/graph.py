@@ -99,6 +99,7 @@ class Grid:
         self.poly_rows = merge_positions(([under, over], self.edge_rows(), self.tracks, gap_rows),
                                          self.gate_half)
         self.outer = {"under": under, "over": over}
+        self.metal_rows = sorted(set(self.tracks) | set(self.strap_rows()))
 
         # columns
         self.pin_columns = [template.site * i for i in range(1, placement.sites)]
@@ -192,7 +193,7 @@ class Grid:
 
         # Metal1 and poly nodes and edges, poly Gat.d clear of every Activ
         gate_d = rules.nm("Gat.d")
-        metal = self.lattice(METAL, self.metal_columns, self.tracks, wire, ("metal", "wire", "m"), (4, 20),
+        metal = self.lattice(METAL, self.metal_columns, self.metal_rows, wire, ("metal", "wire", "m"), (4, 20),
                              lambda box: True)
         poly = self.lattice(POLY, self.poly_columns, self.poly_rows, gate, ("poly", "pwire", "p"), (6, 10),
                             lambda box: self.clear_of_activ(box, gate_d))
@@ -250,7 +251,7 @@ class Grid:
                 if not self.inside(pad_metal, METAL) or not landing:
                     continue
                 lines = (("h", POLY, y), ("v", POLY, x), ("v", METAL, x)) + \
-                    ((("h", METAL, y),) if y in self.tracks else ())
+                    ((("h", METAL, y),) if y in self.metal_rows else ())
                 pad = self.add(Item(f"pad{size}{x}_{y}", "pad", [(POLY, pad_poly), (CUT, cut), (METAL, pad_metal)],
                                     point=(x, y), lines=lines, cost=30))
                 self.join(pad, node)
@@ -297,6 +298,32 @@ class Grid:
                 self.join(edge, node)
                 self.join(edge, nodes[far_x, far_y])
         return nodes
+
+    def kept(self, contact):
+        """Metal1 of a contact's strap over its one kept cut, the cut, and
+        the other cuts in the order that the strap may take them."""
+        end = self.rules.nm("M1.c1")
+        strap, cuts = contact.strap, sorted(contact.cuts, key=lambda cut: cut.y0)
+        if (contact.net == "VDD") or (contact.net != "VSS" and contact.kind == "n"):
+            cuts.reverse()
+        core = cuts[0]
+        if contact.net in self.fixed.rails:
+            low, high = (strap.y0, core.y1 + end) if contact.net == "VSS" else (core.y0 - end, strap.y1)
+        else:
+            low, high = core.y0 - end, core.y1 + end
+        return Box(strap.x0, low, strap.x1, high), cuts
+
+    def strap_rows(self):
+        """Metal1 rows that pass a kept strap at exactly M1.b, below and
+        above it, where a wire stays M1.e clear of the rails."""
+        step = self.rules.nm("M1.b") + self.wire_half
+        low = self.template.rail_width // 2 + self.rules.nm("M1.e") + self.wire_half
+        high = self.template.height - low
+        rows = set()
+        for contact in self.fixed.contacts:
+            box, _ = self.kept(contact)
+            rows |= {box.y0 - step, box.y1 + step}
+        return sorted(y for y in rows if low <= y <= high)
 
     def straps(self):
         """Each diffusion contact keeps one cut, next to its rail or next to

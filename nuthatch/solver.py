@@ -65,6 +65,10 @@ def solve(model, work, what, ledger=None):
     solver.parameters.random_seed = SEED
     solver.parameters.max_deterministic_time = limit
     solver.parameters.log_search_progress = False
+
+    # Presolve probing took about three quarters of the work of a routing
+    # proof, and with it the first routing of nq_tbufq_2 ran out its limit.
+    solver.parameters.cp_model_probing_level = 0
     status = solver.Solve(model)
     if ledger is not None:
         ledger.charge(what, solver.deterministic_time)

@@ -5,6 +5,8 @@
 from dataclasses import dataclass, field
 from math import hypot
 
+import klayout.db as db
+
 from nuthatch.graph import ACTIV, CUT, METAL, POLY
 
 # Items farther apart than this never meet a spacing rule.
@@ -185,6 +187,11 @@ def fill_options(grid, spacing, table, a, b):
                 if legs and all(leg is not None for leg in legs):
                     options.append({node, *legs[0], *legs[1]})
 
+    # A run or an L fits the lattice's own widths; beside a wider pad or pin
+    # it may leave a notch, so there the merged shapes are measured.
+    if first.kind not in PLAIN or second.kind not in PLAIN:
+        options = [option for option in options if merged_clean(grid, table, a, b, option)]
+
     # A shape touching both fills a neck or jog when it meets each cleanly.
     holes = gaps(table, first, second)
     if not holes:
@@ -195,6 +202,10 @@ def fill_options(grid, spacing, table, a, b):
                 return [set()]
             options.append({c})
         return options
+
+    # Shapes apart on both axes also stand clean when others meet them at a
+    # concave corner of the gap, which the deck does not measure as a space.
+    options += corner_options(grid, a, b, holes)
 
     # A space is filled by one or two shapes that cover the gap between them.
     # A pair is measured exactly only when its two shares could add up.
@@ -223,6 +234,77 @@ def fill_options(grid, spacing, table, a, b):
                 return [set()]
             options.append({c, d})
     return options
+
+
+def merged_clean(grid, table, a, b, option):
+    """Whether a, b and the items of an option, merged, keep their layer's
+    spacing in the gap between a and b."""
+    items = grid.items
+    for layer in (METAL, POLY):
+        ends = [[box for shape_layer, box in items[i].shapes if shape_layer == layer] for i in (a, b)]
+        if not ends[0] or not ends[1]:
+            continue
+        region = db.Region()
+        for i in (a, b, *option):
+            for shape_layer, box in items[i].shapes:
+                if shape_layer == layer:
+                    region.insert(db.Box(box.x0, box.y0, box.x1, box.y1))
+        space = table["space"][layer]
+        x0, y0, x1, y1 = between(ends[0][0], ends[1][0])
+        near = db.Box(min(x0, x1) - space, min(y0, y1) - space, max(x0, x1) + space, max(y0, y1) + space)
+        for pair in region.space_check(space, False, db.Metrics.Euclidian).each():
+            if pair.bbox().overlaps(near) or near.contains(pair.bbox().center()):
+                return False
+    return True
+
+
+def corner_options(grid, a, b, holes):
+    """Sets of one or two items that join a and b round a corner of the gap
+    between them, where the two stand apart on both axes."""
+    items = grid.items
+    if len(holes) != 1:
+        return []
+    layer = holes[0][0]
+    first = [box for shape_layer, box in items[a].shapes if shape_layer == layer]
+    second = [box for shape_layer, box in items[b].shapes if shape_layer == layer]
+    if len(first) != 1 or len(second) != 1:
+        return []
+    options = []
+    for strips in corner_strips(first[0], second[0]):
+        covering = []
+        for strip in strips:
+            covering.append({c for c in grid.near(strip) if c not in (a, b)
+                             and any(shape_layer == layer and covered(strip, [box]) >= area(strip)
+                                     for shape_layer, box in items[c].shapes)})
+        for c in sorted(covering[0] & covering[1]):
+            options.append({c})
+        for c in sorted(covering[0] - covering[1]):
+            for d in sorted(covering[1] - covering[0]):
+                options.append({c, d})
+    return options
+
+
+def corner_strips(first, second):
+    """For each free corner of the gap between two boxes apart on both axes,
+    the two strips one unit wide that shapes must cover to turn round it:
+    one along the box whose side faces across the corner, one along the
+    other box's side."""
+    if first.distance(second) == 0:
+        return []
+    x0, y0, x1, y1 = between(first, second)
+    if not (first.x1 <= x0 or second.x1 <= x0) or not (first.y1 <= y0 or second.y1 <= y0):
+        return []
+    found = []
+    for side, end in ((first, second), (second, first)):
+        left = side.x1 <= x0
+        below = end.y1 <= y0
+        across = (x0 - 1, x0) if left else (x1, x1 + 1)
+        upright = (y0 - 1, y1) if below else (y0, y1 + 1)
+        level = (y0 - 1, y0) if below else (y1, y1 + 1)
+        along = (x0 - 1, x1) if left else (x0, x1 + 1)
+        found.append(((across[0], upright[0], across[1], upright[1]),
+                      (along[0], level[0], along[1], level[1])))
+    return found
 
 
 def clip(hole, boxes):

@@ -386,9 +386,9 @@ def test_rule_spacing_fault_draws_below_gat_b(tmp_path):
     gds = tmp_path / f"{CELL}.gds"
     write_gds(synthesise(circuit, patched, TEMPLATE), gds)
 
-    # the four spaces around the split EN/ENB column that the patch names
+    # the seven edge pairs beside the pads and stubs that the patch names
     assert least_space(gds, "GatPoly") == RULES.nm("Gat.b") - RULES.nm("grid")
-    assert len([fault for fault in check_spacing(gds) if "GatPoly closer than Gat.b" in fault]) == 4
+    assert len([fault for fault in check_spacing(gds) if "GatPoly closer than Gat.b" in fault]) == 7
 
 
 # -----------------------------------------------------------------------------

@@ -13,7 +13,9 @@ from nuthatch.graph import ACTIV, CUT, METAL, POLY, Item, build_grid, following
 from nuthatch.netlist import read_netlist
 from nuthatch.place import place
 from nuthatch.rules import load_rules
-from nuthatch.spacing import area, between, clip, covered, limits, pair_covers, relate, span, spacing_table
+from nuthatch.flow import FlowModel
+from nuthatch.spacing import (area, between, clip, corner_options, corner_strips, covered, gaps, limits,
+                               merged_clean, pair_covers, relate, span, spacing_table)
 from nuthatch.template import finger_span, load_template, outer_rows
 
 RULES    = load_rules()
@@ -29,6 +31,18 @@ NARROW_INVERTER = """\
 XP0 Y A VDD VDD sg13_lv_pmos w=0.70u l=0.13u
 XN0 Y A VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 .ends nq_inv_narrow
+"""
+
+
+NARROW_NAND = """\
+* nq_nand_narrow NAND whose N fingers are those of a predriver
+.subckt nq_nand_narrow Y A B VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+XP0 Y A VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XP1 Y B VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XN0 Y A n1 VSS sg13_lv_nmos w=0.42u l=0.13u
+XN1 n1 B VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+.ends nq_nand_narrow
 """
 
 
@@ -232,20 +246,133 @@ def test_two_boxes_fill_a_gap(second, covers):
         assert (covered(hole, [c, d]) >= needed[0]) == covers
 
 
-def test_gate_end_notch_has_no_fill(nand2):
+def test_gate_end_notch_fills_only_round_a_corner(nand2):
     grid, spacing = nand2.grid, nand2.spacing
-    empty = [(a, b) for (a, b), options in sorted(spacing.fills.items())
-             if options == [] and (a, b) in spacing.close
-             and {grid.items[a].kind, grid.items[b].kind} == {"gate", "poly"}]
-    assert empty
-    for a, b in empty:
+    notches = []
+    for (a, b), options in sorted(spacing.fills.items()):
         first, second = grid.items[a], grid.items[b]
-        assert not set(first.lines) & set(second.lines)
-        hole = between(shape(first, POLY), shape(second, POLY))
+        if (a, b) not in spacing.close or {first.kind, second.kind} != {"gate", "poly"}:
+            continue
+        x0, y0, x1, y1 = hole = between(shape(first, POLY), shape(second, POLY))
+        corners = corner_options(grid, a, b, gaps(TABLE, first, second))
+        if x0 < x1 and y0 < y1 and all(option in corners for option in options):
+            notches.append((a, b, hole, corners))
+    assert notches
+    for a, b, hole, corners in notches:
+        assert not set(grid.items[a].lines) & set(grid.items[b].lines)
         for other in grid.near(hole) - {a, b}:
             for layer, box in grid.items[other].shapes:
                 if layer == POLY:
                     assert covered(hole, [box]) < area(hole), grid.items[other].name
+        assert all(len(option) == 2 for option in corners)
+
+
+# concave corners
+def corner_grid(*boxes):
+    items = [Item(f"item{number}", "wire", [(METAL, box)]) for number, box in enumerate(boxes)]
+    return SimpleNamespace(items=items, near=lambda hole: set(range(len(items))))
+
+
+RISER  = Box(1445, 1180, 1605, 1570)     # up the column from 1.26 to 1.49 um
+RUNNER = Box(1445, 1180, 1820, 1340)     # along 1.26 um to the next column
+
+
+@pytest.mark.parametrize("riser, runner, joins", [
+    (RISER, RUNNER, True),
+    (Box(1445, 1181, 1605, 1570), RUNNER, True),
+    (Box(1445, 1340, 1605, 1570), RUNNER, False),     # riser 1 nm short of the corner
+    (RISER, Box(1606, 1180, 1820, 1340), False),      # runner 1 nm short of the corner
+    (Box(1445, 1180, 1605, 1409), RUNNER, False),     # riser 1 nm short of the upper node
+])
+def test_concave_corner_fills_a_diagonal_pair(riser, runner, joins):
+    node, edge = Box(1445, 1410, 1605, 1570), Box(1660, 1180, 1820, 1340)
+    for first, second in ((node, edge), (edge, node)):
+        grid = corner_grid(first, second, riser, runner)
+        holes = gaps(TABLE, grid.items[0], grid.items[1])
+        assert len(holes) == 1
+        assert ({2, 3} in corner_options(grid, 0, 1, holes)) == joins
+
+
+def test_corner_needs_pair_apart_on_both_axes():
+    touching = Box(880, 1020, 1040, 1180), Box(1040, 1180, 1200, 1340)
+    facing = Box(880, 1020, 1040, 1180), Box(1100, 1100, 1260, 1260)
+    assert corner_strips(*touching) == []
+    assert corner_strips(*facing) == []
+    first, second = (free("metal", METAL, box) for box in touching)
+    assert gaps(TABLE, first, second) == [] and "bad" in relate(TABLE, first, second)
+
+
+def test_parallel_edges_fill_only_when_covered(nand2):
+    grid, spacing = nand2.grid, nand2.spacing
+    checked = 0
+    for (a, b), options in sorted(spacing.fills.items()):
+        first, second = grid.items[a], grid.items[b]
+        if first.kind != "wire" or second.kind != "wire" or (a, b) not in spacing.close:
+            continue
+        if first.lines[0][0] != "h" or second.lines[0][0] != "h":
+            continue
+        hole = between(shape(first, METAL), shape(second, METAL))
+        for option in options:
+            boxes = [box for c in option for layer, box in grid.items[c].shapes if layer == METAL]
+            if len(boxes) <= 2 and not corner_strips(shape(first, METAL), shape(second, METAL)):
+                assert covered(hole, boxes) >= area(hole), [grid.items[c].name for c in option]
+        checked += 1
+    assert checked
+
+
+# A pad reaching past an L through the corner node leaves a notch.
+PAD     = Box(700, 1390, 1050, 1650)
+LANDING = Box(815, 1155, 1105, 1365)
+
+
+@pytest.mark.parametrize("option, clean", [
+    ([Box(795, 1180, 955, 1340), Box(795, 1180, 955, 1570)], False),     # the L leaves 1040 to 1050 open
+    ([Box(795, 1180, 1050, 1570)], True),
+    ([Box(795, 1180, 1049, 1570)], False),                               # 1 nm short of the pad's end
+])
+def test_run_beside_pad_measured_merged(option, clean):
+    for first, second in ((PAD, LANDING), (LANDING, PAD)):
+        grid = corner_grid(first, second, *option)
+        assert merged_clean(grid, TABLE, 0, 1, range(2, len(grid.items))) == clean
+
+
+def test_pad_needs_only_its_poly_node(nand2):
+    grid, spacing = nand2.grid, nand2.spacing
+    flow = FlowModel(grid, spacing, ["A"], [])
+    pads = [i for i in flow.allowed if grid.items[i].kind == "pad"]
+    assert pads
+    for i in pads:
+        ends = flow.ends(i)
+        assert len(ends) == 1 and grid.items[ends[0]].kind == "poly"
+        assert any(grid.items[j].kind == "metal" for j in grid.items[i].joins)
+
+
+# -----------------------------------------------------------------------------
+# Metal1 rows beside the straps
+# -----------------------------------------------------------------------------
+
+def test_rows_pass_full_band_straps(nand2):
+    grid = nand2.grid
+    step = RULES.nm("M1.b") + RULES.nm("M1.a") // 2
+    extra = sorted(set(grid.metal_rows) - set(grid.tracks))
+    assert extra == [710, 1100, 1490, 1960, 2710, 2740]
+    for y in extra:
+        edges = [(box.y0, box.y1) for box, _ in map(grid.kept, grid.fixed.contacts)]
+        assert any(y in (low - step, high + step) for low, high in edges)
+
+
+def test_row_beside_narrow_strap_is_kept(tmp_path):
+    path = tmp_path / "nq_nand_narrow.spice"
+    path.write_text(NARROW_NAND)
+    grid = build_grid(placed(path))
+    step = RULES.nm("M1.b") + RULES.nm("M1.a") // 2
+    low = TEMPLATE.rail_width // 2 + RULES.nm("M1.e") + RULES.nm("M1.a") // 2
+    for contact in grid.fixed.contacts:
+        box = grid.kept(contact)[0]
+        for y in (box.y0 - step, box.y1 + step):
+            assert (y in grid.metal_rows) == (low <= y <= TEMPLATE.height - low), (contact.net, y)
+    signal = next(c for c in grid.fixed.contacts if c.kind == "n" and c.net not in ("VDD", "VSS"))
+    assert grid.kept(signal)[0].y1 + step in grid.metal_rows
 
 
 # -----------------------------------------------------------------------------

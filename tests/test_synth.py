@@ -63,11 +63,11 @@ def nand2(kit):
 
 
 @pytest.fixture(scope="module")
-def aoi21(kit):
-    # the and-or-invert probe, whose first placement does not route
+def tinv2(kit):
+    # the drive-2 tri-state inverter probe, whose first placement does not route
     rules, template = kit
     lines = []
-    routing = synthesise(circuit_of(kit, "nq_aoi21_probe"), rules, template, log=lines.append)
+    routing = synthesise(circuit_of(kit, "nq_tinv2_probe"), rules, template, log=lines.append)
     return routing, lines
 
 
@@ -142,13 +142,14 @@ def test_split_column_of_wide_fingers_keeps_room_beside(kit, tinv):
         assert min(abs(other - x) for other in neighbours) >= reach
 
 
-def test_first_placement_fails_then_routes(kit, nand2):
+def test_first_placement_fails_then_routes(kit, tinv2):
     rules, template = kit
-    first = place(nand2.placement.circuit, rules, template)
+    routing, _ = tinv2
+    first = place(routing.placement.circuit, rules, template)
     with pytest.raises(Infeasible):
         route(first)
-    assert nand2.history[0].status == "unroutable"
-    assert nand2.history[-1].status == "routed"
+    assert routing.history[0].status == "unroutable"
+    assert routing.history[-1].status == "routed"
 
 
 def test_shortening_falls_back_when_not_optimal(nor2, monkeypatch):
@@ -180,8 +181,12 @@ def test_fingers_of_a_device_in_order(kit):
 
 def test_widening_follows_fingers(kit, nand2):
     # A widening names two fingers, so it holds wherever placement puts them.
-    placement = nand2.placement
-    assert placement.widened
+    rules, template = kit
+    circuit = nand2.placement.circuit
+    first = place(circuit, rules, template)
+    key = gaps(first)[1][0]
+    placement = place(circuit, rules, template, {key: 340})
+    assert placement.widened == {key: 340}
     for key, amount in placement.widened.items():
         if key[0] != "pair":
             continue
@@ -324,10 +329,10 @@ def test_no_placement_left(kit, nor2):
     assert "1 sites" in lines[-1] and "cuts 1, no placement left" in lines[-1]
 
 
-def test_cut_placement_routes(aoi21):
+def test_cut_placement_routes(tinv2):
     # The first placement is proven unroutable and a cut placement at the
     # same width routes, with no widening.
-    routing, lines = aoi21
+    routing, lines = tinv2
     history = routing.history
     assert history[0].status == "unroutable" and history[0].cuts == 0
     assert history[-1].status == "routed" and history[-1].cuts >= 1
@@ -394,10 +399,10 @@ def test_ledger_counts_every_solve(nand2):
 
 
 def test_spent_ledger_names_the_core(kit):
-    # The first try of the NAND is unroutable, so a ledger that covers it
-    # and little more is spent while the conflict is being reduced.
+    # The first try of the exclusive-or is unroutable, so a ledger that
+    # covers it and little more is spent while the conflict is being reduced.
     rules, template = kit
-    circuit = circuit_of(kit, "nq_nand2_probe")
+    circuit = circuit_of(kit, "nq_xor2_probe")
     first = Synthesis(circuit, rules, template, Ledger(1000))
     first.attempt({})
     ledger = Ledger(first.ledger.spent + 0.05)
@@ -412,12 +417,12 @@ def test_spent_ledger_before_any_core(kit):
 
 
 def test_loop_stops_after_last_try(kit, tmp_path, monkeypatch, capsys):
-    # one cut and no widening: two tries of the NAND, both unroutable
+    # one cut and no widening: two tries of the multiplexer, both unroutable
     rules, template = kit
     monkeypatch.setattr(cli, "synthesise", functools.partial(synthesise, cuts=1, widenings=0))
     with pytest.raises(SynthesisError, match=r"infeasible after 2 tries and 0 widenings; "
                                              r"last reduced conflict between nets [A-Z]"):
-        cli.build(CASES / "nq_nand2_probe.spice", tmp_path, rules, template)
+        cli.build(CASES / "nq_mux2i_probe.spice", tmp_path, rules, template)
     tries = [line for line in capsys.readouterr().out.splitlines() if ": try " in line]
     assert len(tries) == 2 and all("unroutable" in line for line in tries)
     assert "cuts 0" in tries[0] and "cuts 1" in tries[1]
