@@ -23,9 +23,9 @@ The pins are listed below with capacitances from `python -m nuthatch characteris
 
 | Pin | Direction          | Capacitance (fF) |
 | --- | ------------------ | ---------------: |
-| A   | input              |             2.66 |
-| EN  | input              |             4.44 |
-| Z   | three-state output |             2.81 |
+| A   | input              |             2.68 |
+| EN  | input              |             4.45 |
+| Z   | three-state output |             2.86 |
 
 The capacitance of Z is measured with the driver off, while EN is low.
 
@@ -46,24 +46,24 @@ Delays in ps are listed below by input slew and load, from `python -m nuthatch c
 
 | Arc              | Output | Slew (ps) |  5 fF | 10 fF | 20 fF | 50 fF |
 | ---------------- | ------ | --------: | ----: | ----: | ----: | ----: |
-| A to Z           | 0 to 1 |        20 |  55.9 |  85.4 | 143.4 | 315.8 |
-| A to Z           | 0 to 1 |       100 |  83.7 | 112.9 | 171.1 | 344.2 |
-| A to Z           | 0 to 1 |       500 | 158.2 | 217.1 | 305.6 | 492.2 |
-| A to Z           | 1 to 0 |        20 |  43.2 |  64.1 | 105.1 | 227.1 |
-| A to Z           | 1 to 0 |       100 |  72.9 |  94.9 | 136.1 | 258.6 |
-| A to Z           | 1 to 0 |       500 | 147.3 | 197.6 | 271.4 | 419.6 |
-| EN to Z, enable  | Z to 1 |        20 |  72.3 | 101.0 | 158.3 | 330.2 |
-| EN to Z, enable  | Z to 1 |       100 | 100.6 | 129.2 | 186.5 | 358.5 |
-| EN to Z, enable  | Z to 1 |       500 | 160.8 | 189.8 | 246.8 | 418.4 |
-| EN to Z, enable  | Z to 0 |        20 |  42.4 |  62.7 | 103.3 | 225.1 |
-| EN to Z, enable  | Z to 0 |       100 |  71.6 |  92.9 | 133.6 | 255.4 |
-| EN to Z, enable  | Z to 0 |       500 | 141.0 | 188.2 | 256.2 | 401.6 |
-| EN to Z, disable | 0 to Z |        20 |  14.7 |  14.7 |  14.7 |  14.7 |
-| EN to Z, disable | 0 to Z |       100 |   7.4 |   7.4 |   7.5 |   7.7 |
-| EN to Z, disable | 0 to Z |       500 |  -1.7 |  -1.9 |  -2.2 |  -2.7 |
-| EN to Z, disable | 1 to Z |        20 |  43.2 |  43.2 |  43.2 |  43.3 |
-| EN to Z, disable | 1 to Z |       100 |  68.1 |  68.1 |  68.2 |  68.4 |
-| EN to Z, disable | 1 to Z |       500 | 105.8 | 105.8 | 105.7 | 105.6 |
+| A to Z           | 0 to 1 |        20 |  56.0 |  85.6 | 143.5 | 315.9 |
+| A to Z           | 0 to 1 |       100 |  84.0 | 113.2 | 171.3 | 344.4 |
+| A to Z           | 0 to 1 |       500 | 158.8 | 217.6 | 305.9 | 492.4 |
+| A to Z           | 1 to 0 |        20 |  43.4 |  64.2 | 105.2 | 227.2 |
+| A to Z           | 1 to 0 |       100 |  73.1 |  95.1 | 136.3 | 258.7 |
+| A to Z           | 1 to 0 |       500 | 147.9 | 197.9 | 271.7 | 419.8 |
+| EN to Z, enable  | Z to 1 |        20 |  72.8 | 101.5 | 158.8 | 330.8 |
+| EN to Z, enable  | Z to 1 |       100 | 101.4 | 130.0 | 187.3 | 359.2 |
+| EN to Z, enable  | Z to 1 |       500 | 162.3 | 191.5 | 248.5 | 420.1 |
+| EN to Z, enable  | Z to 0 |        20 |  42.6 |  62.9 | 103.5 | 225.3 |
+| EN to Z, enable  | Z to 0 |       100 |  71.9 |  93.1 | 133.8 | 255.6 |
+| EN to Z, enable  | Z to 0 |       500 | 141.6 | 188.6 | 256.5 | 401.8 |
+| EN to Z, disable | 0 to Z |        20 |  14.8 |  14.8 |  14.8 |  14.9 |
+| EN to Z, disable | 0 to Z |       100 |   7.4 |   7.4 |   7.6 |   7.7 |
+| EN to Z, disable | 0 to Z |       500 |  -1.7 |  -1.8 |  -2.2 |  -2.6 |
+| EN to Z, disable | 1 to Z |        20 |  43.5 |  43.5 |  43.5 |  43.5 |
+| EN to Z, disable | 1 to Z |       100 |  68.6 |  68.6 |  68.7 |  68.8 |
+| EN to Z, disable | 1 to Z |       500 | 106.6 | 106.5 | 106.5 | 106.3 |
 
 A disable delay runs from the enable's 50 % point until the cell's current into the output, held at half VDD as another driver on the bus would hold it, has fallen to 10 % of its driven value. It is nearly the same at every load, and it can be negative for a slow enable edge, because the output transistor gated by the enable pin turns off before that pin reaches 50 %.
 
@@ -75,6 +75,6 @@ The noise bench drives nq_tinv_1 and sg13g2_einvn_2, each loaded with 10 fF, thr
 
 | Corner          | Shoot-through (fC) | sg13g2_einvn_2 (fC) | Peak VDD current (uA) | sg13g2_einvn_2 (uA) | Mean delay (ps) | sg13g2_einvn_2 (ps) |
 | --------------- | -----------------: | ------------------: | --------------------: | ------------------: | --------------: | ------------------: |
-| typ_1p20V_25C   |             0.0310 |              0.0699 |                   108 |                 209 |            85.7 |                59.4 |
-| slow_1p08V_125C |             0.0600 |              0.1234 |                    76 |                 126 |           126.1 |                82.9 |
-| fast_1p32V_m40C |             0.0561 |              0.2175 |                   182 |                 327 |            63.0 |                45.5 |
+| typ_1p20V_25C   |             0.0306 |              0.0699 |                   108 |                 209 |            85.9 |                59.4 |
+| slow_1p08V_125C |             0.0591 |              0.1234 |                    77 |                 126 |           126.4 |                82.9 |
+| fast_1p32V_m40C |             0.0568 |              0.2175 |                   182 |                 327 |            63.1 |                45.5 |
