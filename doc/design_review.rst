@@ -132,7 +132,7 @@ A later reading of the plan raised one case, which held for the plan as it stood
 3. Rule-table fault
 ===================
 
-The planted fault lowers Gat.b in the rule table from 0.18 um to 0.175 um. Gat.b sets a drawn distance in nq_tinv_1: the A pad and the ENB pad stand exactly 0.18 um from the gates to their right, which ``test_fault_rule_sets_a_drawn_space`` measures in the GDS. In the patched copy the router draws four spaces around the split EN/ENB column at 0.175 um (those two, the EN pad beside its own gate and the EN poly under the ENB pad), and the kit's DRC reports Gat.b. ``signoff``'s faults check does not credit the catch, because it names the failing DRC item nq_tinv_1/Gat.b and the passing one nq_tinv_1, so the fault stands in signoff/pending with a tool: reason, and ``test_rule_spacing_fault_draws_below_gat_b`` builds the patched copy and checks the four spaces against the kit's Gat.b.
+The planted fault lowers Gat.b in the rule table from 0.18 um to 0.175 um. Gat.b sets a drawn distance in nq_tinv_1: the A pad and the ENB pad stand exactly 0.18 um from the gates to their right, which ``test_fault_rule_sets_a_drawn_space`` measures in the GDS. In the patched copy of the first router, four spaces around the split EN/ENB column were drawn at 0.175 um (those two, the EN pad beside its own gate and the EN poly under the ENB pad), and the kit's DRC reported Gat.b. Since the Metal1 rows of section 8 the patched copy has seven edge pairs under Gat.b, between pads and stubs and the gates beside them. ``signoff``'s faults check does not credit the catch, because it names the failing DRC item nq_tinv_1/Gat.b and the passing one nq_tinv_1, so the fault stands in signoff/pending with a tool: reason, and ``test_rule_spacing_fault_draws_below_gat_b`` builds the patched copy and counts its spaces under the kit's Gat.b.
 
 4. Layout path
 ==============
@@ -613,3 +613,193 @@ Against the loop before cuts, nq_tinv_1, the two inverters and the NOR route as 
 nq_tbufq_2's first placement (9 sites, kit 10) is proven unroutable. After four cuts and one widening at 9 sites, with conflict A, ENB in nine of the ten tries, the second widening takes it to 10 sites, and the ledger runs out on that try. nq_mux2i_1 is the multiplexer probe under its library name, and it stops as the probe does. Its first placement (7 sites, kit 10) is proven unroutable in 16.4 units, and its conflict A0, A1 costs 8.1 units to reduce. Two cuts are proven unroutable, and the ledger runs out on the third. Both cells stand in signoff/pending with their drawn checks (finding 37).
 
 Two runs that are not kept bound what a larger ledger or cheaper proofs would give. With a ledger of 1000 and reduction by dropping nets, nq_tbufq_2 was still unroutable at 9 sites after 12 tries and two widenings, when the run was stopped. With CP-SAT's presolve probing off (``cp_model_probing_level`` 0), each routing proof on the multiplexer took about a quarter of the work: 1.7 units in the boxes where it took 6.6, and 1.9 without them where it took 9.9. nq_tbufq_2 then ran all 25 tries of the loop and reached 10 sites, and it stopped unroutable with the conflict A, ENB in 23 of them. The multiplexer reached 8 sites in 16 tries before its ledger ran out. Probing off also changed nq_tinv_1's layout and put the and-or-invert at 6 sites, so it was not kept. Finding 37 gives the cause that both runs point to.
+
+8. Metal1 rows beside the straps
+================================
+
+Metal1 now runs on rows beside the diffusion straps as well as on the six signal tracks. Each diffusion contact keeps one cut, next to the gap for a signal net and next to the rail for VDD and VSS, and its strap covers that cut with M1.c1 at both ends. For every kept strap the grid gets a row M1.b plus half a wire width below it and one as far above it, so that a wire on the row passes the strap at exactly M1.b. A row is built only where its wire keeps M1.e from the rails, and rows are never merged with the tracks or with one another. Pins stay at the crossings of a signal track and a Metal2 column, so the new rows carry wires and pads. With the full-band fingers of the first-release cells (N Activ from 0.56 to 1.30 um, P from 2.13 to 3.25 um) the rows lie at 0.71, 1.10, 1.49, 1.96, 2.71 and 2.74 um. The gap between a signal N strap and a signal P strap then holds two wires (1.49 and 1.96 um) where it held one, and a wire at 0.71 um passes under every signal N strap, which no track did.
+
+The change was reviewed before it was built, against the requirements and the plan alone, with the kit's DRC deck run on small drawn cases. The reviewed proposal had rows merged with the tracks and with one another, and findings 39 to 43 come from that review. The others came from the first runs of the change on the cells and probes.
+
+8.1 Findings
+------------
+
+The table below lists the findings, each with the fix as built and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - With the row at 1.49 um, the placement of nq_tinv_1 that routes on the tracks alone was proven unroutable. Its input wire rises at column 1.525 um from 1.26 to 1.49 um, and the wire that leaves column 1.74 um at 1.26 um stands 0.055 um to the right and 0.07 um below the riser's top node. The two items stand corner to corner within M1.b, and no fill closed the gap between them, although the riser and the wire along 1.26 um make an L.
+     - major
+     - Two items apart on both axes may also stand together when used items cover the strips along one free corner of the gap between them: one along the side of the item that faces across that corner, one along the side of the other. The merged Metal1 or poly then turns round a concave corner there, whose two edges the deck does not measure against each other. The review ran the deck on such an L and found it clean.
+     - ``tests/test_route.py::test_concave_corner_fills_a_diagonal_pair``, with a riser and a runner each 1 nm short of the corner, in both orders.
+   * - 39
+     - Two items that touch at a single point (a node at 1.10 um on one column and one at 1.26 um on the next) would have corner strips of no size, which a covering test counts as covered, while the deck flags M1.a and M1.b there.
+     - major
+     - The corner fill applies only to items at a positive distance. Items that touch stay under the neck rule, which needs one item that meets both cleanly.
+     - ``tests/test_route.py::test_corner_needs_pair_apart_on_both_axes``.
+   * - 40
+     - Two parallel wire edges of one net on the row at 1.49 um and the track at 1.68 um, joined by a vertical edge at each end, enclose a slot 0.03 um high that the deck flags as M1.b. Section 9 of the architecture speaks of node pairs, which would miss it.
+     - major
+     - No change to the code: the spacing table holds every pair of grid items, edges included, and such a pair is used together only when items cover the slot between them. Section 9 is read with items for nodes.
+     - ``tests/test_route.py::test_parallel_edges_fill_only_when_covered``.
+   * - 41
+     - The row above a signal P strap (2.74 um) was merged into the row below a VDD strap (2.71 um), which stands 0.15 um from the P strap. No single row passes both straps, since the space between them is 0.49 um and a wire needs 0.52 um.
+     - minor
+     - Rows are never merged with one another.
+     - ``tests/test_route.py::test_rows_pass_full_band_straps``.
+   * - 42
+     - Beside the 0.42 um N fingers of a predriver the strap runs from 0.79 to 1.05 um. Its row at 1.31 um was dropped for lying 0.05 um from the track at 1.26 um, which stands 0.13 um from the strap.
+     - minor
+     - Rows are never merged with the tracks.
+     - ``tests/test_route.py::test_row_beside_narrow_strap_is_kept``.
+   * - 43
+     - Beside a 0.30 um P finger the row above its strap lies at 3.31 um, and its wire comes 0.17 um from the VDD rail (M1.e).
+     - minor
+     - A row is built only where its wire keeps M1.e from both rails.
+     - ``tests/test_route.py::test_row_beside_narrow_strap_is_kept``.
+   * - 44
+     - The and-or-invert's first placement, which a cut had routed before, was proven unroutable with the rows. A pad required every Metal1 node under it to carry its net, and with two rows in the gap a tall pad covers two nodes, whose own spacing and fill pairs then bound the wires beside them.
+     - major
+     - A pad needs only the poly node that it stands on. The Metal1 nodes under it may stay unused, and separation still keeps every other net off them.
+     - ``tests/test_route.py::test_pad_needs_only_its_poly_node``.
+   * - 45
+     - nq_tinv_1 was drawn with a 0.025 um Metal1 notch between its input pin landing (to 1.365 um) and its pad (from 1.39 um). An L through the corner node had been taken as the fill between the pad and the pin, but the pad reaches 0.09 um past the L, beyond what a node-sized item would.
+     - major
+     - A straight run or an L is kept as a fill beside a pad or a pin only when the merged shapes of the pair and the fill keep the layer's spacing in the gap, measured with klayout.db.
+     - ``tests/test_route.py::test_run_beside_pad_measured_merged``, with a fill 1 nm short, and ``tests/test_synth.py::test_drawn_cell_is_clean``.
+   * - 46
+     - With the rows, the first routing of nq_tbufq_2 ended UNKNOWN at its work limit of 20, and the routing proofs took two to three times the work that they took on the tracks alone (nq_tinv_1 17.9 units where it took 6.1).
+     - major
+     - CP-SAT's presolve probing is off (``cp_model_probing_level`` 0). The first routing of nq_tbufq_2 is then proven unroutable in 7.0 units.
+     - Table 8.2.
+   * - 47
+     - nq_tbufq_2, nq_mux2i_1 and the exclusive-or probe still find no routing. Every placement that the loop reaches is proven unroutable with the conflicts A, ENB, NG (nq_tbufq_2), A0, A1 and then A0, A1, SN (nq_mux2i_1) and A, BN and then A, AN (the exclusive-or). In nq_tbufq_2 the output stage stands between the NAND and the NOR, and its Z strap joins the N and P rows at one column, so A and ENB must both pass it under the N straps or over the P straps, where the VSS and VDD straps of the next column block the rows. In nq_mux2i_1, A0's N and P fingers stand on either side of the shared A1 column, so A0, A1's pad and A1's pin all need the gap over that column. Placement counts neither.
+     - major
+     - Not fixed here. A probe on a copy, not kept, let routing choose for each signal contact whether its kept cut is next to the gap or next to the rail. nq_tinv_1 and the and-or-invert routed with rail-side straps and passed ``signoff``'s drc and lvs, but every placement of the three cells above was still proven unroutable, and each proof took 15 to 70 % more work. The open fix is placement that keeps room for the nets that must cross each column, which changes section 8 of the architecture and waits for its own review.
+     - The drawn rows of nq_tbufq_2 and nq_mux2i_1, and the exclusive-or and multiplexer probe rows, in signoff/pending.
+
+8.2 Results
+-----------
+
+The figures come from ``tests/benchmark_synthesis.py`` on this change, three cells at a time on the 8-core machine while other runs shared it, so the wall times are long. The drc and lvs column is from the clean-clone CI of this change. Tries count every placement, widenings the gaps widened by the end, and the work is summed over all solves of the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 8 8 10 8 8 24
+
+   * - Cell
+     - Kit cell (sites)
+     - Sites
+     - Tries
+     - Widenings
+     - Work
+     - Time (s)
+     - Before (sites, tries)
+   * - nq_tinv_1
+     - sg13g2_einvn_2 (9)
+     - 5
+     - 1
+     - 0
+     - 6.6
+     - 24
+     - 5, 1
+   * - nq_tbufq_2
+     - sg13g2_ebufn_2 (10)
+     - none
+     - 3
+     - 0
+     - 60.0
+     - 364
+     - none, 11
+   * - nq_mux2i_1
+     - sg13g2_mux2_1 (10)
+     - none
+     - 4
+     - 0
+     - 60.0
+     - 354
+     - none, 4
+   * - two inverters
+     - sg13g2_inv_2, inv_4
+     - 4, 5
+     - 1 each
+     - 0
+     - 6.0, 6.9
+     - 20, 30
+     - 4, 5, 1 each
+   * - NAND
+     - sg13g2_nand2_1 (4)
+     - 4
+     - 1
+     - 0
+     - 1.1
+     - 10
+     - 4, 6
+   * - NOR
+     - sg13g2_nor2_1 (4)
+     - 4
+     - 1
+     - 0
+     - 6.5
+     - 25
+     - 4, 1
+   * - three-input NAND
+     - sg13g2_nand3_1 (5)
+     - 5
+     - 1
+     - 0
+     - 7.6
+     - 31
+     - 5, 6
+   * - and-or-invert
+     - sg13g2_a21oi_1 (5)
+     - 5
+     - 1
+     - 0
+     - 6.3
+     - 26
+     - 5, 4
+   * - or-and-invert
+     - sg13g2_o21ai_1 (5)
+     - 5
+     - 1
+     - 0
+     - 6.6
+     - 28
+     - none, 5
+   * - exclusive or
+     - sg13g2_xor2_1 (8)
+     - none
+     - 6
+     - 1
+     - 60.0
+     - 472
+     - none, 11
+   * - tri-state inverter, drive 2
+     - sg13g2_einvn_2 (9)
+     - 8
+     - 2
+     - 0
+     - 42.2
+     - 174
+     - none, 10
+   * - gated-inverter multiplexer
+     - sg13g2_mux2_1 (10)
+     - none
+     - 4
+     - 0
+     - 60.0
+     - 339
+     - none, 4
+
+Every cell and probe that routes is at the kit's width or below it, at its first try, except the drive-2 tri-state inverter, whose first placement (8 sites) is proven unroutable and whose first cut placement routes, a site under the kit. The NAND, the three-input NAND and the and-or-invert no longer need cuts or widenings, and the or-and-invert has its layout again. nq_tinv_1 stays at 5 sites, but its layout and views change: the rebuilt Liberty moves its delays by up to 1.7 ps and its pin capacitances by up to 0.05 fF (``make views`` on this change).
+
+nq_tbufq_2's first placement (9 sites) is proven unroutable in 7.0 units, where it took 32.4 with probing on and the rows. Reducing its conflict to A, ENB, NG takes 29.9 units, and the ledger runs out while the third try's conflict is reduced. nq_mux2i_1's first placement (7 sites) is proven unroutable in 6.3 units, and the ledger runs out while its fourth try's conflict is reduced.

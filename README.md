@@ -2,7 +2,7 @@
 
 nuthatch is a layout synthesiser for IHP SG13G2. It reads a transistor netlist of one cell and draws a row cell that drops into the 3.78 um rows of sg13g2_stdcell, with its GDS and LEF, then characterises the extracted cell in ngspice for its Liberty, Verilog model and datasheet. The library that it builds is called nq and holds tri-state and multiplexer cells for mixed-signal designs, where they must sit beside RF and analog blocks without disturbing the shared supplies.
 
-Placement and routing are each solved as a constraint model with OR-Tools CP-SAT, which the request allowed in place of z3. The solver runs with one worker, a fixed seed and a work limit that is a count, not a time, so the same sources give byte-identical GDS and LEF on any machine. Only an optimal result gives a layout. A time-out, an unknown result or an infeasible model stops the build with an error and writes no file.
+Placement and routing are each solved as a constraint model with OR-Tools CP-SAT, which the request allowed in place of z3. The solver runs with one worker, a fixed seed, presolve probing off (it took about three quarters of the work of a routing proof) and a work limit that is a count, not a time, so the same sources give byte-identical GDS and LEF on any machine. Only an optimal result gives a layout. A time-out, an unknown result or an infeasible model stops the build with an error and writes no file.
 
 ## 1. Use
 
@@ -23,7 +23,7 @@ Each cell is one `.subckt` in spice/CELL.spice, written as source, with sg13_lv_
 
 Placement orders the fingers of each row and fixes the gate and diffusion contact columns. The fingers of one device stay in order, and each finger stands toward the rail side of its band (N diffusion from y 0.71 um, P to 3.07 um, wider fingers against the band's rail edge), so narrow fingers leave a wide gap between the rows. Placement minimises sites, then unshared gate columns, then the span of each net, then diffusion breaks. It chooses no pad or pin, and keeps only a lower bound on the width that the pads need.
 
-Routing then decides everything that connects the devices on a grid of GatPoly and Metal1 nodes: poly stubs, poly contact pads, diffusion contact cuts beyond the one each contact keeps, Metal1 wires and one pin a port at a crossing of a Metal1 track (2 to 7) and a Metal2 column. A pad may stand on any poly node where its poly keeps Gat.d and its cut Cnt.e from the diffusion, so a gate net takes a pad at any of its gate columns. Pads meet M1.d on their own (0.26 by 0.35 um, either way round) or, at 0.26 by 0.16 um, with the wire they touch. Every pair of items that would break a spacing rule is in a table computed once from the rule table, and two close items of one net are used together only when the gap between them is filled. The model is solved first with no objective, inside each net's bounding box and one Metal1 pitch around it and then without the boxes, and a second solve shortens the wires and is kept only when optimal. When routing is proven infeasible, the conflict is reduced to a least set of nets, and the fingers that carry those nets are placed again at the same width with a cut that excludes their arrangement and its mirror image. After four cuts the gap that holds most nets of the last conflict gets one Metal1 pitch more, and the same tries follow; after four widenings the build fails and names the last conflict. A set of nets is solved on a model of its own items, so a conflict is proven on a small model, and a new placement on which the last conflict still cannot route counts as unroutable without a routing of every net. Each cell has 60 units of solver work over all its solves, and a build prints one line a try, with its width, cuts, widenings, status and work.
+Routing then decides everything that connects the devices on a grid of GatPoly and Metal1 nodes: poly stubs, poly contact pads, diffusion contact cuts beyond the one each contact keeps, Metal1 wires and one pin a port at a crossing of a Metal1 track (2 to 7) and a Metal2 column. Metal1 runs on the tracks and on rows that pass each contact's kept strap at exactly M1.b, above and below it, so that two wires cross the gap between signal straps and one passes under the N straps. A pad may stand on any poly node where its poly keeps Gat.d and its cut Cnt.e from the diffusion, so a gate net takes a pad at any of its gate columns. Pads meet M1.d on their own (0.26 by 0.35 um, either way round) or, at 0.26 by 0.16 um, with the wire they touch. Every pair of items that would break a spacing rule is in a table computed once from the rule table, and two close items of one net are used together only when the gap between them is filled, or, for items apart on both axes, when used items turn round a concave corner of the gap. A fill beside a pad or a pin, which are wider than a wire, is measured on the merged shapes with klayout.db. The model is solved first with no objective, inside each net's bounding box and one Metal1 pitch around it and then without the boxes, and a second solve shortens the wires and is kept only when optimal. When routing is proven infeasible, the conflict is reduced to a least set of nets, and the fingers that carry those nets are placed again at the same width with a cut that excludes their arrangement and its mirror image. After four cuts the gap that holds most nets of the last conflict gets one Metal1 pitch more, and the same tries follow; after four widenings the build fails and names the last conflict. A set of nets is solved on a model of its own items, so a conflict is proven on a small model, and a new placement on which the last conflict still cannot route counts as unroutable without a routing of every net. Each cell has 60 units of solver work over all its solves, and a build prints one line a try, with its width, cuts, widenings, status and work.
 
 ## 4. Characterisation
 
