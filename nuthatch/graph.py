@@ -332,17 +332,10 @@ class Grid:
         end = self.rules.nm("M1.c1")
         straps = []
         for number, contact in enumerate(self.fixed.contacts):
-            strap, cuts = contact.strap, sorted(contact.cuts, key=lambda cut: cut.y0)
-            toward_top = (contact.net == "VDD") or (contact.net != "VSS" and contact.kind == "n")
-            if toward_top:
-                cuts.reverse()
-            core = cuts[0]
-            if contact.net in self.fixed.rails:
-                low, high = (strap.y0, core.y1 + end) if contact.net == "VSS" else (core.y0 - end, strap.y1)
-            else:
-                low, high = core.y0 - end, core.y1 + end
+            kept, cuts = self.kept(contact)
+            strap, low, high = contact.strap, kept.y0, kept.y1
             line = (("v", METAL, contact.x),)
-            first = self.add(Item(f"strap{number}", "strap", [(METAL, Box(strap.x0, low, strap.x1, high)), (CUT, core)],
+            first = self.add(Item(f"strap{number}", "strap", [(METAL, kept), (CUT, cuts[0])],
                                   net=contact.net, lines=line))
             straps.append(first)
             previous = first
