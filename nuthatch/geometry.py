@@ -4,8 +4,9 @@
 
 from dataclasses import dataclass
 
-from nuthatch.place import internal_nets, pitches
 from nuthatch.template import finger_span
+
+UNIT = 5
 
 
 @dataclass(frozen=True)
@@ -32,6 +33,42 @@ class Box:
 
     def inside(self, other):
         return other.x0 <= self.x0 and other.y0 <= self.y0 and self.x1 <= other.x1 and self.y1 <= other.y1
+
+
+# -----------------------------------------------------------------------------
+# Pitches
+# -----------------------------------------------------------------------------
+
+def pitches(rules):
+    gate = rules.nm("Gat.a")
+    contact = rules.nm("Cnt.a")
+    to_gate = rules.nm("Cnt.f")
+    enclosure = rules.nm("Cnt.c")
+    end = enclosure + contact + to_gate
+    return {
+        "gate": gate,
+        "contacted": gate + 2 * to_gate + contact,
+        "plain": gate + rules.nm("Gat.b"),
+        "end": end,
+        "break": gate + 2 * end + rules.nm("Act.b"),
+        "edge": ceil_to(rules.nm("Act.b") / 2),
+        "contact_offset": gate // 2 + to_gate + contact // 2,
+    }
+
+
+def ceil_to(value, grid=UNIT):
+    return int(-(-value // grid) * grid)
+
+
+def internal_nets(circuit):
+    """Nets with two diffusion terminals and nothing else, which need no contact when shared."""
+    nets = set()
+    for net in circuit.nets:
+        if net in circuit.ports or net in circuit.gate_nets:
+            continue
+        if len(circuit.diffusion_terminals(net)) == 2:
+            nets.add(net)
+    return nets
 
 
 @dataclass(frozen=True)
@@ -74,16 +111,58 @@ def centred(x, y, half_x, half_y):
 # Placement to shapes
 # -----------------------------------------------------------------------------
 
-def fixed_shapes(placement):
-    rules, template, circuit = placement.rules, placement.template, placement.circuit
-    pitch = pitches(rules)
-    gate_half = pitch["gate"] // 2
-    cap = rules.nm("Gat.c")
+def contact_shapes(rules, template, kind, x, net, width):
+    """Cuts and strap of a diffusion contact at x on a finger of the given width."""
     cut = rules.nm("Cnt.a")
     cut_space = rules.nm("Cnt.b")
     enclosure = rules.nm("Cnt.c")
     metal_end = rules.nm("M1.c1")
     metal_width = rules.nm("M1.a")
+    low, high = finger_span(rules, template, kind, width)
+    room = high - low - 2 * enclosure
+    count = max(1, (room - cut) // (cut + cut_space) + 1)
+    stack = count * cut + (count - 1) * cut_space
+    first = low + enclosure + (room - stack) // 2 // 5 * 5
+
+    # Rail contacts start their stack at the rail side, so that a strap cut
+    # down to its one kept cut clears the next track.
+    if net == "VSS":
+        first = low + enclosure
+    elif net == "VDD":
+        first = high - enclosure - stack
+    cuts = tuple(Box(x - cut // 2, first + k * (cut + cut_space), x + cut // 2,
+                     first + k * (cut + cut_space) + cut) for k in range(count))
+    strap = Box(x - metal_width // 2, cuts[0].y0 - metal_end, x + metal_width // 2, cuts[-1].y1 + metal_end)
+    if net == "VSS":
+        strap = Box(strap.x0, 0, strap.x1, strap.y1)
+    elif net == "VDD":
+        strap = Box(strap.x0, strap.y0, strap.x1, template.height)
+    return cuts, strap
+
+
+def kept_strap(rules, contact):
+    """Metal1 of a contact's strap over its one kept cut, and the cuts in the
+    order that the strap may take them: next to the gap for a signal net,
+    next to the rail for VDD and VSS."""
+    end = rules.nm("M1.c1")
+    strap, cuts = contact.strap, sorted(contact.cuts, key=lambda cut: cut.y0)
+    if (contact.net == "VDD") or (contact.net != "VSS" and contact.kind == "n"):
+        cuts.reverse()
+    core = cuts[0]
+    if contact.net == "VSS":
+        low, high = strap.y0, core.y1 + end
+    elif contact.net == "VDD":
+        low, high = core.y0 - end, strap.y1
+    else:
+        low, high = core.y0 - end, core.y1 + end
+    return Box(strap.x0, low, strap.x1, high), cuts
+
+
+def fixed_shapes(placement):
+    rules, template, circuit = placement.rules, placement.template, placement.circuit
+    pitch = pitches(rules)
+    gate_half = pitch["gate"] // 2
+    cap = rules.nm("Gat.c")
     offset = pitch["contact_offset"]
     end = pitch["end"]
     rails = {"VSS": Box(0, -template.rail_width // 2, placement.width, template.rail_width // 2),
@@ -117,25 +196,7 @@ def fixed_shapes(placement):
                 nodes.append((slots[s + 1].x - offset, slots[s + 1].left, slots[s + 1].w))
         nodes.append((slots[-1].x + offset, slots[-1].right, slots[-1].w))
         for x, net, width in nodes:
-            low, high = band(kind, width)
-            room = high - low - 2 * enclosure
-            count = max(1, (room - cut) // (cut + cut_space) + 1)
-            stack = count * cut + (count - 1) * cut_space
-            first = low + enclosure + (room - stack) // 2 // 5 * 5
-
-            # Rail contacts start their stack at the rail side, so that a
-            # strap cut down to its one kept cut clears the next track.
-            if net == "VSS":
-                first = low + enclosure
-            elif net == "VDD":
-                first = high - enclosure - stack
-            cuts = tuple(Box(x - cut // 2, first + k * (cut + cut_space), x + cut // 2,
-                             first + k * (cut + cut_space) + cut) for k in range(count))
-            strap = Box(x - metal_width // 2, cuts[0].y0 - metal_end, x + metal_width // 2, cuts[-1].y1 + metal_end)
-            if net == "VSS":
-                strap = Box(strap.x0, 0, strap.x1, strap.y1)
-            elif net == "VDD":
-                strap = Box(strap.x0, strap.y0, strap.x1, template.height)
+            cuts, strap = contact_shapes(rules, template, kind, x, net, width)
             contacts.append(DiffusionContact(kind, x, net, cuts, strap))
 
     # gate columns, one poly line where a P and an N finger share net and x
@@ -152,4 +213,3 @@ def fixed_shapes(placement):
         box = Box(x - gate_half, min(lows) - cap, x + gate_half, max(highs) + cap)
         columns.append(GateColumn(x, net, tuple(sorted(slot.kind for slot in slots)), box))
     return Fixed(activ, columns, contacts, rails)
-

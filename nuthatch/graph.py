@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from functools import cached_property
 
 from nuthatch import SynthesisError
-from nuthatch.geometry import Box, centred, fixed_shapes
+from nuthatch.geometry import Box, centred, fixed_shapes, kept_strap
 from nuthatch.template import outer_rows
 
 POLY, METAL, CUT, ACTIV = "GatPoly", "Metal1", "Cont", "Activ"
@@ -88,18 +88,10 @@ class Grid:
 
         # rows
         self.tracks = template.tracks()
-        outer = outer_rows(rules, template)
-        gate = rules.nm("Gat.a")
-        poly_pitch = gate + rules.nm("Gat.b")
-        under = (outer["under"][0] + outer["under"][1]) // 2
-        over = (outer["over"][0] + outer["over"][1]) // 2
-        base = template.n_band[1] + rules.nm("Gat.d") + self.gate_half
-        gap_rows = [base + poly_pitch * k for k in range(-20, 21)]
-        gap_rows = [y for y in gap_rows if under + poly_pitch <= y <= over - poly_pitch]
-        self.poly_rows = merge_positions(([under, over], self.edge_rows(), self.tracks, gap_rows),
-                                         self.gate_half)
-        self.outer = {"under": under, "over": over}
-        self.metal_rows = sorted(set(self.tracks) | set(self.strap_rows()))
+        outer, edges, gap = poly_row_groups(rules, template, self.fixed.activ)
+        self.poly_rows = merge_positions((outer, edges, self.tracks, gap), self.gate_half)
+        self.outer = {"under": outer[0], "over": outer[1]}
+        self.metal_rows = sorted(set(self.tracks) | set(strap_rows(rules, template, self.fixed.contacts)))
 
         # columns
         self.pin_columns = [template.site * i for i in range(1, placement.sites)]
@@ -128,23 +120,6 @@ class Grid:
                 self.lines.setdefault(line, []).append(number)
             if item.kind in NODES:
                 self.nodes[item.kind, item.point] = number
-
-    def edge_rows(self):
-        """Rows as close to the diffusion as a poly line and a pad may come:
-        Gat.d from each N Activ top and P Activ bottom for a line, and Gat.d
-        and Cnt.e for a pad. They open the gap beside fingers narrower than
-        their band, where rows at the pitch of the contact row may fall a few
-        nanometres short."""
-        rules = self.rules
-        line = rules.nm("Gat.d") + self.gate_half
-        pad = max(rules.nm("Gat.d") + self.pad_half, rules.nm("Cnt.e") + self.cut_half)
-        rows = set()
-        for kind, box in self.fixed.activ:
-            if kind == "n":
-                rows |= {box.y1 + line, box.y1 + pad}
-            else:
-                rows |= {box.y0 - line, box.y0 - pad}
-        return sorted(rows)
 
     # -------------------------------------------------------------------------
     # Items
@@ -299,32 +274,6 @@ class Grid:
                 self.join(edge, nodes[far_x, far_y])
         return nodes
 
-    def kept(self, contact):
-        """Metal1 of a contact's strap over its one kept cut, the cut, and
-        the other cuts in the order that the strap may take them."""
-        end = self.rules.nm("M1.c1")
-        strap, cuts = contact.strap, sorted(contact.cuts, key=lambda cut: cut.y0)
-        if (contact.net == "VDD") or (contact.net != "VSS" and contact.kind == "n"):
-            cuts.reverse()
-        core = cuts[0]
-        if contact.net in self.fixed.rails:
-            low, high = (strap.y0, core.y1 + end) if contact.net == "VSS" else (core.y0 - end, strap.y1)
-        else:
-            low, high = core.y0 - end, core.y1 + end
-        return Box(strap.x0, low, strap.x1, high), cuts
-
-    def strap_rows(self):
-        """Metal1 rows that pass a kept strap at exactly M1.b, below and
-        above it, where a wire stays M1.e clear of the rails."""
-        step = self.rules.nm("M1.b") + self.wire_half
-        low = self.template.rail_width // 2 + self.rules.nm("M1.e") + self.wire_half
-        high = self.template.height - low
-        rows = set()
-        for contact in self.fixed.contacts:
-            box, _ = self.kept(contact)
-            rows |= {box.y0 - step, box.y1 + step}
-        return sorted(y for y in rows if low <= y <= high)
-
     def straps(self):
         """Each diffusion contact keeps one cut, next to its rail or next to
         the gap between the rows, and may take the others in order, so that
@@ -332,7 +281,7 @@ class Grid:
         end = self.rules.nm("M1.c1")
         straps = []
         for number, contact in enumerate(self.fixed.contacts):
-            kept, cuts = self.kept(contact)
+            kept, cuts = kept_strap(self.rules, contact)
             strap, low, high = contact.strap, kept.y0, kept.y1
             line = (("v", METAL, contact.x),)
             first = self.add(Item(f"strap{number}", "strap", [(METAL, kept), (CUT, cuts[0])],
@@ -361,6 +310,48 @@ class Grid:
                     if box.x0 <= x1 and x0 <= box.x1 and box.y0 <= y1 and y0 <= box.y1:
                         found.add(number)
         return found
+
+def poly_row_groups(rules, template, activ):
+    """Poly rows in order of preference: the rows under and over the
+    diffusion, the rows at each Activ edge, and the rows at the poly pitch
+    from the contact row across the gap. The edge rows come as close to the
+    diffusion as a poly line and a pad may: Gat.d from each N Activ top and
+    P Activ bottom for a line, and Gat.d and Cnt.e for a pad. They open the
+    gap beside fingers narrower than their band, where rows at the pitch of
+    the contact row may fall a few nanometres short."""
+    gate_half = rules.nm("Gat.a") // 2
+    outer = outer_rows(rules, template)
+    poly_pitch = rules.nm("Gat.a") + rules.nm("Gat.b")
+    under = (outer["under"][0] + outer["under"][1]) // 2
+    over = (outer["over"][0] + outer["over"][1]) // 2
+    base = template.n_band[1] + rules.nm("Gat.d") + gate_half
+    gap = [base + poly_pitch * k for k in range(-20, 21)]
+    gap = [y for y in gap if under + poly_pitch <= y <= over - poly_pitch]
+    line = rules.nm("Gat.d") + gate_half
+    pad = max(rules.nm("Gat.d") + rules.nm("Cnt.a") // 2 + rules.nm("Cnt.d"),
+              rules.nm("Cnt.e") + rules.nm("Cnt.a") // 2)
+    edges = set()
+    for kind, box in activ:
+        if kind == "n":
+            edges |= {box.y1 + line, box.y1 + pad}
+        else:
+            edges |= {box.y0 - line, box.y0 - pad}
+    return [under, over], sorted(edges), gap
+
+
+def strap_rows(rules, template, contacts):
+    """Metal1 rows that pass a kept strap at exactly M1.b, below and above
+    it, where a wire stays M1.e clear of the rails."""
+    wire_half = rules.nm("M1.a") // 2
+    step = rules.nm("M1.b") + wire_half
+    low = template.rail_width // 2 + rules.nm("M1.e") + wire_half
+    high = template.height - low
+    rows = set()
+    for contact in contacts:
+        box, _ = kept_strap(rules, contact)
+        rows |= {box.y0 - step, box.y1 + step}
+    return sorted(y for y in rows if low <= y <= high)
+
 
 def following(values, value):
     """Next entry of a sorted list, or None after the last."""

@@ -7,10 +7,11 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from nuthatch import SynthesisError
+from nuthatch.channel import capacities, density, level_swaps
+from nuthatch.geometry import UNIT, ceil_to, internal_nets, pitches
 from nuthatch.solver import PLACE_WORK, solve
 from nuthatch.template import finger_span
 
-UNIT = 5
 
 
 @dataclass(frozen=True)
@@ -41,8 +42,11 @@ class Placement:
     sites: int
     rows: dict
     shared: dict
-    widened: dict = field(default_factory=dict)
+    room: dict = field(default_factory=dict)
     work: float = 0.0
+    density: int = 0
+    summed: int = 0
+    swaps: int = 0
 
     @property
     def width(self):
@@ -53,29 +57,8 @@ class Placement:
 # Pitches
 # -----------------------------------------------------------------------------
 
-def pitches(rules):
-    gate = rules.nm("Gat.a")
-    contact = rules.nm("Cnt.a")
-    to_gate = rules.nm("Cnt.f")
-    enclosure = rules.nm("Cnt.c")
-    end = enclosure + contact + to_gate
-    return {
-        "gate": gate,
-        "contacted": gate + 2 * to_gate + contact,
-        "plain": gate + rules.nm("Gat.b"),
-        "end": end,
-        "break": gate + 2 * end + rules.nm("Act.b"),
-        "edge": ceil_to(rules.nm("Act.b") / 2),
-        "contact_offset": gate // 2 + to_gate + contact // 2,
-    }
-
-
 def finger_key(finger):
     return f"{finger.device}.{finger.index}"
-
-
-def ceil_to(value, grid=UNIT):
-    return int(-(-value // grid) * grid)
 
 
 def signature(slot):
@@ -94,17 +77,6 @@ def arrangement(placement, nets):
 def mirrored(cut, counts):
     """The same arrangement seen from the other side of the cell."""
     return tuple((kind, counts[kind] - 1 - s, (gate, right, left, w)) for kind, s, (gate, left, right, w) in cut)
-
-
-def internal_nets(circuit):
-    """Nets with two diffusion terminals and nothing else, which need no contact when shared."""
-    nets = set()
-    for net in circuit.nets:
-        if net in circuit.ports or net in circuit.gate_nets:
-            continue
-        if len(circuit.diffusion_terminals(net)) == 2:
-            nets.add(net)
-    return nets
 
 
 # -----------------------------------------------------------------------------
@@ -132,248 +104,253 @@ def pad_room(circuit, rules, template, pitch):
     return (across - 1) * pad_pitch + pad + 2 * pitch["edge"]
 
 
-def split_room(model, circuit, rules, template, rows, slot_of, position, gate_net):
-    """A P and an N gate of different nets in one column form a split column;
-    gates of the two rows are otherwise a poly pitch apart, so that no
-    near miss of a column escapes the rule. Unless the fingers of a split
-    column leave room for both pads over it at two heights, the gates on
-    either side stand far enough for a pad flush beside the column."""
-    gate_half = rules.nm("Gat.a") // 2
-    pad_half = rules.nm("Cnt.a") // 2 + rules.nm("Cnt.d")
-    lift = max(rules.nm("Gat.d") + pad_half, rules.nm("Cnt.e") + rules.nm("Cnt.a") // 2)
-    reach = (2 * pad_half + gate_half + rules.nm("Gat.b") + gate_half) // UNIT
-    apart = (rules.nm("Gat.a") + rules.nm("Gat.b")) // UNIT
-    both = (2 * lift + 2 * pad_half + rules.nm("Gat.b")) // UNIT
-    p_count, n_count = len(rows["p"]), len(rows["n"])
-    p_bottom = {s: sum(finger_span(rules, template, "p", finger.w)[0] // UNIT * slot_of["p", f, s]
-                       for f, finger in enumerate(rows["p"])) for s in range(p_count)}
-    n_top = {t: sum(finger_span(rules, template, "n", finger.w)[1] // UNIT * slot_of["n", f, t]
-                    for f, finger in enumerate(rows["n"])) for t in range(n_count)}
+# -----------------------------------------------------------------------------
+# Model
+# -----------------------------------------------------------------------------
 
-    def room(kind, slot, count, side):
-        """Literal that the neighbour of a slot on one side is a pad's reach away."""
-        flag = model.NewBoolVar(f"room_{kind}{slot}_{side}")
-        other = slot + side
-        if 0 <= other < count:
-            model.Add(side * (position[kind, other] - position[kind, slot]) >= reach).OnlyEnforceIf(flag)
-        return flag
+class PlacementModel:
+    """Slots, orientations and positions of the fingers of both rows, with
+    the nets that stand beside and on each slot."""
 
-    for s in range(p_count):
-        for t in range(n_count):
-            close, left, right = (model.NewBoolVar(f"split_{s}_{t}_{name}") for name in ("close", "left", "right"))
-            model.AddBoolOr([close, left, right])
-            model.Add(position["p", s] == position["n", t]).OnlyEnforceIf(close)
-            model.Add(position["p", s] + apart <= position["n", t]).OnlyEnforceIf(left)
-            model.Add(position["n", t] + apart <= position["p", s]).OnlyEnforceIf(right)
+    def __init__(self, circuit, rules, template, room):
+        self.circuit, self.rules, self.template = circuit, rules, template
+        self.room = dict(room or {})
+        for net in self.room:
+            if net not in circuit.nets:
+                raise SynthesisError(f"{circuit.path}: room for {net}, which is no net of the cell")
+        self.pitch = pitches(rules)
+        self.capacity = capacities(circuit, rules, template)
+        self.model = cp_model.CpModel()
+        self.rows = {kind: [f for f in circuit.fingers if f.kind == kind] for kind in ("p", "n")}
+        for kind, fingers in self.rows.items():
+            if not fingers:
+                raise SynthesisError(f"{circuit.path}: no {kind.upper()} devices")
+        self.nets = sorted(circuit.nets)
+        span = sum(self.pitch["break"] for fingers in self.rows.values() for _ in fingers) + 4 * self.pitch["break"]
+        span += sum(amount * len(circuit.diffusion_terminals(net)) for net, amount in self.room.items())
+        self.span, self.limit = span, span // UNIT + 1
+        self.slot_of, self.orient, self.position, self.holds = {}, {}, {}, {}
+        self.left_net, self.right_net, self.gate_net, self.width_of = {}, {}, {}, {}
+        self.share, self.contacted_right = {}, {}
+        for kind in self.rows:
+            self.slots(kind)
+            self.spacing(kind)
+        self.together = self.columns_together()
+
+    def slots(self, kind):
+        model, fingers, count = self.model, self.rows[kind], len(self.rows[kind])
+        for f in range(count):
+            self.orient[kind, f] = model.NewBoolVar(f"flip_{kind}{f}")
+            for s in range(count):
+                self.slot_of[kind, f, s] = model.NewBoolVar(f"at_{kind}{f}_{s}")
+        for f in range(count):
+            model.AddExactlyOne(self.slot_of[kind, f, s] for s in range(count))
+        for s in range(count):
+            model.AddExactlyOne(self.slot_of[kind, f, s] for f in range(count))
+
+        # fingers of one device in order
+        for f, finger in enumerate(fingers):
+            for g, other in enumerate(fingers):
+                if other.device == finger.device and other.index == finger.index + 1:
+                    model.Add(sum(s * self.slot_of[kind, f, s] for s in range(count))
+                              < sum(s * self.slot_of[kind, g, s] for s in range(count)))
+
+        # nets on each side of each slot
+        for s in range(count):
+            terms_left = {net: [] for net in self.nets}
+            terms_right = {net: [] for net in self.nets}
+            for f, finger in enumerate(fingers):
+                for flip in (0, 1):
+                    turned = self.orient[kind, f] if flip else self.orient[kind, f].Not()
+                    both = model.NewBoolVar(f"pick_{kind}{f}_{s}_{flip}")
+                    model.AddBoolAnd([self.slot_of[kind, f, s], turned]).OnlyEnforceIf(both)
+                    model.AddBoolOr([self.slot_of[kind, f, s].Not(), turned.Not()]).OnlyEnforceIf(both.Not())
+                    left, right = (finger.source, finger.drain) if flip else (finger.drain, finger.source)
+                    self.holds.setdefault((kind, s, (finger.gate, left, right, finger.w)), []).append(both)
+                    terms_left[left].append(both)
+                    terms_right[right].append(both)
+            for net in self.nets:
+                self.left_net[kind, s, net] = sum(terms_left[net])
+                self.right_net[kind, s, net] = sum(terms_right[net])
+                self.gate_net[kind, s, net] = sum(self.slot_of[kind, f, s] for f, finger in enumerate(fingers)
+                                                  if finger.gate == net)
+            self.width_of[kind, s] = sum(finger.w * self.slot_of[kind, f, s] for f, finger in enumerate(fingers))
+            self.position[kind, s] = model.NewIntVar(0, self.limit, f"x_{kind}{s}")
+
+    def extra(self, kind, s, side):
+        """Room in units beside slot s at its contact column on one side."""
+        nets = self.left_net if side == "left" else self.right_net
+        return sum(amount // UNIT * nets[kind, s, net] for net, amount in sorted(self.room.items()))
+
+    def spacing(self, kind):
+        """Sharing and the pitch between neighbouring slots, with the room
+        of the contact nets between them."""
+        model, pitch, count = self.model, self.pitch, len(self.rows[kind])
+        internal = internal_nets(self.circuit)
+        for s in range(count - 1):
+            share = self.share[kind, s] = model.NewBoolVar(f"share_{kind}{s}")
+            for net in self.nets:
+                model.Add(self.right_net[kind, s, net] == self.left_net[kind, s + 1, net]).OnlyEnforceIf(share)
+            model.Add(self.width_of[kind, s] == self.width_of[kind, s + 1]).OnlyEnforceIf(share)
+            plain = model.NewBoolVar(f"plain_{kind}{s}")
+            model.Add(sum(self.right_net[kind, s, net] for net in internal) >= 1).OnlyEnforceIf(plain)
+            model.AddImplication(plain, share)
+            contacted = model.NewBoolVar(f"contacted_{kind}{s}")
+            model.AddBoolOr([share.Not(), plain, contacted])
+            self.contacted_right[kind, s] = plain.Not()
+            gap = (pitch["plain"] // UNIT
+                   + (pitch["contacted"] - pitch["plain"]) // UNIT * contacted
+                   + (pitch["break"] - pitch["plain"]) // UNIT * share.Not())
+            step = self.position[kind, s + 1] - self.position[kind, s]
+            model.Add(step >= gap)
+            if self.room:
+                model.Add(step >= gap + self.extra(kind, s, "right")).OnlyEnforceIf(plain.Not())
+                model.Add(step >= gap + self.extra(kind, s, "right")
+                          + self.extra(kind, s + 1, "left")).OnlyEnforceIf(share.Not())
+
+    def right_contact(self, kind, s):
+        """1, or a literal that is true wherever slot s has a contact on its
+        right, which only an internal net's shared diffusion lacks."""
+        if s == len(self.rows[kind]) - 1:
+            return 1
+        return self.contacted_right[kind, s]
+
+    def cut(self, cuts):
+        """Each cut, with its mirror image, excludes one arrangement."""
+        counts = {kind: len(fingers) for kind, fingers in self.rows.items()}
+        for cut in cuts:
+            if not cut:
+                raise SynthesisError(f"{self.circuit.path}: a placement cut names no slot")
+            for image in (tuple(cut), mirrored(cut, counts)):
+                self.model.Add(sum(sum(self.holds.get(entry, [])) for entry in image) <= len(image) - 1)
+
+    def columns_together(self):
+        """Literals of P and N slots that stand at one x. Gates of the two
+        rows are otherwise a poly pitch apart, so that no near miss of a
+        column escapes the rules that hold at one."""
+        model, position = self.model, self.position
+        apart = (self.rules.nm("Gat.a") + self.rules.nm("Gat.b")) // UNIT
+        together = {}
+        for s in range(len(self.rows["p"])):
+            for t in range(len(self.rows["n"])):
+                close, left, right = (model.NewBoolVar(f"split_{s}_{t}_{name}") for name in ("close", "left", "right"))
+                model.AddBoolOr([close, left, right])
+                model.Add(position["p", s] == position["n", t]).OnlyEnforceIf(close)
+                model.Add(position["p", s] + apart <= position["n", t]).OnlyEnforceIf(left)
+                model.Add(position["n", t] + apart <= position["p", s]).OnlyEnforceIf(right)
+                together[s, t] = close
+        return together
+
+    def split_room(self):
+        """A P and an N gate of different nets in one column form a split
+        column. Unless the fingers of a split column leave room for both
+        pads over it at two heights, the gates on either side stand far
+        enough for a pad flush beside the column."""
+        model, rules, template, rows, position = self.model, self.rules, self.template, self.rows, self.position
+        gate_half = rules.nm("Gat.a") // 2
+        pad_half = rules.nm("Cnt.a") // 2 + rules.nm("Cnt.d")
+        lift = max(rules.nm("Gat.d") + pad_half, rules.nm("Cnt.e") + rules.nm("Cnt.a") // 2)
+        reach = (2 * pad_half + gate_half + rules.nm("Gat.b") + gate_half) // UNIT
+        both = (2 * lift + 2 * pad_half + rules.nm("Gat.b")) // UNIT
+        p_count, n_count = len(rows["p"]), len(rows["n"])
+        p_bottom = {s: sum(finger_span(rules, template, "p", finger.w)[0] // UNIT * self.slot_of["p", f, s]
+                           for f, finger in enumerate(rows["p"])) for s in range(p_count)}
+        n_top = {t: sum(finger_span(rules, template, "n", finger.w)[1] // UNIT * self.slot_of["n", f, t]
+                        for f, finger in enumerate(rows["n"])) for t in range(n_count)}
+
+        def room(kind, slot, count, side):
+            """Literal that the neighbour of a slot on one side is a pad's reach away."""
+            flag = model.NewBoolVar(f"room_{kind}{slot}_{side}")
+            other = slot + side
+            if 0 <= other < count:
+                model.Add(side * (position[kind, other] - position[kind, slot]) >= reach).OnlyEnforceIf(flag)
+            return flag
+
+        for (s, t), close in sorted(self.together.items()):
             differ = model.NewBoolVar(f"split_{s}_{t}_differ")
-            for net in circuit.gate_nets:
-                model.Add(gate_net["p", s, net] - gate_net["n", t, net] <= differ)
+            for net in self.circuit.gate_nets:
+                model.Add(self.gate_net["p", s, net] - self.gate_net["n", t, net] <= differ)
             narrow = model.NewBoolVar(f"split_{s}_{t}_narrow")
             model.Add(p_bottom[s] - n_top[t] >= both).OnlyEnforceIf(narrow)
             sides = [room("p", s, p_count, -1), room("n", t, n_count, -1),
                      room("p", s, p_count, 1), room("n", t, n_count, 1)]
             model.AddBoolAnd(sides).OnlyEnforceIf([close, differ, narrow.Not()])
 
+    def extent(self, fixed_sites):
+        model, pitch, template = self.model, self.pitch, self.template
+        sites = model.NewIntVar(1, self.span // template.site + 2, "sites")
+        if fixed_sites is not None:
+            model.Add(sites == fixed_sites)
+        site_units = template.site // UNIT
 
-def net_spans(model, circuit, rows, position, gate_net, left_net, right_net, limit, pitch):
-    """Summed span of every signal net over its contacts and gates."""
-    offset = pitch["contact_offset"] // UNIT
-    spans = []
-    for net in sorted(set(circuit.nets) - set(circuit.rails)):
-        low = model.NewIntVar(0, limit, f"span_{net}_low")
-        high = model.NewIntVar(0, limit, f"span_{net}_high")
-        points = []
-        for kind, fingers in rows.items():
-            for s in range(len(fingers)):
-                points.append((left_net[kind, s, net], position[kind, s] - offset))
-                points.append((right_net[kind, s, net], position[kind, s] + offset))
-                points.append((gate_net[kind, s, net], position[kind, s]))
-        for number, (present, x) in enumerate(points):
-            flag = model.NewBoolVar(f"span_{net}_{number}")
-            model.Add(present >= 1).OnlyEnforceIf(flag)
-            model.Add(present == 0).OnlyEnforceIf(flag.Not())
-            model.Add(low <= x).OnlyEnforceIf(flag)
-            model.Add(high >= x).OnlyEnforceIf(flag)
-        spans.append(high - low)
-    return sum(spans)
+        # P diffusion keeps pSD.c inside the cell's own pSD, which stops just past the side.
+        edge = max(pitch["edge"], ceil_to(self.rules.nm("pSD.c") - template.psd_overhang))
+        reach = (pitch["gate"] // 2 + pitch["end"] + edge) // UNIT
+        for kind, fingers in self.rows.items():
+            last = len(fingers) - 1
+            model.Add(self.position[kind, 0] >= reach + self.extra(kind, 0, "left"))
+            model.Add(self.position[kind, last] + reach + self.extra(kind, last, "right") <= site_units * sites)
+        model.Add(site_units * sites >= ceil_to(pad_room(self.circuit, self.rules, template, pitch)) // UNIT)
+        return sites
 
-
-# -----------------------------------------------------------------------------
-# Model
-# -----------------------------------------------------------------------------
-
-def place(circuit, rules, template, widened=None, ledger=None, cuts=(), sites=None):
-    """Least-width placement of the fingers in two rows. Each cut excludes
-    one arrangement of slots and its mirror image; sites, when given, fixes
-    the width."""
-    widened = dict(widened or {})
-    pair_widening = {(key[1], key[2], key[3]): amount for key, amount in widened.items() if key[0] == "pair"}
-    end_widening = {(key[1], key[2], key[3]): amount for key, amount in widened.items() if key[0] == "end"}
-    pitch = pitches(rules)
-    internal = internal_nets(circuit)
-    model = cp_model.CpModel()
-    rows = {kind: [f for f in circuit.fingers if f.kind == kind] for kind in ("p", "n")}
-    for kind, fingers in rows.items():
-        if not fingers:
-            raise SynthesisError(f"{circuit.path}: no {kind.upper()} devices")
-    index_of = {(kind, finger_key(finger)): f for kind, fingers in rows.items() for f, finger in enumerate(fingers)}
-    for key in widened:
-        if (key[1], key[2]) not in index_of or (key[0] == "pair" and (key[1], key[3]) not in index_of):
-            raise SynthesisError(f"{circuit.path}: widening {key} names no finger of the cell")
-    nets = sorted(circuit.nets)
-    span = sum(pitch["break"] for fingers in rows.values() for _ in fingers) + 4 * pitch["break"]
-    span += sum(widened.values())
-    limit = span // UNIT + 1
-
-    slot_of, orient, position, left_net, right_net, gate_net, width_of, share = {}, {}, {}, {}, {}, {}, {}, {}
-    holds = {}
-    for kind, fingers in rows.items():
-        count = len(fingers)
-        for f, finger in enumerate(fingers):
-            orient[kind, f] = model.NewBoolVar(f"flip_{kind}{f}")
-            for s in range(count):
-                slot_of[kind, f, s] = model.NewBoolVar(f"at_{kind}{f}_{s}")
-        for f in range(count):
-            model.AddExactlyOne(slot_of[kind, f, s] for s in range(count))
-        for s in range(count):
-            model.AddExactlyOne(slot_of[kind, f, s] for f in range(count))
-
-        # fingers of one device in order
-        for f, finger in enumerate(fingers):
-            for g, other in enumerate(fingers):
-                if other.device == finger.device and other.index == finger.index + 1:
-                    model.Add(sum(s * slot_of[kind, f, s] for s in range(count))
-                              < sum(s * slot_of[kind, g, s] for s in range(count)))
-
-        # nets on each side of each slot
-        for s in range(count):
-            terms_left = {net: [] for net in nets}
-            terms_right = {net: [] for net in nets}
-            for f, finger in enumerate(fingers):
-                for flip in (0, 1):
-                    both = model.NewBoolVar(f"pick_{kind}{f}_{s}_{flip}")
-                    model.AddBoolAnd([slot_of[kind, f, s], orient[kind, f] if flip else orient[kind, f].Not()]).OnlyEnforceIf(both)
-                    model.AddBoolOr([slot_of[kind, f, s].Not(), (orient[kind, f] if flip else orient[kind, f].Not()).Not()]).OnlyEnforceIf(both.Not())
-                    left, right = (finger.source, finger.drain) if flip else (finger.drain, finger.source)
-                    holds.setdefault((kind, s, (finger.gate, left, right, finger.w)), []).append(both)
-                    terms_left[left].append(both)
-                    terms_right[right].append(both)
-            for net in nets:
-                left_net[kind, s, net] = sum(terms_left[net])
-                right_net[kind, s, net] = sum(terms_right[net])
-                gate_net[kind, s, net] = sum(slot_of[kind, f, s] for f, finger in enumerate(fingers) if finger.gate == net)
-            width_of[kind, s] = sum(finger.w * slot_of[kind, f, s] for f, finger in enumerate(fingers))
-            position[kind, s] = model.NewIntVar(0, limit, f"x_{kind}{s}")
-
-        # sharing and pitches
-        for s in range(count - 1):
-            share[kind, s] = model.NewBoolVar(f"share_{kind}{s}")
-            for net in nets:
-                model.Add(right_net[kind, s, net] == left_net[kind, s + 1, net]).OnlyEnforceIf(share[kind, s])
-            model.Add(width_of[kind, s] == width_of[kind, s + 1]).OnlyEnforceIf(share[kind, s])
-            plain = model.NewBoolVar(f"plain_{kind}{s}")
-            model.Add(sum(right_net[kind, s, net] for net in internal) >= 1).OnlyEnforceIf(plain)
-            model.AddImplication(plain, share[kind, s])
-            contacted = model.NewBoolVar(f"contacted_{kind}{s}")
-            model.AddBoolOr([share[kind, s].Not(), plain, contacted])
-            extra = 0
-            for (kind_w, first, second), amount in pair_widening.items():
-                if kind_w != kind:
-                    continue
-                a, b = index_of[kind, first], index_of[kind, second]
-                beside = model.NewBoolVar(f"beside_{kind}{s}_{a}_{b}")
-                model.AddBoolOr([slot_of[kind, a, s], slot_of[kind, b, s]]).OnlyEnforceIf(beside)
-                model.AddBoolOr([slot_of[kind, a, s + 1], slot_of[kind, b, s + 1]]).OnlyEnforceIf(beside)
-                model.AddBoolOr([slot_of[kind, a, s].Not(), slot_of[kind, b, s + 1].Not()]).OnlyEnforceIf(beside.Not())
-                model.AddBoolOr([slot_of[kind, b, s].Not(), slot_of[kind, a, s + 1].Not()]).OnlyEnforceIf(beside.Not())
-                extra += amount // UNIT * beside
-            gap = (pitch["plain"] // UNIT + extra
-                   + (pitch["contacted"] - pitch["plain"]) // UNIT * contacted
-                   + (pitch["break"] - pitch["plain"]) // UNIT * share[kind, s].Not())
-            model.Add(position[kind, s + 1] - position[kind, s] >= gap)
-
-    # cuts, each with its mirror image
-    counts = {kind: len(fingers) for kind, fingers in rows.items()}
-    for cut in cuts:
-        if not cut:
-            raise SynthesisError(f"{circuit.path}: a placement cut names no slot")
-        for image in (tuple(cut), mirrored(cut, counts)):
-            model.Add(sum(sum(holds.get(entry, [])) for entry in image) <= len(image) - 1)
-
-    # cell extent
-    fixed_sites = sites
-    sites = model.NewIntVar(1, span // template.site + 2, "sites")
-    if fixed_sites is not None:
-        model.Add(sites == fixed_sites)
-    site_units = template.site // UNIT
-    # P diffusion keeps pSD.c inside the cell's own pSD, which stops just past the side.
-    edge = max(pitch["edge"], ceil_to(rules.nm("pSD.c") - template.psd_overhang))
-    reach = (pitch["gate"] // 2 + pitch["end"] + edge) // UNIT
-    for kind, fingers in rows.items():
-        last = len(fingers) - 1
-        left_extra, right_extra = 0, 0
-        for (kind_w, finger, net), amount in end_widening.items():
-            if kind_w != kind:
-                continue
-            f = index_of[kind, finger]
-            for flip in (0, 1):
-                first_net = fingers[f].source if flip else fingers[f].drain
-                last_net = fingers[f].drain if flip else fingers[f].source
-                turned = orient[kind, f] if flip else orient[kind, f].Not()
-                if first_net == net:
-                    left = model.NewBoolVar(f"left_{kind}{f}_{flip}")
-                    model.AddBoolAnd([slot_of[kind, f, 0], turned]).OnlyEnforceIf(left)
-                    model.AddBoolOr([slot_of[kind, f, 0].Not(), turned.Not()]).OnlyEnforceIf(left.Not())
-                    left_extra += amount // UNIT * left
-                if last_net == net:
-                    right = model.NewBoolVar(f"right_{kind}{f}_{flip}")
-                    model.AddBoolAnd([slot_of[kind, f, last], turned]).OnlyEnforceIf(right)
-                    model.AddBoolOr([slot_of[kind, f, last].Not(), turned.Not()]).OnlyEnforceIf(right.Not())
-                    right_extra += amount // UNIT * right
-        model.Add(position[kind, 0] >= reach + left_extra)
-        model.Add(position[kind, last] + reach + right_extra <= site_units * sites)
-
-    # shared P and N columns
-    aligned = {}
-    for s in range(len(rows["p"])):
+    def aligned(self):
+        """Literals of P and N slots that share their gate net and column."""
+        model, rows = self.model, self.rows
+        aligned = {}
+        for s in range(len(rows["p"])):
+            for t in range(len(rows["n"])):
+                same = model.NewBoolVar(f"align_{s}_{t}")
+                for net in self.circuit.gate_nets:
+                    model.Add(self.gate_net["p", s, net] == self.gate_net["n", t, net]).OnlyEnforceIf(same)
+                model.Add(self.position["p", s] == self.position["n", t]).OnlyEnforceIf(same)
+                aligned[s, t] = same
+        for s in range(len(rows["p"])):
+            model.AddAtMostOne(aligned[s, t] for t in range(len(rows["n"])))
         for t in range(len(rows["n"])):
-            same = model.NewBoolVar(f"align_{s}_{t}")
-            for net in circuit.gate_nets:
-                model.Add(gate_net["p", s, net] == gate_net["n", t, net]).OnlyEnforceIf(same)
-            model.Add(position["p", s] == position["n", t]).OnlyEnforceIf(same)
-            aligned[s, t] = same
-    for s in range(len(rows["p"])):
-        model.AddAtMostOne(aligned[s, t] for t in range(len(rows["n"])))
-    for t in range(len(rows["n"])):
-        model.AddAtMostOne(aligned[s, t] for s in range(len(rows["p"])))
+            model.AddAtMostOne(aligned[s, t] for s in range(len(rows["p"])))
+        return aligned
 
-    split_room(model, circuit, rules, template, rows, slot_of, position, gate_net)
+    def result(self, solver, sites, terms):
+        rows, shared = {}, {}
+        for kind, fingers in self.rows.items():
+            slots = []
+            for s in range(len(fingers)):
+                f = next(f for f in range(len(fingers)) if solver.Value(self.slot_of[kind, f, s]))
+                finger = fingers[f]
+                flip = solver.Value(self.orient[kind, f])
+                left, right = (finger.source, finger.drain) if flip else (finger.drain, finger.source)
+                slots.append(Slot(finger, solver.Value(self.position[kind, s]) * UNIT, left, right))
+            rows[kind] = slots
+            shared[kind] = [bool(solver.Value(self.share[kind, s])) for s in range(len(fingers) - 1)]
+        greatest, summed, swaps = (int(solver.Value(term)) for term in terms)
+        return Placement(self.circuit, self.rules, self.template, solver.Value(sites), rows, shared,
+                         self.room, solver.deterministic_time, greatest, summed, swaps)
 
-    # room for the pads, which routing places
-    model.Add(site_units * sites >= ceil_to(pad_room(circuit, rules, template, pitch)) // UNIT)
-    spans = net_spans(model, circuit, rows, position, gate_net, left_net, right_net, limit, pitch)
 
-    # objective: sites, then unshared columns, then net spans, then breaks
+def place(circuit, rules, template, room=None, ledger=None, cuts=(), sites=None):
+    """Least-width placement of the fingers in two rows. Room gives extra nm
+    at every contact column of a net, each cut excludes one arrangement of
+    slots and its mirror image, and sites, when given, fixes the width."""
+    placement = PlacementModel(circuit, rules, template, room)
+    placement.cut(cuts)
+    width = placement.extent(sites)
+    aligned = placement.aligned()
+    placement.split_room()
+    greatest, summed, spans = density(placement)
+    swaps = level_swaps(placement)
+
+    # sites, then greatest and summed density, swaps, unshared columns, net spans and breaks
+    rows, share = placement.rows, placement.share
     unshared = len(rows["p"]) + len(rows["n"]) - 2 * sum(aligned.values())
-    breaks = sum((1 - share[key]) for key in share)
-    weight_breaks = 1
-    weight_spans = len(share) + 1
-    weight_unshared = weight_spans * ((limit + 1) * len(circuit.nets) + 1)
-    weight_sites = weight_unshared * (len(rows["p"]) + len(rows["n"]) + 1)
-    model.Minimize(weight_sites * sites + weight_unshared * unshared + weight_spans * spans + weight_breaks * breaks)
+    breaks = sum(1 - literal for literal in share.values())
+    columns = 3 * (len(rows["p"]) + len(rows["n"]))
+    nets = len(circuit.nets)
+    weights = [1]
+    for bound in (len(share), (placement.limit + 1) * nets, len(rows["p"]) + len(rows["n"]),
+                  nets * nets, columns * nets, nets):
+        weights.append(weights[-1] * (bound + 1))
+    terms = [breaks, spans, unshared, swaps, summed, greatest, width]
+    placement.model.Minimize(sum(weight * term for weight, term in zip(weights, terms)))
 
-    solver = solve(model, PLACE_WORK, f"{circuit.path}: placement", ledger=ledger)
-    work = solver.deterministic_time
-
-    result_rows, result_shared = {}, {}
-    for kind, fingers in rows.items():
-        slots = []
-        for s in range(len(fingers)):
-            f = next(f for f in range(len(fingers)) if solver.Value(slot_of[kind, f, s]))
-            finger = fingers[f]
-            flip = solver.Value(orient[kind, f])
-            left, right = (finger.source, finger.drain) if flip else (finger.drain, finger.source)
-            slots.append(Slot(finger, solver.Value(position[kind, s]) * UNIT, left, right))
-        result_rows[kind] = slots
-        result_shared[kind] = [bool(solver.Value(share[kind, s])) for s in range(len(fingers) - 1)]
-    return Placement(circuit, rules, template, solver.Value(sites), result_rows, result_shared, widened, work)
+    solver = solve(placement.model, PLACE_WORK, f"{circuit.path}: placement", ledger=ledger)
+    return placement.result(solver, width, (greatest, summed, swaps))

@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 from nuthatch import SynthesisError
-from nuthatch.place import arrangement, finger_key, place
+from nuthatch.place import arrangement, place
 from nuthatch.route import prepare, route, solve_routing
 from nuthatch.solver import Infeasible, Ledger, LedgerSpent, SolverLimit
 
@@ -16,16 +16,19 @@ WIDENINGS  = 4
 @dataclass
 class Try:
     sites: int
-    widened: dict
+    room: dict
     cuts: int
     status: str
     place_work: float
     route_work: float
+    density: int = 0
+    swaps: int = 0
 
     def line(self, number):
-        widened = ", ".join(f"{key[1]}:{'/'.join(key[2:])}" for key in sorted(self.widened)) or "none"
-        return (f"try {number}: {self.sites} sites, widened {widened}, cuts {self.cuts}, {self.status}, "
-                f"place work {self.place_work:.2f}, route work {self.route_work:.2f}")
+        room = ", ".join(f"{net} {amount}" for net, amount in sorted(self.room.items())) or "none"
+        return (f"try {number}: {self.sites} sites, density {self.density}, swaps {self.swaps}, room {room}, "
+                f"cuts {self.cuts}, {self.status}, place work {self.place_work:.2f}, "
+                f"route work {self.route_work:.2f}")
 
 
 def metal_pitch(rules):
@@ -85,29 +88,18 @@ def reduce_core(placement, layout, core, ledger):
     return quick(infeasible, [], order, False)
 
 
-def gaps(placement):
-    """Every gap of a placement, tied to the fingers on either side of it."""
-    found = []
-    for kind in ("p", "n"):
-        slots = placement.rows[kind]
-        first, last = slots[0], slots[-1]
-        found.append((("end", kind, finger_key(first.finger), first.left), {first.left, first.gate}))
-        for left, right in zip(slots, slots[1:]):
-            key = ("pair", kind, *sorted((finger_key(left.finger), finger_key(right.finger))))
-            found.append((key, {left.right, right.left, left.gate, right.gate}))
-        found.append((("end", kind, finger_key(last.finger), last.right), {last.right, last.gate}))
-    return found
-
-
-def ranked_gaps(placement, core, widened):
-    """Gaps that hold a net of the core, most such nets first, then those not
-    yet widened, then row order."""
-    ranked = []
-    for order, (key, nets) in enumerate(gaps(placement)):
-        score = len(nets & set(core))
-        if score:
-            ranked.append((-score, widened.get(key, 0), order, key))
-    return [key for *_, key in sorted(ranked)]
+def passed_nets(fixed, core):
+    """Nets with a contact column inside the span of a net of the core,
+    other than that net itself."""
+    passed = set()
+    for net in core:
+        xs = [column.x for column in fixed.gates if column.net == net]
+        xs += [contact.x for contact in fixed.contacts if contact.net == net]
+        if len(xs) < 2:
+            continue
+        low, high = min(xs), max(xs)
+        passed |= {contact.net for contact in fixed.contacts if low < contact.x < high and contact.net != net}
+    return sorted(passed)
 
 
 class Synthesis:
@@ -119,89 +111,113 @@ class Synthesis:
         self.log = log or (lambda line: None)
         self.tries = []
         self.core = ()
+        self.widenings = []
 
-    def attempt(self, widened, cuts=(), sites=None):
+    def attempt(self, room, cuts=(), sites=None):
         """One placement and its routing, or the conflict that stops it. With
         cuts in force the placement may be proven impossible, and then the
-        placement is None."""
+        placement is None. A conflict raised by the last core alone carries
+        repeated = True."""
         spent = self.ledger.spent
         try:
-            placement = place(self.circuit, self.rules, self.template, widened, self.ledger, cuts, sites)
+            placement = place(self.circuit, self.rules, self.template, room, self.ledger, cuts, sites)
         except Infeasible as error:
             if not cuts:
                 raise
-            self.record(sites, widened, cuts, "no placement left", self.ledger.spent - spent, 0.0)
+            self.record(Try(sites, dict(room), len(cuts), "no placement left", self.ledger.spent - spent, 0.0))
             return None, None, None, error
+        except LedgerSpent:
+            self.record(Try(sites, dict(room), len(cuts), "ledger spent in placement", self.ledger.spent - spent, 0.0))
+            raise
         spent = self.ledger.spent
         layout = prepare(placement)
+
+        def record(status):
+            self.record(Try(placement.sites, dict(room), len(cuts), status, placement.work,
+                            self.ledger.spent - spent, placement.density, placement.swaps))
         try:
-            self.last_conflict(layout)
+            if self.last_conflict(layout):
+                record("unroutable, last core")
+                error = Infeasible("the last core is still unroutable", core=self.core)
+                error.repeated = True
+                return placement, layout, None, error
             routing = route(placement, ledger=self.ledger, layout=layout)
         except Infeasible as error:
-            self.record(placement.sites, widened, cuts, "unroutable", placement.work, self.ledger.spent - spent)
+            record("unroutable")
+            error.repeated = False
             return placement, layout, None, error
         except LedgerSpent:
-            self.record(placement.sites, widened, cuts, "ledger spent", placement.work, self.ledger.spent - spent)
+            record("ledger spent")
             raise
-        self.record(placement.sites, widened, cuts, "routed", placement.work, self.ledger.spent - spent)
+        record("routed")
         routing.history = list(self.tries)
         routing.ledger = self.ledger
         return placement, layout, routing, None
 
     def last_conflict(self, layout):
-        """Raise Infeasible when the nets of the last core still cannot be
-        routed together, which proves the placement unroutable on a model of
-        those nets alone. A solve that ends undecided leaves the question to
-        the routing of every net."""
+        """Whether the nets of the last core are proven unroutable together on
+        a model of those nets alone. A solve that ends undecided leaves the
+        question to the routing of every net."""
         if not self.core:
-            return
+            return False
         try:
             solve_routing(layout, only=self.core, boxes=False, ledger=self.ledger)
+        except Infeasible:
+            return True
         except SolverLimit:
             pass
+        return False
 
-    def record(self, sites, widened, cuts, status, place_work, route_work):
-        self.tries.append(Try(sites, dict(widened), len(cuts), status, place_work, route_work))
-        self.log(self.tries[-1].line(len(self.tries)))
+    def record(self, attempt):
+        self.tries.append(attempt)
+        self.log(attempt.line(len(self.tries)))
 
     def reduce(self, placement, layout, conflict):
+        """The least core of a new conflict. Returns whether it repeats the last one."""
         spent = self.ledger.spent
+        last = list(self.core)
         self.core = conflict.core
         self.core = sorted(reduce_core(placement, layout, conflict.core, self.ledger))
         self.log(f"core of the last unroutable try: {' '.join(self.core)}, "
                  f"work {self.ledger.spent - spent:.2f}")
+        return self.core == last
 
-    def widen(self, placement, widened):
-        """The widening after the tries at one width: the first ranked gap
-        of the last core, one Metal1 pitch more."""
-        ranked = ranked_gaps(placement, self.core, widened)
-        if not ranked:
-            raise SynthesisError(f"{self.circuit.path}: routing is infeasible and no gap holds a net of "
-                                 f"the conflict {', '.join(self.core)}")
-        key = ranked[0]
-        return {**widened, key: widened.get(key, 0) + metal_pitch(self.rules)}
+    def widen(self, layout, room):
+        """One Metal1 pitch more room at the contact columns of every net
+        whose contacts the last core's nets had to pass."""
+        nets = passed_nets(layout.grid.fixed, self.core)
+        if not nets:
+            raise SynthesisError(f"{self.circuit.path}: routing is infeasible and the nets of the conflict "
+                                 f"{', '.join(self.core)} pass no contact column")
+        pitch = metal_pitch(self.rules)
+        self.widenings.append(self.ledger.spent)
+        self.log(f"widening {len(self.widenings)}: room at the contacts of {' '.join(nets)}, "
+                 f"work so far {self.ledger.spent:.2f}")
+        return {**room, **{net: room.get(net, 0) + pitch for net in nets}}
 
     def run(self, cuts=CUTS, widenings=WIDENINGS):
-        """Place and route. While routing is proven infeasible, place again at
-        the same width with a cut on the arrangement of the reduced core's
-        fingers and its mirror image, up to the given number of cuts; then
-        widen the first gap of the last core and try again in the same way."""
+        """Place and route. While routing is proven infeasible with a new
+        core, place again at the same width with a cut on the arrangement of
+        the core's fingers and its mirror image. When the core repeats, when
+        the cuts leave no placement, or after the last cut, give the core's
+        passed nets more room and start again."""
         path = self.circuit.path
-        widened, last = {}, None
+        room, excluded, sites, last = {}, [], None, None
         try:
-            for step in range(widenings + 1):
-                if step:
-                    widened = self.widen(last, widened)
-                excluded, sites = [], None
-                for _ in range(cuts + 1):
-                    placement, layout, routing, conflict = self.attempt(widened, excluded, sites)
-                    if routing is not None:
-                        return routing
-                    if placement is None:
-                        break
-                    last, sites = placement, placement.sites
-                    self.reduce(placement, layout, conflict)
+            while True:
+                placement, layout, routing, conflict = self.attempt(room, excluded, sites)
+                if routing is not None:
+                    return routing
+                repeated = placement is None
+                if placement is not None:
+                    last, sites = layout, placement.sites
+                    repeated = conflict.repeated or self.reduce(placement, layout, conflict)
+                if not repeated and len(excluded) < cuts:
                     excluded.append(arrangement(placement, self.core))
+                    continue
+                if len(self.widenings) == widenings:
+                    break
+                room, excluded, sites = self.widen(last, room), [], None
         except LedgerSpent as error:
             core = ", ".join(self.core) or "none found yet"
             raise LedgerSpent(f"{path}: the work ledger of {self.ledger.total:g} is spent after "

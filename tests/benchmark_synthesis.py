@@ -13,7 +13,7 @@ from nuthatch import ROOT, SynthesisError
 from nuthatch.netlist import read_netlist
 from nuthatch.rules import load_rules
 from nuthatch.solver import Ledger
-from nuthatch.synth import metal_pitch, synthesise
+from nuthatch.synth import Synthesis
 from nuthatch.template import load_template
 
 
@@ -30,29 +30,28 @@ def default_cells():
 def run(path, rules, template):
     """Synthesise one cell, printing each try as it ends, and return its summary line."""
     circuit = read_netlist(path, rules, template)
-    ledger = Ledger()
+    synthesis = Synthesis(circuit, rules, template, Ledger(),
+                          log=lambda line: print(f"  {circuit.name}: {line}", flush=True))
     start = time.perf_counter()
     try:
-        routing = synthesise(circuit, rules, template, ledger=ledger,
-                             log=lambda line: print(f"  {circuit.name}: {line}", flush=True))
-        width, tries = f"{routing.placement.sites}", len(routing.history)
-        widenings = sum(routing.placement.widened.values()) // metal_pitch(rules)
-        status = "routed"
+        routing = synthesis.run()
+        width, status = f"{routing.placement.sites}", "routed"
     except SynthesisError as error:
-        width, tries, widenings = "-", "-", "-"
-        status = type(error).__name__
+        width, status = "-", type(error).__name__
     seconds = time.perf_counter() - start
+    ledger = synthesis.ledger
     for what, work in ledger.solves:
         print(f"  {circuit.name}: solve {what.split(': ', 1)[-1]:<28} work {work:6.2f}")
-    return (f"{circuit.name:<16} {width:>5} {tries:>5} {widenings:>9} {ledger.spent:>6.1f} "
-            f"{seconds:>8.1f}  {status}")
+    before = f"{synthesis.widenings[0]:.1f}" if synthesis.widenings else "-"
+    return (f"{circuit.name:<16} {width:>5} {len(synthesis.tries):>5} {len(synthesis.widenings):>9} "
+            f"{ledger.spent:>6.1f} {before:>8} {seconds:>8.1f}  {status}")
 
 
 def main(paths):
     rules, template = load_rules(), load_template()
     lines = [run(path, rules, template) for path in paths]
     print()
-    print(f"{'cell':<16} {'sites':>5} {'tries':>5} {'widenings':>9} {'work':>6} {'seconds':>8}  status")
+    print(f"{'cell':<16} {'sites':>5} {'tries':>5} {'widenings':>9} {'work':>6} {'to widen':>8} {'seconds':>8}  status")
     for line in lines:
         print(line)
 

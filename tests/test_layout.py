@@ -18,7 +18,7 @@ from nuthatch import ROOT
 from nuthatch.draw import write_gds
 from nuthatch.lef import write_lef
 from nuthatch.netlist import RAILS, read_netlist
-from nuthatch.place import internal_nets
+from nuthatch.geometry import internal_nets
 from nuthatch.rules import load_rules
 from nuthatch.synth import synthesise
 from nuthatch.template import load_template
@@ -386,9 +386,9 @@ def test_rule_spacing_fault_draws_below_gat_b(tmp_path):
     gds = tmp_path / f"{CELL}.gds"
     write_gds(synthesise(circuit, patched, TEMPLATE), gds)
 
-    # the seven edge pairs beside the pads and stubs that the patch names
+    # the three edge pairs beside the pads and stubs that the patch names
     assert least_space(gds, "GatPoly") == RULES.nm("Gat.b") - RULES.nm("grid")
-    assert len([fault for fault in check_spacing(gds) if "GatPoly closer than Gat.b" in fault]) == 7
+    assert len([fault for fault in check_spacing(gds) if "GatPoly closer than Gat.b" in fault]) == 3
 
 
 # -----------------------------------------------------------------------------

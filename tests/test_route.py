@@ -8,7 +8,7 @@ from types import SimpleNamespace
 import pytest
 
 from nuthatch import ROOT, SynthesisError
-from nuthatch.geometry import Box
+from nuthatch.geometry import Box, kept_strap
 from nuthatch.graph import ACTIV, CUT, METAL, POLY, Item, build_grid, following
 from nuthatch.netlist import read_netlist
 from nuthatch.place import place
@@ -357,7 +357,7 @@ def test_rows_pass_full_band_straps(nand2):
     extra = sorted(set(grid.metal_rows) - set(grid.tracks))
     assert extra == [710, 1100, 1490, 1960, 2710, 2740]
     for y in extra:
-        edges = [(box.y0, box.y1) for box, _ in map(grid.kept, grid.fixed.contacts)]
+        edges = [(box.y0, box.y1) for box, _ in (kept_strap(grid.rules, contact) for contact in grid.fixed.contacts)]
         assert any(y in (low - step, high + step) for low, high in edges)
 
 
@@ -368,11 +368,11 @@ def test_row_beside_narrow_strap_is_kept(tmp_path):
     step = RULES.nm("M1.b") + RULES.nm("M1.a") // 2
     low = TEMPLATE.rail_width // 2 + RULES.nm("M1.e") + RULES.nm("M1.a") // 2
     for contact in grid.fixed.contacts:
-        box = grid.kept(contact)[0]
+        box = kept_strap(grid.rules, contact)[0]
         for y in (box.y0 - step, box.y1 + step):
             assert (y in grid.metal_rows) == (low <= y <= TEMPLATE.height - low), (contact.net, y)
     signal = next(c for c in grid.fixed.contacts if c.kind == "n" and c.net not in ("VDD", "VSS"))
-    assert grid.kept(signal)[0].y1 + step in grid.metal_rows
+    assert kept_strap(grid.rules, signal)[0].y1 + step in grid.metal_rows
 
 
 # -----------------------------------------------------------------------------

@@ -10,12 +10,13 @@ from ortools.sat.python import cp_model
 
 from nuthatch import ROOT, SynthesisError, cli, place as place_module, route as route_module, synth as synth_module
 from nuthatch.draw import write_gds
+from nuthatch.geometry import fixed_shapes
 from nuthatch.netlist import read_netlist
 from nuthatch.place import arrangement, mirrored, place
 from nuthatch.route import prepare, route, solve_routing
 from nuthatch.rules import load_rules
 from nuthatch.solver import Infeasible, Ledger, LedgerSpent, SolverLimit, solve
-from nuthatch.synth import Synthesis, gaps, ranked_gaps, reduce_core, synthesise
+from nuthatch.synth import Synthesis, passed_nets, reduce_core, synthesise
 from nuthatch.template import load_template
 
 from test_layout import built, check_gates, check_metal_area, check_pins, check_poly_area, check_spacing
@@ -125,7 +126,7 @@ def test_split_column_of_narrow_fingers_at_least_width(kit, narrow, monkeypatch)
     rules, template = kit
     placed = place(narrow, rules, template)
     monkeypatch.setattr(place_module, "pad_room", lambda *arguments: 0)
-    monkeypatch.setattr(place_module, "split_room", lambda *arguments: None)
+    monkeypatch.setattr(place_module.PlacementModel, "split_room", lambda self: None)
     assert place(narrow, rules, template).sites == placed.sites
 
 
@@ -179,29 +180,45 @@ def test_fingers_of_a_device_in_order(kit):
         assert indices == sorted(indices)
 
 
-def test_widening_follows_fingers(kit, nand2):
-    # A widening names two fingers, so it holds wherever placement puts them.
-    rules, template = kit
-    circuit = nand2.placement.circuit
-    first = place(circuit, rules, template)
-    key = gaps(first)[1][0]
-    placement = place(circuit, rules, template, {key: 340})
-    assert placement.widened == {key: 340}
-    for key, amount in placement.widened.items():
-        if key[0] != "pair":
+def contact_room(placement, net):
+    """Width of the space around each contact of a net, between the gates
+    or cell sides on either side of it."""
+    found = []
+    for contact in fixed_shapes(placement).contacts:
+        if contact.net != net:
             continue
-        kind, fingers = key[1], key[2:]
-        slots = placement.rows[kind]
-        keys = [f"{slot.finger.device}.{slot.finger.index}" for slot in slots]
-        left, right = sorted((keys.index(fingers[0]), keys.index(fingers[1])))
-        assert right == left + 1
-        assert slots[right].x - slots[left].x >= amount
+        gates = [slot.x for slot in placement.rows[contact.kind]]
+        left = max([x for x in gates if x < contact.x], default=0)
+        right = min([x for x in gates if x > contact.x], default=placement.width)
+        found.append(right - left)
+    return found
 
 
-def test_widening_of_unknown_finger_refused(kit, nor2):
+def test_room_held_by_net_after_reordering(kit, tinv):
+    # Room at Z's contacts holds in the first placement and in one that a
+    # cut makes reorder the fingers.
     rules, template = kit
-    with pytest.raises(SynthesisError, match="names no finger"):
-        place(nor2.placement.circuit, rules, template, {("pair", "n", "XN0.0", "XN9.0"): 340})
+    circuit = tinv.placement.circuit
+    before = place(circuit, rules, template)
+    plain = min(contact_room(before, "Z"))
+    first = place(circuit, rules, template, {"Z": 340})
+    nets = sorted(set(circuit.nets) - set(circuit.rails))
+    again = place(circuit, rules, template, {"Z": 340}, cuts=[arrangement(first, nets)], sites=first.sites)
+    assert arrangement(again, nets) != arrangement(first, nets)
+    for placement in (first, again):
+        assert placement.room == {"Z": 340}
+        assert min(contact_room(placement, "Z")) >= plain + 340
+
+
+def test_passed_nets_of_a_core():
+    # Contacts strictly inside a core net's span, other than its own.
+    gate = SimpleNamespace
+    fixed = SimpleNamespace(
+        gates=[gate(x=100, net="A"), gate(x=900, net="A"), gate(x=500, net="B")],
+        contacts=[gate(x=100, net="Y"), gate(x=300, net="VSS"), gate(x=700, net="A"), gate(x=900, net="Z")])
+    assert passed_nets(fixed, ["A"]) == ["VSS"]
+    assert passed_nets(fixed, ["B"]) == []
+    assert passed_nets(fixed, ["B", "A"]) == passed_nets(fixed, ["A", "B"]) == ["VSS"]
 
 
 def fake_routing(monkeypatch, inside, free, undecided=()):
@@ -251,30 +268,6 @@ def test_undecided_set_is_not_a_core(monkeypatch):
                  undecided=[frozenset({"B", "D"})])
     core = reduce_core(None, SimpleNamespace(), NETS, None)
     assert set(core) > {"B", "D"}
-
-
-def test_ranked_gaps_order(nor2):
-    placement = nor2.placement
-    core = ["Y", "B"]
-    scores = {key: len(nets & set(core)) for key, nets in gaps(placement)}
-    ranked = ranked_gaps(placement, core, {})
-    assert [scores[key] for key in ranked] == sorted((score for score in scores.values() if score), reverse=True)
-    assert ranked_gaps(placement, ["no such net"], {}) == []
-
-
-def test_ranked_gaps_tie_goes_to_least_widened(nor2):
-    # two gaps of equal score, each widened more in turn
-    placement = nor2.placement
-    core = ["Y", "B"]
-    scores = {key: len(nets & set(core)) for key, nets in gaps(placement)}
-    ranked = ranked_gaps(placement, core, {})
-    tied = [key for key in ranked if scores[key] == scores[ranked[1]]]
-    assert len(tied) >= 2
-    first, second = tied[:2]
-    order = ranked_gaps(placement, core, {first: 680, second: 340})
-    assert order.index(second) < order.index(first)
-    order = ranked_gaps(placement, core, {first: 340, second: 680})
-    assert order.index(first) < order.index(second)
 
 
 # -----------------------------------------------------------------------------
@@ -336,7 +329,7 @@ def test_cut_placement_routes(tinv2):
     history = routing.history
     assert history[0].status == "unroutable" and history[0].cuts == 0
     assert history[-1].status == "routed" and history[-1].cuts >= 1
-    assert all(attempt.sites == history[0].sites and not attempt.widened for attempt in history)
+    assert all(attempt.sites == history[0].sites and not attempt.room for attempt in history)
     tries = [line for line in lines if line.startswith("try ")]
     assert len(tries) == len(history)
     assert "cuts 0, unroutable" in tries[0] and f"cuts {history[-1].cuts}, routed" in tries[-1]
@@ -365,9 +358,55 @@ def test_last_core_decides_the_next_try(kit, nor2, monkeypatch, still):
     monkeypatch.setattr(synth_module, "route", route)
     placement, _, routing, error = synthesis.attempt({})
     assert calls == [(["A", "Y"], False)]
-    assert routing is None and synthesis.tries[-1].status == "unroutable"
+    assert routing is None
+    assert synthesis.tries[-1].status == ("unroutable, last core" if still else "unroutable")
     assert len(routed) == (0 if still else 1)
     assert error.core == (["A", "Y"] if still else list(routed[0].nets))
+    assert error.repeated == still
+
+
+def test_repeated_core_widens(kit, tinv, monkeypatch):
+    # The first try's core is reduced once; the cut placement still cannot
+    # route it, so the loop widens at once and spends no reduction on it.
+    rules, template = kit
+    circuit = tinv.placement.circuit
+    core = ["A", "EN", "ENB", "Z"]
+    reduced, placed = [], []
+
+    def reduce_core(placement, layout, conflict, ledger):
+        reduced.append(list(conflict))
+        return list(core)
+
+    def route(placement, ledger=None, layout=None):
+        raise Infeasible("infeasible", core=list(layout.nets))
+
+    def solve_routing(layout, only=None, boxes=True, ledger=None):
+        raise Infeasible("infeasible", core=only)
+
+    def prepare(placement):
+        placed.append(placement)
+        nets = sorted(set(placement.circuit.nets) - set(placement.circuit.rails))
+        return SimpleNamespace(grid=SimpleNamespace(fixed=fixed_shapes(placement)), nets=nets)
+
+    for name, stand_in in (("reduce_core", reduce_core), ("route", route),
+                           ("solve_routing", solve_routing), ("prepare", prepare)):
+        monkeypatch.setattr(synth_module, name, stand_in)
+    lines = []
+    with pytest.raises(SynthesisError, match="after 3 tries and 1 widenings"):
+        synthesise(circuit, rules, template, widenings=1, ledger=Ledger(1000), log=lines.append)
+    tries = [line for line in lines if line.startswith("try ")]
+    assert "cuts 0, unroutable," in tries[0]
+    assert "cuts 1, unroutable, last core" in tries[1]
+    assert "cuts 0, unroutable, last core" in tries[2]
+    assert len(reduced) == 1
+
+    # the widening follows the placement whose try repeated the core
+    passed = passed_nets(fixed_shapes(placed[1]), core)
+    assert passed
+    widening = [line for line in lines if line.startswith("widening 1: ")]
+    assert widening == [f"widening 1: room at the contacts of {' '.join(passed)}, work so far "
+                        + widening[0].rsplit(" ", 1)[-1]]
+    assert f"room {', '.join(f'{net} 340' for net in passed)}," in tries[2]
 
 
 # -----------------------------------------------------------------------------

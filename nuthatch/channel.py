@@ -1,0 +1,245 @@
+# =============================================================================
+# nuthatch/channel.py    channel density, capacity and level swaps
+# =============================================================================
+
+from nuthatch.geometry import UNIT, Box, DiffusionContact, contact_shapes, internal_nets, kept_strap
+from nuthatch.graph import poly_row_groups, strap_rows
+from nuthatch.template import finger_span
+
+SIGNAL = "~signal"
+
+
+# -----------------------------------------------------------------------------
+# Capacity
+# -----------------------------------------------------------------------------
+
+def most_apart(heights, pitch):
+    """Most heights that keep the pitch from one another."""
+    if pitch <= 0:
+        raise ValueError(f"pitch {pitch} nm keeps nothing apart")
+    count, last = 0, None
+    for y in sorted(heights):
+        if last is None or y - last >= pitch:
+            count, last = count + 1, y
+    return count
+
+
+def capacities(circuit, rules, template):
+    """Rows on which a net other than the column's own can pass each kind of
+    column: ("gate", kind, width) and ("contact", kind, width, net class).
+
+    The count is an upper bound of what the routing grid offers there, so a
+    column over it can never be routed. Metal1 may pass at any Metal1 row or
+    at a pad on any poly row, wherever its wire keeps M1.b from the
+    column's kept strap, and poly at any poly row that keeps Gat.b from the
+    column's gate and Gat.d from its Activ. The other row is taken as open,
+    since placement does not say what stands in it there."""
+    wire_half, gate_half = rules.nm("M1.a") // 2, rules.nm("Gat.a") // 2
+    metal_space, poly_space = rules.nm("M1.b"), rules.nm("Gat.b")
+    metal_pitch, poly_pitch = rules.nm("M1.a") + metal_space, rules.nm("Gat.a") + poly_space
+    gate_d, cap = rules.nm("Gat.d"), rules.nm("Gat.c")
+    widths = sorted({(finger.kind, finger.w) for finger in circuit.fingers})
+    spans = {(kind, w): finger_span(rules, template, kind, w) for kind, w in widths}
+
+    contacts = {}
+    for kind, w in widths:
+        for net in ("VSS", "VDD", SIGNAL):
+            cuts, strap = contact_shapes(rules, template, kind, 0, net, w)
+            contacts[kind, w, net] = DiffusionContact(kind, 0, net, cuts, strap)
+
+    # candidate heights, a superset of the rows of any grid of this circuit
+    activ = [(kind, Box(0, low, 1, high)) for (kind, _), (low, high) in spans.items()]
+    outer, edges, gap = poly_row_groups(rules, template, activ)
+    poly_low = template.substrate_tie_activ[1] + gate_d + gate_half
+    poly_high = template.well_tie_activ[0] - gate_d - gate_half
+    poly_rows = {y for y in outer + edges + gap + template.tracks() if poly_low <= y <= poly_high}
+    metal_low = template.rail_width // 2 + rules.nm("M1.e") + wire_half
+    metal_rows = set(template.tracks()) | set(strap_rows(rules, template, contacts.values()))
+    metal_rows = {y for y in metal_rows | poly_rows if metal_low <= y <= template.height - metal_low}
+
+    def clear(rows, half, space, low, high):
+        return [y for y in rows if y + half + space <= low or y - half - space >= high]
+
+    table = {}
+    for (kind, w), (low, high) in spans.items():
+        poly = clear(poly_rows, gate_half, poly_space, low - cap, high + cap)
+        table["gate", kind, w] = most_apart(metal_rows, metal_pitch) + most_apart(poly, poly_pitch)
+        for net in ("VSS", "VDD", SIGNAL):
+            strap, _ = kept_strap(rules, contacts[kind, w, net])
+            metal = clear(metal_rows, wire_half, metal_space, strap.y0, strap.y1)
+            poly = clear(poly_rows, gate_half, gate_d, low, high)
+            table["contact", kind, w, net] = most_apart(metal, metal_pitch) + most_apart(poly, poly_pitch)
+    return table
+
+
+def net_class(net, rails):
+    return net if net in rails else SIGNAL
+
+
+# -----------------------------------------------------------------------------
+# Density
+# -----------------------------------------------------------------------------
+
+def columns(model):
+    """Every gate and contact column of the placement model: where it
+    stands, whether it exists, its own net as a 0/1 expression of each net,
+    and its capacity as an expression of what stands there."""
+    found = []
+    circuit, table = model.circuit, model.capacity
+    offset = model.pitch["contact_offset"] // UNIT
+    for kind, fingers in model.rows.items():
+        count = len(fingers)
+        for s in range(count):
+            x = model.position[kind, s]
+            entries = [(key, literals) for key, literals in model.holds.items() if key[:2] == (kind, s)]
+            gate_cap = sum(table["gate", kind, finger.w] * model.slot_of[kind, f, s]
+                           for f, finger in enumerate(fingers))
+            found.append((x, 1, {net: model.gate_net[kind, s, net] for net in model.nets}, gate_cap))
+
+            # A shared contact belongs to the slot on its left, and shared
+            # diffusion of an internal net has none.
+            right = model.right_contact(kind, s)
+            right_cap = sum(table["contact", kind, w, net_class(net, circuit.rails)] * sum(literals)
+                            for (_, _, (_, _, net, w)), literals in entries)
+            found.append((x + offset, right, {net: model.right_net[kind, s, net] for net in model.nets}, right_cap))
+            left = 1 if s == 0 else model.share[kind, s - 1].Not()
+            left_cap = sum(table["contact", kind, w, net_class(net, circuit.rails)] * sum(literals)
+                           for (_, _, (_, net, _, w)), literals in entries)
+            found.append((x - offset, left, {net: model.left_net[kind, s, net] for net in model.nets}, left_cap))
+    return found
+
+
+def density(model):
+    """Greatest and summed channel density of the placement, each column
+    bounded by its capacity.
+
+    A signal net passes a column when it has terminals on both sides of it
+    and none at it: a gate net's terminals are its gate columns, a diffusion
+    net's are its contact columns, single-row nets included. Rails are
+    joined by the rails, and an internal net on shared diffusion has no
+    contact, so neither counts. Each row's columns are counted on their own,
+    so a P column and an N column at one x are two columns."""
+    cp, circuit = model.model, model.circuit
+    found = columns(model)
+    nets = [net for net in model.nets if net not in circuit.rails]
+    low, high = {}, {}
+    for net in nets:
+        low[net] = cp.NewIntVar(0, model.limit, f"density_{net}_low")
+        high[net] = cp.NewIntVar(0, model.limit, f"density_{net}_high")
+        for number, (x, exists, own, _) in enumerate(found):
+            if isinstance(own[net], int):
+                continue
+            present = cp.NewBoolVar(f"at_{net}_{number}")
+            cp.Add(present >= own[net] + exists - 1)
+            cp.Add(low[net] <= x).OnlyEnforceIf(present)
+            cp.Add(high[net] >= x).OnlyEnforceIf(present)
+
+    counts = []
+    for number, (x, exists, own, capacity) in enumerate(found):
+        passing = []
+        for net in nets:
+            right_of, left_of = (cp.NewBoolVar(f"pass_{net}_{number}_{side}") for side in ("low", "high"))
+            cp.Add(low[net] >= x).OnlyEnforceIf(right_of.Not())
+            cp.Add(high[net] <= x).OnlyEnforceIf(left_of.Not())
+            passes = cp.NewBoolVar(f"pass_{net}_{number}")
+            cp.Add(passes >= right_of + left_of - 1 - own[net] - (1 - exists))
+            passing.append(passes)
+        count = sum(passing)
+        cp.Add(count <= capacity)
+        counts.append(count)
+
+    greatest = cp.NewIntVar(0, len(nets), "density")
+    for count in counts:
+        cp.Add(greatest >= count)
+    spans = sum(high[net] - low[net] for net in nets)
+    return greatest, sum(counts), spans
+
+
+# -----------------------------------------------------------------------------
+# Level swaps
+# -----------------------------------------------------------------------------
+
+def level_swaps(model):
+    """Pairs of signal nets that swap rows. A net stands above another at a
+    column where its P terminal and the other's N terminal share one x: the
+    gates of a split column, or contacts on the same side of a P and an N
+    slot that stand together. A pair with one above the other at one column
+    and below it at another must cross in the gap."""
+    cp, circuit = model.model, model.circuit
+    internal = internal_nets(circuit)
+    nets = [net for net in model.nets if net not in circuit.rails and net not in internal]
+    gate_nets = [net for net in nets if net in circuit.gate_nets]
+    above = {(a, b): cp.NewBoolVar(f"above_{a}_{b}") for a in nets for b in nets if a != b}
+    p_count, n_count = len(model.rows["p"]), len(model.rows["n"])
+
+    def contact(kind, s, side):
+        if side == "right":
+            return model.right_net, model.right_contact(kind, s)
+        return model.left_net, 1 if s == 0 else model.share[kind, s - 1].Not()
+
+    for (s, t), together in sorted(model.together.items()):
+        for a in gate_nets:
+            for b in gate_nets:
+                if a != b:
+                    cp.Add(above[a, b] >= together + model.gate_net["p", s, a] + model.gate_net["n", t, b] - 2)
+        for side in ("left", "right"):
+            p_nets, p_exists = contact("p", s, side)
+            n_nets, n_exists = contact("n", t, side)
+            for a in nets:
+                for b in nets:
+                    if a == b or isinstance(p_nets["p", s, a], int) or isinstance(n_nets["n", t, b], int):
+                        continue
+                    cp.Add(above[a, b] >= together + p_nets["p", s, a] + p_exists
+                           + n_nets["n", t, b] + n_exists - 4)
+    swapped = []
+    for a in nets:
+        for b in nets:
+            if a < b:
+                swap = cp.NewBoolVar(f"swap_{a}_{b}")
+                cp.Add(swap >= above[a, b] + above[b, a] - 1)
+                swapped.append(swap)
+    return sum(swapped)
+
+
+# -----------------------------------------------------------------------------
+# Counts of a placement
+# -----------------------------------------------------------------------------
+
+def terminals(placement):
+    """Each row's gate and contact columns of a placement, as (kind, x, net)."""
+    from nuthatch.geometry import fixed_shapes
+
+    found = [(kind, slot.x, slot.gate) for kind, slots in placement.rows.items() for slot in slots]
+    found += [(contact.kind, contact.x, contact.net) for contact in fixed_shapes(placement).contacts]
+    return sorted(found)
+
+
+def passing(placement):
+    """The signal nets that pass each column of a placement, by (kind, x, net)."""
+    found = terminals(placement)
+    rails = placement.circuit.rails
+    spans = {}
+    for _, x, net in found:
+        if net not in rails:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+    return {(kind, x, own): sorted(net for net, (low, high) in spans.items() if net != own and low < x < high)
+            for kind, x, own in found}
+
+
+def swapped(placement):
+    """Pairs of signal nets that swap rows in a placement."""
+    circuit = placement.circuit
+    skip = set(circuit.rails) | internal_nets(circuit)
+    at = {}
+    for kind, x, net in terminals(placement):
+        at.setdefault((kind, x), set()).add(net)
+    above = set()
+    for (kind, x), nets in at.items():
+        if kind != "p":
+            continue
+        for a in nets - skip:
+            for b in at.get(("n", x), set()) - skip:
+                if a != b:
+                    above.add((a, b))
+    return sorted((a, b) for a, b in above if a < b and (b, a) in above)

@@ -1,0 +1,215 @@
+# =============================================================================
+# tests/test_channel.py    channel density, capacity and level swaps
+# =============================================================================
+
+import pytest
+from ortools.sat.python import cp_model
+
+from nuthatch import ROOT, SynthesisError, place as place_module
+from nuthatch.channel import SIGNAL, capacities, most_apart, net_class, passing, swapped
+from nuthatch.flow import FlowModel
+from nuthatch.graph import METAL, POLY
+from nuthatch.netlist import read_netlist
+from nuthatch.place import place
+from nuthatch.route import prepare
+from nuthatch.rules import load_rules
+from nuthatch.solver import Infeasible
+from nuthatch.template import load_template
+
+MUX    = ROOT / "spice" / "nq_mux2i_1.spice"
+TINV   = ROOT / "spice" / "nq_tinv_1.spice"
+TINV2  = ROOT / "tests" / "cases" / "layout" / "nq_tinv2_probe.spice"
+ROOM   = {"VDD": 340, "VSS": 340, "Y": 340}
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_rules(), load_template()
+
+
+@pytest.fixture(params=["given", "reversed"])
+def mux(kit, request, tmp_path):
+    # the multiplexer with its devices in the given order and reversed
+    rules, template = kit
+    if request.param == "given":
+        return read_netlist(MUX, rules, template)
+    lines = MUX.read_text().splitlines()
+    devices = [line for line in lines if line.startswith("X")]
+    others = [line for line in lines if not line.startswith("X")]
+    end = others.index(".ends nq_mux2i_1")
+    path = tmp_path / "nq_mux2i_1.spice"
+    path.write_text("\n".join(others[:end] + devices[::-1] + others[end:]) + "\n")
+    return read_netlist(path, rules, template)
+
+
+def without(monkeypatch, term):
+    """Placement with one routing term left out of its objective."""
+    if term == "density":
+        real = place_module.density
+        monkeypatch.setattr(place_module, "density", lambda model: (0, 0, real(model)[2]))
+    else:
+        monkeypatch.setattr(place_module, "level_swaps", lambda model: 0)
+
+
+def greatest(placement):
+    return max(len(nets) for nets in passing(placement).values())
+
+
+# -----------------------------------------------------------------------------
+# Objective
+# -----------------------------------------------------------------------------
+
+def test_lower_density_chosen(kit, mux, monkeypatch):
+    # At 7 sites the X of A0 and A1 has four nets across one column.
+    rules, template = kit
+    chosen = place(mux, rules, template)
+    without(monkeypatch, "density")
+    other = place(mux, rules, template)
+    assert chosen.sites == other.sites == 7
+    assert greatest(chosen) == chosen.density == 2
+    assert greatest(other) > chosen.density
+
+
+def test_fewer_swaps_chosen(kit, mux, monkeypatch):
+    # With room at the Y and rail contacts, two 9-site orders of density 2
+    # differ in whether S and SN swap rows between two split columns.
+    rules, template = kit
+    chosen = place(mux, rules, template, ROOM)
+    without(monkeypatch, "swaps")
+    other = place(mux, rules, template, ROOM)
+    assert (chosen.sites, chosen.density, chosen.summed) == (other.sites, other.density, other.summed)
+    assert swapped(chosen) == [] and chosen.swaps == 0
+    assert swapped(other) == [("S", "SN")]
+
+
+@pytest.mark.parametrize("path", [TINV, MUX, TINV2], ids=["tinv", "mux", "tinv2"])
+def test_model_counts_match_placement(kit, path):
+    rules, template = kit
+    placement = place(read_netlist(path, rules, template), rules, template)
+    counts = passing(placement)
+    assert placement.density == max(len(nets) for nets in counts.values())
+    assert placement.summed == sum(len(nets) for nets in counts.values())
+    assert placement.swaps == len(swapped(placement))
+
+
+# -----------------------------------------------------------------------------
+# Which nets count
+# -----------------------------------------------------------------------------
+
+def test_single_row_net_passes_joining_strap(kit):
+    # n1 has N contacts only, on both sides of a column where Z's P and N
+    # contacts stand together.
+    rules, template = kit
+    placement = place(read_netlist(TINV2, rules, template), rules, template)
+    counts = passing(placement)
+    joining = [x for kind, x, net in counts if kind == "n" and net == "Z" and ("p", x, "Z") in counts]
+    assert joining
+    assert any("n1" in counts["n", x, "Z"] for x in joining)
+    assert all(kind == "n" for kind, _, net in counts if net == "n1")
+
+
+def test_gate_net_of_one_column(kit):
+    # A0 is one shared gate column and passes nothing, though columns of
+    # other nets stand on both sides of it.
+    rules, template = kit
+    placement = place(read_netlist(MUX, rules, template), rules, template)
+    counts = passing(placement)
+    columns = {x for kind, x, net in counts if net == "A0"}
+    assert len(columns) == 1
+    x = columns.pop()
+    assert any(other < x for _, other, _ in counts) and any(other > x for _, other, _ in counts)
+    assert not any("A0" in nets for nets in counts.values())
+
+
+def test_rails_and_shared_internal_nets_never_count(kit):
+    rules, template = kit
+    placement = place(read_netlist(MUX, rules, template), rules, template)
+    counted = {net for nets in passing(placement).values() for net in nets}
+    assert not counted & {"VDD", "VSS", "p0", "p1", "n0", "n1"}
+
+
+def test_net_class():
+    assert net_class("VDD", ("VDD", "VSS")) == "VDD"
+    assert net_class("Y", ("VDD", "VSS")) == SIGNAL
+
+
+# -----------------------------------------------------------------------------
+# Capacity
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("heights", [[0, 340, 680, 1019], [1019, 680, 340, 0]])
+def test_most_apart_at_and_just_under_pitch(heights):
+    assert most_apart(heights, 340) == 3
+    assert most_apart(heights, 339) == 4
+
+
+def test_most_apart_refuses_a_pitch_of_nothing():
+    with pytest.raises(ValueError):
+        most_apart([0, 100], 0)
+
+
+@pytest.mark.parametrize("margin", [0, -1], ids=["at", "over"])
+def test_column_at_capacity_allowed_and_over_refused(kit, monkeypatch, margin):
+    rules, template = kit
+    circuit = read_netlist(MUX, rules, template)
+    first = place(circuit, rules, template)
+    table = {key: first.density + margin for key in capacities(circuit, rules, template)}
+    monkeypatch.setattr(place_module, "capacities", lambda *arguments: table)
+    if margin == 0:
+        assert place(circuit, rules, template, sites=first.sites).density == first.density
+    else:
+        with pytest.raises(Infeasible):
+            place(circuit, rules, template, sites=first.sites)
+
+
+def crossing(layout, x, own, count):
+    """Whether count nets other than own can cross the line x of the
+    routing grid together, each on an item that spans the line."""
+    flow = FlowModel.__new__(FlowModel)
+    flow.grid, flow.spacing, flow.nets, flow.ports = layout.grid, layout.spacing, layout.nets, set(layout.ports)
+    allowed = flow.allowed_nets(None)
+    items = layout.grid.items
+    across = [i for i, nets in sorted(allowed.items()) if nets - {own}
+              and any(layer in (METAL, POLY) and box.x0 < x < box.x1 for layer, box in items[i].shapes)]
+    model = cp_model.CpModel()
+    used = {i: model.NewBoolVar(f"cross_{i}") for i in across}
+    spacing = layout.spacing
+    for a, b in sorted(spacing.touch | spacing.close | spacing.bad | spacing.clash):
+        if a in used and b in used:
+            model.Add(used[a] + used[b] <= 1)
+    model.Add(sum(used.values()) >= count)
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.max_deterministic_time = 20.0
+    status = solver.Solve(model)
+    assert status in (cp_model.OPTIMAL, cp_model.FEASIBLE, cp_model.INFEASIBLE), solver.StatusName(status)
+    return status != cp_model.INFEASIBLE
+
+
+def test_capacity_bounds_the_routing_grid(kit):
+    # For each kind of column of nq_tinv_1, one net more than its capacity
+    # cannot cross it on the routing grid.
+    rules, template = kit
+    circuit = read_netlist(TINV, rules, template)
+    placement = place(circuit, rules, template)
+    layout = prepare(placement)
+    table = capacities(circuit, rules, template)
+    widths = {kind: {slot.x: slot.w for slot in slots} for kind, slots in placement.rows.items()}
+    kinds = {}
+    for column in layout.grid.fixed.gates:
+        for kind in column.kinds:
+            kinds.setdefault(("gate", kind, widths[kind][column.x]), (column.x, column.net))
+    for contact in layout.grid.fixed.contacts:
+        width = next(slot.w for slot in placement.rows[contact.kind])
+        kinds.setdefault(("contact", contact.kind, width, net_class(contact.net, circuit.rails)),
+                         (contact.x, contact.net))
+    assert len(kinds) == 6
+    for key, (x, own) in sorted(kinds.items()):
+        assert crossing(layout, x, own, 2), key
+        assert not crossing(layout, x, own, table[key] + 1), key
+
+
+def test_room_for_unknown_net_refused(kit):
+    rules, template = kit
+    with pytest.raises(SynthesisError, match="no net of the cell"):
+        place(read_netlist(TINV, rules, template), rules, template, {"nokit": 340})
