@@ -8,8 +8,8 @@ module nq_tinv_1 (Z, A, EN);
   notif1 (Z, A, EN);
 
   specify
-    (A => Z) = (0.1132, 0.0951);
-    (EN => Z) = (0.1300, 0.0931, 0.0074, 0.1300, 0.0686, 0.0931);
+    (A => Z) = (0.1123, 0.0945);
+    (EN => Z) = (0.1292, 0.0931, 0.0079, 0.1292, 0.0689, 0.0931);
   endspecify
 endmodule
 `endcelldefine

@@ -23,9 +23,9 @@ The pins are listed below with capacitances from `python -m nuthatch characteris
 
 | Pin | Direction          | Capacitance (fF) |
 | --- | ------------------ | ---------------: |
-| A   | input              |             2.68 |
-| EN  | input              |             4.45 |
-| Z   | three-state output |             2.86 |
+| A   | input              |             2.75 |
+| EN  | input              |             4.49 |
+| Z   | three-state output |             2.82 |
 
 The capacitance of Z is measured with the driver off, while EN is low.
 
@@ -46,24 +46,24 @@ Delays in ps are listed below by input slew and load, from `python -m nuthatch c
 
 | Arc              | Output | Slew (ps) |  5 fF | 10 fF | 20 fF | 50 fF |
 | ---------------- | ------ | --------: | ----: | ----: | ----: | ----: |
-| A to Z           | 0 to 1 |        20 |  56.0 |  85.6 | 143.5 | 315.9 |
-| A to Z           | 0 to 1 |       100 |  84.0 | 113.2 | 171.3 | 344.4 |
-| A to Z           | 0 to 1 |       500 | 158.8 | 217.6 | 305.9 | 492.4 |
-| A to Z           | 1 to 0 |        20 |  43.4 |  64.2 | 105.2 | 227.2 |
-| A to Z           | 1 to 0 |       100 |  73.1 |  95.1 | 136.3 | 258.7 |
-| A to Z           | 1 to 0 |       500 | 147.9 | 197.9 | 271.7 | 419.8 |
-| EN to Z, enable  | Z to 1 |        20 |  72.8 | 101.5 | 158.8 | 330.8 |
-| EN to Z, enable  | Z to 1 |       100 | 101.4 | 130.0 | 187.3 | 359.2 |
-| EN to Z, enable  | Z to 1 |       500 | 162.3 | 191.5 | 248.5 | 420.1 |
-| EN to Z, enable  | Z to 0 |        20 |  42.6 |  62.9 | 103.5 | 225.3 |
-| EN to Z, enable  | Z to 0 |       100 |  71.9 |  93.1 | 133.8 | 255.6 |
-| EN to Z, enable  | Z to 0 |       500 | 141.6 | 188.6 | 256.5 | 401.8 |
-| EN to Z, disable | 0 to Z |        20 |  14.8 |  14.8 |  14.8 |  14.9 |
-| EN to Z, disable | 0 to Z |       100 |   7.4 |   7.4 |   7.6 |   7.7 |
-| EN to Z, disable | 0 to Z |       500 |  -1.7 |  -1.8 |  -2.2 |  -2.6 |
-| EN to Z, disable | 1 to Z |        20 |  43.5 |  43.5 |  43.5 |  43.5 |
-| EN to Z, disable | 1 to Z |       100 |  68.6 |  68.6 |  68.7 |  68.8 |
-| EN to Z, disable | 1 to Z |       500 | 106.6 | 106.5 | 106.5 | 106.3 |
+| A to Z           | 0 to 1 |        20 |  55.2 |  84.8 | 142.7 | 315.2 |
+| A to Z           | 0 to 1 |       100 |  83.1 | 112.3 | 170.5 | 343.6 |
+| A to Z           | 0 to 1 |       500 | 157.0 | 216.2 | 304.8 | 491.6 |
+| A to Z           | 1 to 0 |        20 |  42.8 |  63.7 | 104.6 | 226.7 |
+| A to Z           | 1 to 0 |       100 |  72.5 |  94.5 | 135.7 | 258.2 |
+| A to Z           | 1 to 0 |       500 | 146.4 | 196.8 | 270.9 | 419.2 |
+| EN to Z, enable  | Z to 1 |        20 |  72.3 | 101.0 | 158.3 | 330.3 |
+| EN to Z, enable  | Z to 1 |       100 | 100.6 | 129.2 | 186.5 | 358.5 |
+| EN to Z, enable  | Z to 1 |       500 | 160.8 | 189.8 | 246.9 | 418.4 |
+| EN to Z, enable  | Z to 0 |        20 |  42.4 |  62.7 | 103.3 | 225.1 |
+| EN to Z, enable  | Z to 0 |       100 |  71.8 |  93.1 | 133.7 | 255.6 |
+| EN to Z, enable  | Z to 0 |       500 | 141.2 | 188.4 | 256.4 | 401.8 |
+| EN to Z, disable | 0 to Z |        20 |  16.1 |  16.1 |  16.1 |  16.1 |
+| EN to Z, disable | 0 to Z |       100 |   7.9 |   7.9 |   8.0 |   8.2 |
+| EN to Z, disable | 0 to Z |       500 |  -1.1 |  -1.3 |  -1.6 |  -2.1 |
+| EN to Z, disable | 1 to Z |        20 |  44.2 |  44.3 |  44.3 |  44.3 |
+| EN to Z, disable | 1 to Z |       100 |  68.9 |  68.9 |  69.0 |  69.2 |
+| EN to Z, disable | 1 to Z |       500 | 106.3 | 106.3 | 106.2 | 106.0 |
 
 A disable delay runs from the enable's 50 % point until the cell's current into the output, held at half VDD as another driver on the bus would hold it, has fallen to 10 % of its driven value. It is nearly the same at every load, and it can be negative for a slow enable edge, because the output transistor gated by the enable pin turns off before that pin reaches 50 %.
 
@@ -75,6 +75,6 @@ The noise bench drives nq_tinv_1 and sg13g2_einvn_2, each loaded with 10 fF, thr
 
 | Corner          | Shoot-through (fC) | sg13g2_einvn_2 (fC) | Peak VDD current (uA) | sg13g2_einvn_2 (uA) | Mean delay (ps) | sg13g2_einvn_2 (ps) |
 | --------------- | -----------------: | ------------------: | --------------------: | ------------------: | --------------: | ------------------: |
-| typ_1p20V_25C   |             0.0306 |              0.0699 |                   108 |                 209 |            85.9 |                59.4 |
-| slow_1p08V_125C |             0.0591 |              0.1234 |                    77 |                 126 |           126.4 |                82.9 |
-| fast_1p32V_m40C |             0.0568 |              0.2175 |                   182 |                 327 |            63.1 |                45.5 |
+| typ_1p20V_25C   |             0.0323 |              0.0699 |                   109 |                 209 |            85.3 |                59.4 |
+| slow_1p08V_125C |             0.0575 |              0.1234 |                    78 |                 126 |           125.3 |                82.9 |
+| fast_1p32V_m40C |             0.0570 |              0.2175 |                   183 |                 327 |            62.7 |                45.5 |
