@@ -803,3 +803,214 @@ The figures come from ``tests/benchmark_synthesis.py`` on this change, three cel
 Every cell and probe that routes is at the kit's width or below it, at its first try, except the drive-2 tri-state inverter, whose first placement (8 sites) is proven unroutable and whose first cut placement routes, a site under the kit. The NAND, the three-input NAND and the and-or-invert no longer need cuts or widenings, and the or-and-invert has its layout again. nq_tinv_1 stays at 5 sites, but its layout and views change: the rebuilt Liberty moves its delays by up to 1.7 ps and its pin capacitances by up to 0.05 fF (``make views`` on this change).
 
 nq_tbufq_2's first placement (9 sites) is proven unroutable in 7.0 units, where it took 32.4 with probing on and the rows. Reducing its conflict to A, ENB, NG takes 29.9 units, and the ledger runs out while the third try's conflict is reduced. nq_mux2i_1's first placement (7 sites) is proven unroutable in 6.3 units, and the ledger runs out while its fourth try's conflict is reduced.
+
+9. Channel density and room held by net
+=======================================
+
+Placement now predicts what routing must pass, as section 8 of the architecture was changed after the review of its channel-density rows (the architecture review's findings 48 to 56). A signal net passes a column when it has terminals on both sides of the column and none at it. A gate net's terminals are its gate columns and a diffusion net's are its contact columns, single-row nets included. Rails and internal nets on shared diffusion never count. Each row's gate and contact columns are counted on their own, and at each the count may not exceed the column's capacity. Placement minimises sites, then the greatest density, the summed density, the pairs of nets that swap rows, unshared columns, spans and breaks. The terms are built in nuthatch/channel.py on the placement's own variables, and place() is now a short driver of a placement model class.
+
+The loop keeps its cuts but widens in a new way. A core that repeats the last one, a cut that leaves no placement, or the fourth cut leads to a widening. A new placement on which the last core is still proven unroutable repeats it, and no reduction is spent on it. A widening gives one Metal1 pitch (0.34 um) more room at every contact column of each net that has a contact inside the span of a core net. The room is held by net, so a later placement keeps it wherever those contacts stand, and placement starts again at the least width.
+
+9.1 Findings
+------------
+
+The table below gives, for each finding of the architecture review that this change covers, the fix as built and the test or run that covers it. Findings 57 to 59 came from the first runs of the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 48
+     - nq_mux2i_1's least placement put A0 and A1 in an X, with four nets across one column, and was proven unroutable at 7 and 8 sites.
+     - blocker
+     - Greatest and summed density are ranked right after sites. The first placement at 7 sites now has a greatest density of 2 where the X has 3.
+     - ``tests/test_channel.py::test_lower_density_chosen``, with the netlist's devices in both orders. nq_mux2i_1 passes drc, lvs, pex, lef, original and abutment in ``signoff run signoff/nq.toml``.
+   * - 49
+     - No order of nq_tbufq_2 routes, because its full-band output stage closes the gap to other nets.
+     - blocker
+     - Comes with nq_tbufq_2 in the next issue (closed columns and a two-finger output stage).
+     - The drawn rows of nq_tbufq_2 in signoff/pending.
+   * - 50
+     - A widening of one gap, followed by a core reduction, spent the ledger after one or two widenings.
+     - major
+     - Replaced by the room of finding 54. A widening gives room at the contacts of every passed net at once, and a repeated core costs no reduction (finding 51).
+     - ``tests/test_synth.py::test_repeated_core_widens``. nq_mux2i_1 routes after one widening, 21.1 units into its ledger (table 9.2).
+   * - 51
+     - With the density objective, four cuts at 7 sites spent the ledger before any widening.
+     - blocker
+     - A core that repeats the last one leads to a widening, and a placement on which the last core is still proven unroutable spends no reduction.
+     - ``tests/test_synth.py::test_repeated_core_widens`` and ``test_last_core_decides_the_next_try``. nq_mux2i_1's second try repeats the core S, SN and is widened.
+   * - 52
+     - Density that counted only nets with terminals in both rows missed n1 and p1 of the drive-2 tri-state inverter at Z's strap.
+     - major
+     - Every signal net with terminals on both sides counts, single-row nets included.
+     - ``tests/test_channel.py::test_single_row_net_passes_joining_strap``, ``test_gate_net_of_one_column``, ``test_rails_and_shared_internal_nets_never_count`` and ``test_model_counts_match_placement``, which recounts the model's density, summed density and swaps from the placement for three cells.
+   * - 53
+     - nq_tbufq_2 with a two-finger output places at 10 sites with a greatest density of 6.
+     - blocker
+     - The capacity bound is built (finding 57). The closed column that makes it bind at nq_tbufq_2's output comes with that cell in the next issue.
+     - ``tests/test_channel.py::test_column_at_capacity_allowed_and_over_refused``. nq_tbufq_2's rows in signoff/pending.
+   * - 54
+     - Widenings tied to pairs of fingers were evaded by the next placement, which put other fingers side by side.
+     - major
+     - Room is held by net and given at each of the net's contact columns: between the gates of a shared contact, to the break or cell side of an unshared one.
+     - ``tests/test_synth.py::test_room_held_by_net_after_reordering``, ``test_passed_nets_of_a_core`` and ``tests/test_channel.py::test_room_for_unknown_net_refused``.
+   * - 55
+     - Rows laid at every Activ edge across the whole cell multiply the nodes of nq_tbufq_2 with narrow output fingers.
+     - major
+     - Comes with nq_tbufq_2 in the next issue.
+     - The benchmark's node and pad counts when that cell lands.
+   * - 56
+     - An order chosen by density alone needed S and SN to swap rows.
+     - major
+     - A pair of nets swaps when one stands in the P row and the other in the N row at one x (a split column, or contacts on the same side of a P and an N slot that stand together) and the other way round at another. The swapping pairs are ranked after density. In every benchmark try below the chosen placement has no swap, and nq_mux2i_1 routes at 9 sites with and without the term, so the benchmark does not yet show the term picking an order that routes where another would not.
+     - ``tests/test_channel.py::test_fewer_swaps_chosen``: with room at the Y and rail contacts, nq_mux2i_1 places at 9 sites with density 2 and no swap, where without the term it takes an order of the same width and density in which S and SN swap. Both orders of the netlist.
+   * - 57
+     - The capacity counts every Metal1 row, every poly row where a pad could stand, and the poly rows of the other row's band, since placement does not say what stands there. It comes to 9 to 13 a column, while a solve over the items of nq_tinv_1's routing grid finds at most 4 to 8 nets that can cross one column. The bound therefore forbids nothing in today's cells.
+     - minor
+     - Not tightened here, because a tighter count must stay an upper bound of the grid for every placement. The closed column of the next issue is the first case where it binds.
+     - ``tests/test_channel.py::test_capacity_bounds_the_routing_grid`` proves on nq_tinv_1's grid that one net more than the capacity cannot cross a column of each of its six kinds, and that two can.
+   * - 58
+     - The exclusive-or probe is proven unroutable at 8 sites three times (cores A, BN, then A, AN twice). The widening gives room to the contacts of AN, VDD, VSS, Y and p1, and the next placement needs 12 sites, against the kit's 8. The ledger runs out while it is routed.
+     - major
+     - Not fixed. One pitch at every passed net's contacts is more room than this probe needs, and the rail contacts are most of it.
+     - probes:drc, lvs and lef of nq_xor2_probe and its test_probe_invariants case in signoff/pending.
+   * - 59
+     - A try whose placement ran out of the ledger was not logged, so the log ended on the try before it.
+     - minor
+     - The try is logged as "ledger spent in placement", with no density or swaps.
+     - The benchmark log of nq_tbufq_2.
+
+9.2 Results
+-----------
+
+The figures come from ``tests/benchmark_synthesis.py`` on this change, run once for each cell with all thirteen at a time on the 8-core machine, so the wall times include waiting for a core. Tries count every placement, widenings the widenings by the end, and work is summed over all solves of the cell. The work before the first widening is the ledger spent when the loop widened. The drc and lvs results of the cells that route come from ``signoff run signoff/nq.toml --only drc,lvs,lef,abutment,original,pex`` and ``signoff run signoff/probes.toml --only drc,lvs,lef`` on this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 8 8 10 8 10 8 14
+
+   * - Cell
+     - Kit cell (sites)
+     - Sites
+     - Tries
+     - Widenings
+     - Work
+     - Before widening
+     - Time (s)
+     - Before (sites, tries)
+   * - nq_tinv_1
+     - sg13g2_einvn_2 (9)
+     - 5
+     - 1
+     - 0
+     - 6.7
+     - none
+     - 60
+     - 5, 1
+   * - nq_tbufq_2
+     - sg13g2_ebufn_2 (10)
+     - none
+     - 3
+     - 0
+     - 60.0
+     - none
+     - 390
+     - none, 3
+   * - nq_mux2i_1
+     - sg13g2_mux2_1 (10)
+     - 9
+     - 3
+     - 1
+     - 32.6
+     - 21.1
+     - 244
+     - none, 4
+   * - two inverters
+     - sg13g2_inv_2, inv_4
+     - 4, 5
+     - 1 each
+     - 0
+     - 5.5, 6.8
+     - none
+     - 44, 68
+     - 4, 5, 1 each
+   * - NAND
+     - sg13g2_nand2_1 (4)
+     - 4
+     - 1
+     - 0
+     - 6.2
+     - none
+     - 46
+     - 4, 1
+   * - NOR
+     - sg13g2_nor2_1 (4)
+     - 4
+     - 1
+     - 0
+     - 3.4
+     - none
+     - 28
+     - 4, 1
+   * - three-input NAND
+     - sg13g2_nand3_1 (5)
+     - 5
+     - 1
+     - 0
+     - 6.7
+     - none
+     - 62
+     - 5, 1
+   * - and-or-invert
+     - sg13g2_a21oi_1 (5)
+     - 5
+     - 2
+     - 0
+     - 19.2
+     - none
+     - 134
+     - 5, 1
+   * - or-and-invert
+     - sg13g2_o21ai_1 (5)
+     - 5
+     - 1
+     - 0
+     - 6.5
+     - none
+     - 63
+     - 5, 1
+   * - exclusive or
+     - sg13g2_xor2_1 (8)
+     - none
+     - 4
+     - 1
+     - 60.0
+     - 45.9
+     - 500
+     - none, 6
+   * - tri-state inverter, drive 2
+     - sg13g2_einvn_2 (9)
+     - 8
+     - 2
+     - 0
+     - 42.4
+     - none
+     - 220
+     - 8, 2
+   * - gated-inverter multiplexer
+     - sg13g2_mux2_1 (10)
+     - 9
+     - 3
+     - 1
+     - 32.6
+     - 21.1
+     - 250
+     - none, 4
+
+nq_mux2i_1 and the multiplexer probe, which is the same circuit, route at 9 sites (16.33 um2, 0.90 of sg13g2_mux2_1's 18.14 um2). The first placement at 7 sites (density 2) is proven unroutable with the core S, SN, its cut placement repeats that core, and the widening gives 0.34 um more room at the contacts of VDD, VSS and Y, which places the select inverter at the left, S and SN in split columns at both ends of the gated inverters, and A0 and A1 each in one shared column. Every probe that routed before still routes at the same width. The and-or-invert now needs a cut: its first placement (density 1) is proven unroutable with the core B, Y, and the cut placement (density 2) routes. nq_tinv_1 stays at 5 sites, but its order is mirrored and its gates moved, because the spans now count only the contacts that are drawn, so its views were rebuilt with ``make views``. At the typical corner its datasheet delays moved by up to 1.8 ps and its pin capacitances by up to 0.07 fF. With the new layout the rule-table fault draws three GatPoly edge pairs under Gat.b in the spacing check, where it drew seven.

@@ -21,12 +21,13 @@ class Try:
     status: str
     place_work: float
     route_work: float
-    density: int = 0
-    swaps: int = 0
+    density: int = None
+    swaps: int = None
 
     def line(self, number):
         room = ", ".join(f"{net} {amount}" for net, amount in sorted(self.room.items())) or "none"
-        return (f"try {number}: {self.sites} sites, density {self.density}, swaps {self.swaps}, room {room}, "
+        density, swaps = ("-" if value is None else value for value in (self.density, self.swaps))
+        return (f"try {number}: {self.sites} sites, density {density}, swaps {swaps}, room {room}, "
                 f"cuts {self.cuts}, {self.status}, place work {self.place_work:.2f}, "
                 f"route work {self.route_work:.2f}")
 
