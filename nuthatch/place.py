@@ -57,10 +57,6 @@ class Placement:
 # Pitches
 # -----------------------------------------------------------------------------
 
-def finger_key(finger):
-    return f"{finger.device}.{finger.index}"
-
-
 def signature(slot):
     """What routing sees of a slot: its gate, the nets on either side and its width."""
     return slot.gate, slot.left, slot.right, slot.w
