@@ -2,7 +2,7 @@
 # nuthatch/channel.py    channel density, capacity and level swaps
 # =============================================================================
 
-from nuthatch.geometry import UNIT, Box, DiffusionContact, contact_shapes, internal_nets, kept_strap
+from nuthatch.geometry import UNIT, Box, DiffusionContact, contact_shapes, fixed_shapes, internal_nets, kept_strap
 from nuthatch.graph import poly_row_groups, strap_rows
 from nuthatch.template import finger_span
 
@@ -102,7 +102,7 @@ def columns(model):
             right_cap = sum(table["contact", kind, w, net_class(net, circuit.rails)] * sum(literals)
                             for (_, _, (_, _, net, w)), literals in entries)
             found.append((x + offset, right, {net: model.right_net[kind, s, net] for net in model.nets}, right_cap))
-            left = 1 if s == 0 else model.share[kind, s - 1].Not()
+            left = model.left_contact(kind, s)
             left_cap = sum(table["contact", kind, w, net_class(net, circuit.rails)] * sum(literals)
                            for (_, _, (_, net, _, w)), literals in entries)
             found.append((x - offset, left, {net: model.left_net[kind, s, net] for net in model.nets}, left_cap))
@@ -175,7 +175,7 @@ def level_swaps(model):
     def contact(kind, s, side):
         if side == "right":
             return model.right_net, model.right_contact(kind, s)
-        return model.left_net, 1 if s == 0 else model.share[kind, s - 1].Not()
+        return model.left_net, model.left_contact(kind, s)
 
     for (s, t), together in sorted(model.together.items()):
         for a in gate_nets:
@@ -207,8 +207,6 @@ def level_swaps(model):
 
 def terminals(placement):
     """Each row's gate and contact columns of a placement, as (kind, x, net)."""
-    from nuthatch.geometry import fixed_shapes
-
     found = [(kind, slot.x, slot.gate) for kind, slots in placement.rows.items() for slot in slots]
     found += [(contact.kind, contact.x, contact.net) for contact in fixed_shapes(placement).contacts]
     return sorted(found)

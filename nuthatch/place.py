@@ -211,6 +211,11 @@ class PlacementModel:
             return 1
         return self.contacted_right[kind, s]
 
+    def left_contact(self, kind, s):
+        """1, or a literal that is true wherever slot s has a contact of its
+        own on its left: at the row's start and after a break."""
+        return 1 if s == 0 else self.share[kind, s - 1].Not()
+
     def cut(self, cuts):
         """Each cut, with its mirror image, excludes one arrangement."""
         counts = {kind: len(fingers) for kind, fingers in self.rows.items()}
