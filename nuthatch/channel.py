@@ -2,7 +2,8 @@
 # nuthatch/channel.py    channel density, capacity and level swaps
 # =============================================================================
 
-from nuthatch.geometry import UNIT, Box, DiffusionContact, contact_shapes, fixed_shapes, internal_nets, kept_strap
+from nuthatch.geometry import (UNIT, Box, DiffusionContact, contact_shapes, fixed_shapes, internal_nets,
+                               kept_strap, pitches)
 from nuthatch.graph import poly_row_groups, strap_rows
 from nuthatch.template import finger_span
 
@@ -26,14 +27,27 @@ def most_apart(heights, pitch):
 
 def capacities(circuit, rules, template):
     """Rows on which a net other than the column's own can pass each kind of
-    column: ("gate", kind, width) and ("contact", kind, width, net class).
+    column: ("gate", kind, width), ("contact", kind, width, net class) and
+    ("closed", P width, N width).
 
     The count is an upper bound of what the routing grid offers there, so a
     column over it can never be routed. Metal1 may pass at any Metal1 row or
     at a pad on any poly row, wherever its wire keeps M1.b from the
     column's kept strap, and poly at any poly row that keeps Gat.b from the
     column's gate and Gat.d from its Activ. The other row is taken as open,
-    since placement does not say what stands in it there."""
+    since placement does not say what stands in it there.
+
+    A closed column is a signal net's P and N contacts at one x, with VDD
+    contacts beside the P one and VSS contacts beside the N one, on both
+    sides and shared with the fingers between. The count takes the net as
+    joining its two kept straps between the rail straps, so another net's
+    Metal1 crosses the column only between a kept strap and the rail strap
+    beyond it, or in the gap where the net crosses it in poly, taking a
+    poly row for each Metal1 row; a poly line passes only where it keeps
+    Gat.b from the gate ends on both sides. Full-band fingers leave no row;
+    narrower ones open the poly rows under, over and between them. The net
+    may instead run over its own diffusion past a rail contact's kept cut,
+    so this count is not proven an upper bound of the grid."""
     wire_half, gate_half = rules.nm("M1.a") // 2, rules.nm("Gat.a") // 2
     metal_space, poly_space = rules.nm("M1.b"), rules.nm("Gat.b")
     metal_pitch, poly_pitch = rules.nm("M1.a") + metal_space, rules.nm("Gat.a") + poly_space
@@ -52,7 +66,7 @@ def capacities(circuit, rules, template):
     outer, edges, gap = poly_row_groups(rules, template, activ)
     poly_low = template.substrate_tie_activ[1] + gate_d + gate_half
     poly_high = template.well_tie_activ[0] - gate_d - gate_half
-    poly_rows = {y for y in outer + edges + gap + template.tracks() if poly_low <= y <= poly_high}
+    poly_rows = {y for y in outer + sorted(edges) + gap + template.tracks() if poly_low <= y <= poly_high}
     metal_low = template.rail_width // 2 + rules.nm("M1.e") + wire_half
     metal_rows = set(template.tracks()) | set(strap_rows(rules, template, contacts.values()))
     metal_rows = {y for y in metal_rows | poly_rows if metal_low <= y <= template.height - metal_low}
@@ -69,6 +83,24 @@ def capacities(circuit, rules, template):
             metal = clear(metal_rows, wire_half, metal_space, strap.y0, strap.y1)
             poly = clear(poly_rows, gate_half, gate_d, low, high)
             table["contact", kind, w, net] = most_apart(metal, metal_pitch) + most_apart(poly, poly_pitch)
+
+    # A closed column: Metal1 rows between its own kept straps and the rail
+    # straps beside them, and poly rows that pass the gate ends of its P and
+    # N fingers.
+    def between(kind, w):
+        own, _ = kept_strap(rules, contacts[kind, w, SIGNAL])
+        rail, _ = kept_strap(rules, contacts[kind, w, "VDD" if kind == "p" else "VSS"])
+        low, high = (own.y1, rail.y0) if kind == "p" else (rail.y1, own.y0)
+        return [y for y in metal_rows if low + metal_space + wire_half <= y <= high - metal_space - wire_half]
+
+    for p_width in (w for kind, w in widths if kind == "p"):
+        p_low, p_high = spans["p", p_width]
+        for n_width in (w for kind, w in widths if kind == "n"):
+            n_low, n_high = spans["n", n_width]
+            metal = between("p", p_width) + between("n", n_width)
+            poly = clear(poly_rows, gate_half, poly_space, p_low - cap, p_high + cap)
+            poly = clear(poly, gate_half, poly_space, n_low - cap, n_high + cap)
+            table["closed", p_width, n_width] = most_apart(metal, metal_pitch) + most_apart(poly, poly_pitch)
     return table
 
 
@@ -81,9 +113,10 @@ def net_class(net, rails):
 # -----------------------------------------------------------------------------
 
 def columns(model):
-    """Every gate and contact column of the placement model: where it
-    stands, whether it exists, its own net as a 0/1 expression of each net,
-    and its capacity as an expression of what stands there."""
+    """Every gate and contact column of the placement model: its key (what,
+    kind, slot), where it stands, whether it exists, its own net as a 0/1
+    expression of each net, and its capacity as an expression of what
+    stands there."""
     found = []
     circuit, table = model.circuit, model.capacity
     offset = model.pitch["contact_offset"] // UNIT
@@ -94,24 +127,84 @@ def columns(model):
             entries = [(key, literals) for key, literals in model.holds.items() if key[:2] == (kind, s)]
             gate_cap = sum(table["gate", kind, finger.w] * model.slot_of[kind, f, s]
                            for f, finger in enumerate(fingers))
-            found.append((x, 1, {net: model.gate_net[kind, s, net] for net in model.nets}, gate_cap))
+            found.append((("gate", kind, s), x, 1, {net: model.gate_net[kind, s, net] for net in model.nets},
+                          gate_cap))
 
             # A shared contact belongs to the slot on its left, and shared
             # diffusion of an internal net has none.
             right = model.right_contact(kind, s)
             right_cap = sum(table["contact", kind, w, net_class(net, circuit.rails)] * sum(literals)
                             for (_, _, (_, _, net, w)), literals in entries)
-            found.append((x + offset, right, {net: model.right_net[kind, s, net] for net in model.nets}, right_cap))
+            found.append((("right", kind, s), x + offset, right,
+                          {net: model.right_net[kind, s, net] for net in model.nets}, right_cap))
             left = model.left_contact(kind, s)
             left_cap = sum(table["contact", kind, w, net_class(net, circuit.rails)] * sum(literals)
                            for (_, _, (_, net, _, w)), literals in entries)
-            found.append((x - offset, left, {net: model.left_net[kind, s, net] for net in model.nets}, left_cap))
+            found.append((("left", kind, s), x - offset, left,
+                          {net: model.left_net[kind, s, net] for net in model.nets}, left_cap))
+    return found
+
+
+def closed_columns(model):
+    """Closed columns of the placement model (see capacities): for each P
+    slot s and N slot t that stand together with their shared contacts on
+    the right, a literal that is true wherever the column is closed, the
+    literals of the widths of the two rows' fingers there, and the count of
+    the gate nets beside it. Those nets pass the column on their own gates'
+    ends, over and under the diffusion, so the capacity holds for the
+    others."""
+    cp, circuit = model.model, model.circuit
+
+    # a net that can close a column has two fingers a row between it and the rail
+    def to_rail(kind, net, rail):
+        return sum(1 for finger in model.rows[kind] if {finger.drain, finger.source} == {net, rail})
+
+    nets = [net for net in model.nets if net not in circuit.rails
+            and to_rail("p", net, "VDD") >= 2 and to_rail("n", net, "VSS") >= 2]
+    if not nets:
+        return []
+    widths = {}
+    for kind, fingers in model.rows.items():
+        for s in range(len(fingers)):
+            for w in sorted({finger.w for finger in fingers}):
+                literal = cp.NewBoolVar(f"width_{kind}{s}_{w}")
+                cp.Add(literal == sum(model.slot_of[kind, f, s] for f, finger in enumerate(fingers)
+                                      if finger.w == w))
+                widths[kind, s, w] = literal
+    found = []
+    for (s, t), together in sorted(model.together.items()):
+        if s + 1 >= len(model.rows["p"]) or t + 1 >= len(model.rows["n"]):
+            continue
+        joins = []
+        for net in nets:
+            p_net, n_net = model.right_net["p", s, net], model.right_net["n", t, net]
+            if isinstance(p_net, int) or isinstance(n_net, int):
+                continue
+            join = cp.NewBoolVar(f"join_{s}_{t}_{net}")
+            cp.Add(join >= p_net + n_net - 1)
+            joins.append(join)
+        if not joins:
+            continue
+        closed = cp.NewBoolVar(f"closed_{s}_{t}")
+        rails = [model.left_net["p", s, "VDD"], model.right_net["p", s + 1, "VDD"],
+                 model.left_net["n", t, "VSS"], model.right_net["n", t + 1, "VSS"]]
+        cp.Add(closed >= together + model.share["p", s] + model.share["n", t] + sum(joins) + sum(rails) - 7)
+
+        # the gate nets beside the column, each at most once
+        gates = []
+        for net in circuit.gate_nets:
+            beside = cp.NewBoolVar(f"beside_{s}_{t}_{net}")
+            cp.Add(beside <= model.gate_net["p", s, net] + model.gate_net["p", s + 1, net]
+                   + model.gate_net["n", t, net] + model.gate_net["n", t + 1, net])
+            gates.append(beside)
+        found.append(((s, t), closed, widths, sum(gates)))
     return found
 
 
 def density(model):
     """Greatest and summed channel density of the placement, each column
-    bounded by its capacity.
+    bounded by its capacity, and a closed column by the capacity of its
+    fingers' widths.
 
     A signal net passes a column when it has terminals on both sides of it
     and none at it: a gate net's terminals are its gate columns, a diffusion
@@ -126,7 +219,7 @@ def density(model):
     for net in nets:
         low[net] = cp.NewIntVar(0, model.limit, f"density_{net}_low")
         high[net] = cp.NewIntVar(0, model.limit, f"density_{net}_high")
-        for number, (x, exists, own, _) in enumerate(found):
+        for number, (_, x, exists, own, _) in enumerate(found):
             if isinstance(own[net], int):
                 continue
             present = cp.NewBoolVar(f"at_{net}_{number}")
@@ -134,8 +227,8 @@ def density(model):
             cp.Add(low[net] <= x).OnlyEnforceIf(present)
             cp.Add(high[net] >= x).OnlyEnforceIf(present)
 
-    counts = []
-    for number, (x, exists, own, capacity) in enumerate(found):
+    counts = {}
+    for number, (key, x, exists, own, capacity) in enumerate(found):
         passing = []
         for net in nets:
             right_of, left_of = (cp.NewBoolVar(f"pass_{net}_{number}_{side}") for side in ("low", "high"))
@@ -146,13 +239,25 @@ def density(model):
             passing.append(passes)
         count = sum(passing)
         cp.Add(count <= capacity)
-        counts.append(count)
+        counts[key] = count
+
+    table = model.capacity
+    for (s, t), closed, widths, gates in closed_columns(model):
+        for key, value in sorted(table.items()):
+            if key[0] != "closed":
+                continue
+            _, p_width, n_width = key
+            if ("p", s, p_width) not in widths or ("n", t, n_width) not in widths:
+                continue
+            condition = [closed, widths["p", s, p_width], widths["n", t, n_width]]
+            for column in (("right", "p", s), ("right", "n", t)):
+                cp.Add(counts[column] <= value + gates).OnlyEnforceIf(condition)
 
     greatest = cp.NewIntVar(0, len(nets), "density")
-    for count in counts:
+    for count in counts.values():
         cp.Add(greatest >= count)
     spans = sum(high[net] - low[net] for net in nets)
-    return greatest, sum(counts), spans
+    return greatest, sum(counts.values()), spans
 
 
 # -----------------------------------------------------------------------------
@@ -241,3 +346,21 @@ def swapped(placement):
                 if a != b:
                     above.add((a, b))
     return sorted((a, b) for a, b in above if a < b and (b, a) in above)
+
+
+def closed(placement):
+    """Closed columns of a placement, as (x, net, P width, N width, gate
+    nets beside it)."""
+    found = []
+    rows = placement.rows
+    for s, p_slot in enumerate(rows["p"][:-1]):
+        for t, n_slot in enumerate(rows["n"][:-1]):
+            p_next, n_next = rows["p"][s + 1], rows["n"][t + 1]
+            net = p_slot.right
+            if (p_slot.x == n_slot.x and placement.shared["p"][s] and placement.shared["n"][t]
+                    and net == n_slot.right and net not in placement.circuit.rails
+                    and (p_slot.left, p_next.right, n_slot.left, n_next.right) == ("VDD", "VDD", "VSS", "VSS")):
+                gates = {p_slot.gate, p_next.gate, n_slot.gate, n_next.gate}
+                found.append((p_slot.x + pitches(placement.rules)["contact_offset"], net, p_slot.w, n_slot.w,
+                              gates))
+    return found

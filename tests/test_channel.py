@@ -2,11 +2,13 @@
 # tests/test_channel.py    channel density, capacity and level swaps
 # =============================================================================
 
+from dataclasses import replace
+
 import pytest
 from ortools.sat.python import cp_model
 
-from nuthatch import ROOT, SynthesisError, place as place_module
-from nuthatch.channel import SIGNAL, capacities, most_apart, net_class, passing, swapped
+from nuthatch import ROOT, SynthesisError, channel as channel_module, place as place_module
+from nuthatch.channel import SIGNAL, capacities, closed, most_apart, net_class, passing, swapped
 from nuthatch.flow import FlowModel
 from nuthatch.graph import METAL, POLY
 from nuthatch.netlist import read_netlist
@@ -20,6 +22,36 @@ MUX    = ROOT / "spice" / "nq_mux2i_1.spice"
 TINV   = ROOT / "spice" / "nq_tinv_1.spice"
 TINV2  = ROOT / "tests" / "cases" / "layout" / "nq_tinv2_probe.spice"
 ROOM   = {"VDD": 340, "VSS": 340, "Y": 340}
+
+# An output stage of two fingers a device around Z, and an input C whose two
+# inverters may stand on either side of it
+CROSS = """\
+* nq_cross_{name} output stage and two inverters of one input
+.subckt nq_cross_{name} Z Y1 Y2 PG NG C VDD VSS
+*.PININFO PG:I NG:I C:I Z:O Y1:O Y2:O VDD:B VSS:B
+{devices}
+.ends nq_cross_{name}
+"""
+CROSS_DEVICES = [
+    "XP0 Z PG VDD VDD sg13_lv_pmos w={p}u l=0.13u ng=2",
+    "XN0 Z NG VSS VSS sg13_lv_nmos w={n}u l=0.13u ng=2",
+    "XP1 Y1 C VDD VDD sg13_lv_pmos w=1.12u l=0.13u",
+    "XN1 Y1 C VSS VSS sg13_lv_nmos w=0.74u l=0.13u",
+    "XP2 Y2 C VDD VDD sg13_lv_pmos w=1.12u l=0.13u",
+    "XN2 Y2 C VSS VSS sg13_lv_nmos w=0.74u l=0.13u",
+]
+STAGES = {"wide": ("2.24", "1.48"), "narrow": ("1.12", "0.74")}
+
+
+def cross(directory, stage, order="given"):
+    """Path of the crossing circuit with a full-band or a narrow output stage."""
+    p, n = STAGES[stage]
+    devices = [line.format(p=p, n=n) for line in CROSS_DEVICES]
+    if order == "reversed":
+        devices.reverse()
+    path = directory / f"nq_cross_{stage}.spice"
+    path.write_text(CROSS.format(name=stage, devices="\n".join(devices)))
+    return path
 
 
 @pytest.fixture(scope="module")
@@ -90,6 +122,57 @@ def test_model_counts_match_placement(kit, path):
     assert placement.density == max(len(nets) for nets in counts.values())
     assert placement.summed == sum(len(nets) for nets in counts.values())
     assert placement.swaps == len(swapped(placement))
+
+
+# -----------------------------------------------------------------------------
+# Closed columns
+# -----------------------------------------------------------------------------
+
+def test_closed_column_capacity_by_width(kit, tmp_path):
+    # Full-band fingers leave no row across Z's column; at half their width
+    # the rows under, over and between them open.
+    rules, template = kit
+    table = capacities(read_netlist(cross(tmp_path, "narrow"), rules, template), rules, template)
+    assert table["closed", 1120, 740] == 0
+    assert table["closed", 560, 370] == 4
+    assert table["closed", 1120, 370] == table["closed", 560, 740] == 2
+
+
+@pytest.mark.parametrize("order", ["given", "reversed"])
+def test_placement_keeps_span_off_closed_column(kit, tmp_path, monkeypatch, order):
+    # With the closed column left out, the least placement puts the stage
+    # between the inverters, so C passes Z's full-band column.
+    rules, template = kit
+    circuit = read_netlist(cross(tmp_path, "wide", order), rules, template)
+    chosen = place(circuit, rules, template)
+    counts = passing(chosen)
+    for x, net, _, _, gates in closed(chosen):
+        assert set(counts["p", x, net]) <= gates
+    monkeypatch.setattr(channel_module, "closed_columns", lambda model: [])
+    other = place(circuit, rules, template)
+    crossed = [x for x, net, _, _, gates in closed(other) if set(passing(other)["p", x, net]) - gates]
+    assert crossed and other.sites < chosen.sites
+
+
+@pytest.mark.parametrize("order", ["given", "reversed"])
+def test_narrow_stage_lets_its_gates_pass(kit, tmp_path, order):
+    rules, template = kit
+    placement = place(read_netlist(cross(tmp_path, "narrow", order), rules, template), rules, template)
+    found = closed(placement)
+    assert [(w_p, w_n, gates) for _, _, w_p, w_n, gates in found] == [(560, 370, {"PG", "NG"})]
+    x, net = found[0][:2]
+    assert passing(placement)["p", x, net] == ["NG", "PG"]
+
+
+def test_closed_column_needs_rails_on_both_sides(kit, tmp_path):
+    # The same stage with a signal contact beside Z is no closed column.
+    rules, template = kit
+    placement = place(read_netlist(cross(tmp_path, "narrow"), rules, template), rules, template)
+    rows = dict(placement.rows)
+    slots = rows["p"]
+    at = next(s for s, slot in enumerate(slots[:-1]) if slot.right == "Z" and slots[s + 1].left == "Z")
+    rows["p"] = slots[:at] + [replace(slots[at], left="Y1")] + slots[at + 1:]
+    assert closed(replace(placement, rows=rows)) == []
 
 
 # -----------------------------------------------------------------------------
