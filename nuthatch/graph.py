@@ -89,7 +89,9 @@ class Grid:
         # rows
         self.tracks = template.tracks()
         outer, edges, gap = poly_row_groups(rules, template, self.fixed.activ)
-        self.poly_rows = merge_positions((outer, edges, self.tracks, gap), self.gate_half)
+        across = [y for y, reach in edges.items() if reach is None]
+        self.poly_rows = merge_positions((outer, across, self.tracks, gap), self.gate_half)
+        self.local_rows = {y: reach for y, reach in edges.items() if reach is not None}
         self.outer = {"under": outer[0], "over": outer[1]}
         self.metal_rows = sorted(set(self.tracks) | set(strap_rows(rules, template, self.fixed.contacts)))
 
@@ -102,6 +104,7 @@ class Grid:
         gates = [c.x for c in self.fixed.gates]
         self.metal_columns = merge_positions((self.pin_columns, contacts, gates, beside), self.wire_half)
         self.poly_columns = merge_positions((gates, beside, self.pin_columns, contacts), self.gate_half)
+        self.poly_rows_at = {x: self.rows_at(x, outer, across, gap) for x in self.poly_columns}
 
         self.items = []
         self.index = {}
@@ -120,6 +123,13 @@ class Grid:
                 self.lines.setdefault(line, []).append(number)
             if item.kind in NODES:
                 self.nodes[item.kind, item.point] = number
+
+    def rows_at(self, x, outer, across, gap):
+        """Poly rows at column x: the rows across the cell and the edge rows
+        of narrow fingers that reach x, in the order of preference of
+        poly_row_groups."""
+        local = [y for y, reach in self.local_rows.items() if any(x0 <= x <= x1 for x0, x1 in reach)]
+        return merge_positions((outer, sorted(across + local), self.tracks, gap), self.gate_half)
 
     # -------------------------------------------------------------------------
     # Items
@@ -168,9 +178,10 @@ class Grid:
 
         # Metal1 and poly nodes and edges, poly Gat.d clear of every Activ
         gate_d = rules.nm("Gat.d")
-        metal = self.lattice(METAL, self.metal_columns, self.metal_rows, wire, ("metal", "wire", "m"), (4, 20),
+        metal_rows = {x: self.metal_rows for x in self.metal_columns}
+        metal = self.lattice(METAL, self.metal_columns, metal_rows, wire, ("metal", "wire", "m"), (4, 20),
                              lambda box: True)
-        poly = self.lattice(POLY, self.poly_columns, self.poly_rows, gate, ("poly", "pwire", "p"), (6, 10),
+        poly = self.lattice(POLY, self.poly_columns, self.poly_rows_at, gate, ("poly", "pwire", "p"), (6, 10),
                             lambda box: self.clear_of_activ(box, gate_d))
 
         # gate ends: nodes over a gate join it, and a reach edge runs from
@@ -183,7 +194,7 @@ class Grid:
             for node in touching:
                 self.join(number, node)
             for end, direction in ((box.y0, -1), (box.y1, 1)):
-                beyond = [y for y in self.poly_rows if (x, y) in poly and (y - end) * direction > 0]
+                beyond = [y for y in self.poly_rows_at[x] if (x, y) in poly and (y - end) * direction > 0]
                 if not beyond:
                     continue
                 y = min(beyond, key=lambda row: abs(row - end))
@@ -248,19 +259,19 @@ class Grid:
                     self.join(pin, metal[x, y])
 
     def lattice(self, layer, columns, rows, half, names, cost, keep):
-        """Nodes of one layer at the crossings of columns and rows, and the
-        edges between neighbours, where `keep` allows their shapes."""
+        """Nodes of one layer at the crossings of each column and its rows,
+        and the edges between neighbours, where `keep` allows their shapes."""
         node_kind, edge_kind, prefix = names
         base, per = cost
         nodes = {}
         for x in columns:
-            for y in rows:
+            for y in rows[x]:
                 box = centred(x, y, half, half)
                 if self.inside(box, layer) and keep(box):
                     nodes[x, y] = self.add(Item(f"{prefix}{x}_{y}", node_kind, [(layer, box)], point=(x, y),
                                                 lines=(("h", layer, y), ("v", layer, x))))
         for (x, y), node in sorted(nodes.items()):
-            right, up = following(columns, x), following(rows, y)
+            right, up = following(columns, x), following(rows[x], y)
             for orientation, (far_x, far_y) in (("h", (right, y)), ("v", (x, up))):
                 if far_x is None or far_y is None or (far_x, far_y) not in nodes:
                     continue
@@ -318,7 +329,13 @@ def poly_row_groups(rules, template, activ):
     diffusion as a poly line and a pad may: Gat.d from each N Activ top and
     P Activ bottom for a line, and Gat.d and Cnt.e for a pad. They open the
     gap beside fingers narrower than their band, where rows at the pitch of
-    the contact row may fall a few nanometres short."""
+    the contact row may fall a few nanometres short.
+
+    Edge rows map to the x spans that they reach, or None across the cell.
+    The rows of the pieces of each row's Activ that reach furthest into the
+    gap are laid across the cell. A narrower piece's rows reach only over
+    its own columns and one pad pitch beyond, so that narrow fingers in one
+    part of the cell do not multiply the nodes of the rest."""
     gate_half = rules.nm("Gat.a") // 2
     outer = outer_rows(rules, template)
     poly_pitch = rules.nm("Gat.a") + rules.nm("Gat.b")
@@ -328,15 +345,23 @@ def poly_row_groups(rules, template, activ):
     gap = [base + poly_pitch * k for k in range(-20, 21)]
     gap = [y for y in gap if under + poly_pitch <= y <= over - poly_pitch]
     line = rules.nm("Gat.d") + gate_half
-    pad = max(rules.nm("Gat.d") + rules.nm("Cnt.a") // 2 + rules.nm("Cnt.d"),
-              rules.nm("Cnt.e") + rules.nm("Cnt.a") // 2)
-    edges = set()
+    pad_half = rules.nm("Cnt.a") // 2 + rules.nm("Cnt.d")
+    pad = max(rules.nm("Gat.d") + pad_half, rules.nm("Cnt.e") + rules.nm("Cnt.a") // 2)
+    pad_pitch = 2 * pad_half + rules.nm("Gat.b")
+    inner = {}
     for kind, box in activ:
-        if kind == "n":
-            edges |= {box.y1 + line, box.y1 + pad}
-        else:
-            edges |= {box.y0 - line, box.y0 - pad}
-    return [under, over], sorted(edges), gap
+        edge = box.y1 if kind == "n" else -box.y0
+        inner[kind] = max(inner.get(kind, edge), edge)
+    edges = {}
+    for kind, box in activ:
+        rows = (box.y1 + line, box.y1 + pad) if kind == "n" else (box.y0 - line, box.y0 - pad)
+        across = (box.y1 if kind == "n" else -box.y0) == inner[kind]
+        for y in rows:
+            if across:
+                edges[y] = None
+            elif edges.get(y, ()) is not None:
+                edges.setdefault(y, []).append((box.x0 - pad_pitch, box.x1 + pad_pitch))
+    return [under, over], edges, gap
 
 
 def strap_rows(rules, template, contacts):

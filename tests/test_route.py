@@ -9,10 +9,12 @@ import pytest
 
 from nuthatch import ROOT, SynthesisError
 from nuthatch.geometry import Box, kept_strap
-from nuthatch.graph import ACTIV, CUT, METAL, POLY, Item, build_grid, following
+from nuthatch.graph import ACTIV, CUT, METAL, POLY, Grid, Item, build_grid, following, poly_row_groups
 from nuthatch.netlist import read_netlist
-from nuthatch.place import place
+from nuthatch.place import Placement, Slot, place
+from nuthatch.route import route
 from nuthatch.rules import load_rules
+from nuthatch.solver import Infeasible
 from nuthatch.flow import FlowModel
 from nuthatch.spacing import (area, between, clip, corner_options, corner_strips, covered, gaps, limits,
                                merged_clean, pair_covers, relate, span, spacing_table)
@@ -43,6 +45,20 @@ XP1 Y B VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 XN0 Y A n1 VSS sg13_lv_nmos w=0.42u l=0.13u
 XN1 n1 B VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 .ends nq_nand_narrow
+"""
+
+
+# Z's column between two fingers a device, with a P device of C on either
+# side, so that C must cross it
+CROSSING = """\
+* nq_crossing_{name} output stage between two devices of one input
+.subckt nq_crossing_{name} Z Y1 Y2 PG NG C VDD VSS
+*.PININFO PG:I NG:I C:I Z:O Y1:O Y2:O VDD:B VSS:B
+XP0 Z PG VDD VDD sg13_lv_pmos w={p}u l=0.13u ng=2
+XN0 Z NG VSS VSS sg13_lv_nmos w={n}u l=0.13u ng=2
+XP1 Y1 C VDD VDD sg13_lv_pmos w={c}u l=0.13u
+XP2 Y2 C VDD VDD sg13_lv_pmos w={c}u l=0.13u
+.ends nq_crossing_{name}
 """
 
 
@@ -420,6 +436,29 @@ def test_under_row_passes_narrow_gate_end(narrow):
     assert relate(TABLE, node, full) == {"close"}
 
 
+@pytest.mark.parametrize("order", ["wide first", "narrow first"])
+def test_narrow_edge_row_reaches_one_pad_pitch(order):
+    # An N piece of 0.74 um and one of 0.37 um: the first's edge rows cross
+    # the cell, the second's stop one pad pitch past its Activ.
+    wide, narrow = ("n", Box(0, 560, 2000, 1300)), ("n", Box(3000, 710, 4000, 1080))
+    activ = [wide, narrow, ("p", Box(0, 2130, 4000, 3250))]
+    if order == "narrow first":
+        activ.reverse()
+    outer, edges, gap = poly_row_groups(RULES, TEMPLATE, activ)
+    line = RULES.nm("Gat.d") + RULES.nm("Gat.a") // 2
+    pitch = 2 * (RULES.nm("Cnt.a") // 2 + RULES.nm("Cnt.d")) + RULES.nm("Gat.b")
+    assert pitch == 480
+    assert edges[1300 + line] is None and edges[2130 - line] is None
+    assert edges[1080 + line] == [(3000 - pitch, 4000 + pitch)]
+
+    grid = SimpleNamespace(local_rows={y: reach for y, reach in edges.items() if reach is not None},
+                           tracks=TEMPLATE.tracks(), gate_half=RULES.nm("Gat.a") // 2)
+    across = [y for y, reach in edges.items() if reach is None]
+    for x, inside in ((3000 - pitch, True), (3000 - pitch - STEP, False), (4000 + pitch, True),
+                      (4000 + pitch + STEP, False)):
+        assert (1080 + line in Grid.rows_at(grid, x, outer, across, gap)) == inside, x
+
+
 def test_full_band_bars_node_beside_narrow_finger(narrow):
     gate = next(item for item in narrow.items if item.kind == "gate")
     x = gate.lines[0][2]
@@ -431,6 +470,34 @@ def test_full_band_bars_node_beside_narrow_finger(narrow):
 
     band = Box(finger.x0, TEMPLATE.n_band[0], finger.x1, TEMPLATE.n_band[1])
     assert relate(TABLE, node, fixed("activ", ACTIV, band, net="~activ")) == {"bar"}
+
+
+# -----------------------------------------------------------------------------
+# Closed column
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, widths, routes", [
+    ("wide",   ("2.24", "1.48", "1.12"), False),
+    ("narrow", ("1.12", "0.74", "0.56"), True),
+])
+def test_net_across_closed_column(tmp_path, name, widths, routes):
+    # Full-band fingers close Z's column to C; fingers of half that width
+    # open the poly rows around their gate ends.
+    p, n, c = widths
+    path = tmp_path / f"nq_crossing_{name}.spice"
+    path.write_text(CROSSING.format(name=name, p=p, n=n, c=c))
+    circuit = read_netlist(path, RULES, TEMPLATE)
+    finger = {(f.device, f.index): f for f in circuit.fingers}
+    xs = [520, 1030, 1540, 2050]
+    rows = {"p": [Slot(finger["XP1", 0], xs[0], "Y1", "VDD"), Slot(finger["XP0", 0], xs[1], "VDD", "Z"),
+                  Slot(finger["XP0", 1], xs[2], "Z", "VDD"), Slot(finger["XP2", 0], xs[3], "VDD", "Y2")],
+            "n": [Slot(finger["XN0", 0], xs[1], "VSS", "Z"), Slot(finger["XN0", 1], xs[2], "Z", "VSS")]}
+    placement = Placement(circuit, RULES, TEMPLATE, 6, rows, {"p": [True] * 3, "n": [True]})
+    if routes:
+        assert route(placement).nets
+    else:
+        with pytest.raises(Infeasible):
+            route(placement)
 
 
 # -----------------------------------------------------------------------------
