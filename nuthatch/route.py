@@ -2,6 +2,7 @@
 # nuthatch/route.py    routing of a placement on the grid
 # =============================================================================
 
+import time
 from dataclasses import dataclass, field
 
 from nuthatch import SynthesisError
@@ -45,6 +46,15 @@ class Layout:
     ports: list
     boxes: dict
     models: dict = field(default_factory=dict)
+    table_seconds: float = 0.0
+
+    def size(self):
+        """Poly and Metal1 nodes, pads, spacing pairs and the table's time."""
+        kinds = [item.kind for item in self.grid.items]
+        spacing = self.spacing
+        pairs = sum(len(pairs) for pairs in (spacing.touch, spacing.close, spacing.bad, spacing.clash))
+        return {"poly": kinds.count("poly"), "metal": kinds.count("metal"), "pads": kinds.count("pad"),
+                "pairs": pairs, "table": self.table_seconds}
 
 
 def prepare(placement):
@@ -55,8 +65,11 @@ def prepare(placement):
         if net in rails:
             raise SynthesisError(f"{circuit.path}: gate tied to rail {net} is not supported")
     nets = sorted(net for net in circuit.nets if net not in rails)
-    return Layout(placement, grid, spacing_table(grid), nets, list(circuit.signal_ports),
-                  net_boxes(grid, nets))
+    start = time.perf_counter()
+    spacing = spacing_table(grid)
+    seconds = time.perf_counter() - start
+    return Layout(placement, grid, spacing, nets, list(circuit.signal_ports), net_boxes(grid, nets),
+                  table_seconds=seconds)
 
 
 def net_boxes(grid, nets):

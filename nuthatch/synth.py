@@ -23,13 +23,19 @@ class Try:
     route_work: float
     density: int = None
     swaps: int = None
+    size: dict = None
 
     def line(self, number):
         room = ", ".join(f"{net} {amount}" for net, amount in sorted(self.room.items())) or "none"
         density, swaps = ("-" if value is None else value for value in (self.density, self.swaps))
-        return (f"try {number}: {self.sites} sites, density {density}, swaps {swaps}, room {room}, "
+        text = (f"try {number}: {self.sites} sites, density {density}, swaps {swaps}, room {room}, "
                 f"cuts {self.cuts}, {self.status}, place work {self.place_work:.2f}, "
                 f"route work {self.route_work:.2f}")
+        if self.size:
+            size = self.size
+            text += (f", {size['poly']} poly nodes, {size['metal']} Metal1 nodes, {size['pads']} pads, "
+                     f"{size['pairs']} spacing pairs, table {size['table']:.1f} s")
+        return text
 
 
 def metal_pitch(rules):
@@ -135,7 +141,7 @@ class Synthesis:
 
         def record(status):
             self.record(Try(placement.sites, dict(room), len(cuts), status, placement.work,
-                            self.ledger.spent - spent, placement.density, placement.swaps))
+                            self.ledger.spent - spent, placement.density, placement.swaps, layout.size()))
         try:
             if self.last_conflict(layout):
                 record("unroutable, last core")

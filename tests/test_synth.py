@@ -153,6 +153,17 @@ def test_first_placement_fails_then_routes(kit, tinv2):
     assert routing.history[-1].status == "routed"
 
 
+def test_each_try_logs_its_model_size(tinv2):
+    # Every try that is placed reports the routing model it was given.
+    routing, lines = tinv2
+    tries = [line for line in lines if line.startswith("try ")]
+    assert len(tries) == len(routing.history) >= 2
+    for attempt, line in zip(routing.history, tries):
+        size = attempt.size
+        assert size["poly"] > 0 and size["pads"] > 0 and size["pairs"] > 0 and size["table"] > 0
+        assert f"{size['pads']} pads, {size['pairs']} spacing pairs" in line
+
+
 def test_shortening_falls_back_when_not_optimal(nor2, monkeypatch):
     layout = prepare(nor2.placement)
     first, _, _ = solve_routing(layout, only=list(layout.nets))
