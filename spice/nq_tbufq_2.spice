@@ -6,10 +6,17 @@
 * A and the inverted enable. Each predriver turns its output device off through
 * a strong parallel pair and on through a weak series pair, so the device that
 * is turning off always leads the one turning on.
-* Every finger is 1.12 um (P) or 0.74 um (N), the widths of the output stage,
-* so that the rows share diffusion and the gap between them stays narrow. With
-* 0.64 and 0.42 um predrivers the first placement (9 sites) left room for 612
-* poly pads, against 238 with these widths, and its first routing solve ended
+*
+* Each output device is two fingers with Z between them (ng=2), as in
+* sg13g2_ebufn_2. Full-band output fingers close the poly rows at Z's column
+* to every net but their own gates, so no other net can cross the output
+* stage; at 0.56 and 0.37 um a finger the rows under, over and between them
+* open. The output stage keeps the total widths of drive 2.
+*
+* The predrivers are 1.12 um (P) and 0.74 um (N), the band of the rows, so that
+* the rows share diffusion and the gap between them stays narrow: with 0.64
+* and 0.42 um predrivers the first placement (9 sites) left room for 612 poly
+* pads, against 238 with these widths, and its first routing solve ended
 * UNKNOWN at the work limit. Scaling every predriver by one factor keeps the
 * ratio of each parallel pair to its series pair, which sets the
 * break-before-make order.
@@ -33,8 +40,8 @@ XP4 NG ENB nr VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 XN3 NG A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 XN4 NG ENB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 
-* output stage
-XP5 Z PG VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
-XN5 Z NG VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+* output stage, two fingers a device around Z
+XP5 Z PG VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=2
+XN5 Z NG VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=2
 
 .ends nq_tbufq_2
