@@ -240,6 +240,38 @@ spice/nq_tbufq_2.spice drives a 1.12 um output PMOS from a NAND of A and EN and 
      - 0.97
      - 1.06
 
+The netlist now has 1.12 and 0.74 um predrivers and its output devices as two fingers each (ng=2, 0.56 and 0.37 um a finger, section 10). The same code was run again on that netlist, on its tied copy (NG renamed PG on every device, so the NAND and the NOR drive one net) and beside the same extracted sg13g2_ebufn_2, and gave the figures below. The same script first reproduced every figure of the table above from the netlist of that time. These runs are not kept in the repository either.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - shoot-through (fC)
+     - tied predriver gates (fC)
+     - sg13g2_ebufn_2 (fC)
+     - peak current ratio
+     - delay ratio
+   * - typ_1p20V_25C
+     - 0.0004
+     - 0.72
+     - 0.0071
+     - 1.25
+     - 0.97
+   * - slow_1p08V_125C
+     - 0.0027
+     - 0.25
+     - 0.0187
+     - 1.67
+     - 0.99
+   * - fast_1p32V_m40C
+     - 0.0002
+     - 2.20
+     - 0.0079
+     - 1.03
+     - 0.96
+
+The binding limit of 0.1 fC holds at every corner with margin, and the tied copy exceeds it at every corner, least at the slow corner (0.25 fC). The peak current from VDD is now above the kit cell's, by 1.67 times at the slow corner. The wider predrivers cause it, not the two fingers: the netlist with one output finger a device and the same predrivers gave 1.25, 1.66 and 1.02. No binding row holds nq_tbufq_2's peak current, so it is only reported here. Splitting the output devices moved the delay ratio by about 0.02 and the slow shoot-through from 0.0030 to 0.0027 fC.
+
 Synthesis of the 12 devices found no layout. ``python -m nuthatch build spice/nq_tbufq_2.spice`` placed them in 10 sites with three columns whose P and N gates belong to different nets, and stopped after four widenings in 5 min 52 s with the conflict A, EN, ENB, NG, PG, Z, nd, nr. Routing A, EN or ENB alone was infeasible too, which led to finding L6. With L6 fixed, the build still stops after four widenings (6 min 17 s, same conflict), and A, EN and ENB are each still infeasible alone. A search for the least set of spacing constraints behind A alone named the poly rows under and over the diffusion, which cannot pass the 0.74 um NMOS and 1.12 um PMOS output gates (the NG gate reaches down to 0.52 um, 0.17 um from the lower row), and the PG straps at the right end, which close the Metal1 ways out of the far A gate. A probe that let a net with several gate columns take a pad beside each of them made EN and ENB routable alone, but not A, and it changed the routing of nq_tinv_1 and failed two tests, so it was not kept. A netlist with both output devices folded into two fingers of the predrivers' widths (0.64 and 0.42 um), which keeps the poly rows clear, stopped in placement at FEASIBLE within the work limit (40 s), the size at which finding 10 expects placement by channel-connected groups. These probes are not kept in the repository. nq_tbufq_2 therefore waits on routing of cells of this size, the same weakness as finding L5.
 
 6. Routing that chooses pads and pins
@@ -833,8 +865,8 @@ The table below gives, for each finding of the architecture review that this cha
    * - 49
      - No order of nq_tbufq_2 routes, because its full-band output stage closes the gap to other nets.
      - blocker
-     - Comes with nq_tbufq_2 in the next issue (closed columns and a two-finger output stage).
-     - The drawn rows of nq_tbufq_2 in signoff/pending.
+     - Built in section 10: a closed column bounds the nets that cross it, and nq_tbufq_2's output devices are two fingers each around Z. nq_tbufq_2 still has no layout (findings 61 to 63).
+     - ``tests/test_route.py::test_net_across_closed_column`` (wide: proven unroutable; narrow: routed), ``tests/test_channel.py::test_placement_keeps_span_off_closed_column`` in both orders of the netlist. The drawn rows of nq_tbufq_2 stay in signoff/pending.
    * - 50
      - A widening of one gap, followed by a core reduction, spent the ledger after one or two widenings.
      - major
@@ -853,8 +885,8 @@ The table below gives, for each finding of the architecture review that this cha
    * - 53
      - nq_tbufq_2 with a two-finger output places at 10 sites with a greatest density of 6.
      - blocker
-     - The capacity bound is built (finding 57). The closed column that makes it bind at nq_tbufq_2's output comes with that cell in the next issue.
-     - ``tests/test_channel.py::test_column_at_capacity_allowed_and_over_refused``. nq_tbufq_2's rows in signoff/pending.
+     - The closed column is built (section 10), but it does not bind there: the 10-site placement has no closed column, and a column where both rows' contacts stand together still allows five nets (finding 61).
+     - ``tests/test_channel.py::test_column_at_capacity_allowed_and_over_refused`` and ``test_closed_column_capacity_by_width``. nq_tbufq_2's rows in signoff/pending.
    * - 54
      - Widenings tied to pairs of fingers were evaded by the next placement, which put other fingers side by side.
      - major
@@ -863,8 +895,8 @@ The table below gives, for each finding of the architecture review that this cha
    * - 55
      - Rows laid at every Activ edge across the whole cell multiply the nodes of nq_tbufq_2 with narrow output fingers.
      - major
-     - Comes with nq_tbufq_2 in the next issue.
-     - The benchmark's node and pad counts when that cell lands.
+     - Built in section 10: a narrower piece's edge rows reach over its own columns and one pad pitch beyond. It leaves nq_tbufq_2's first try unchanged (finding 60).
+     - ``tests/test_route.py::test_narrow_edge_row_reaches_one_pad_pitch`` in both orders of the pieces, and the counts of section 10.2.
    * - 56
      - An order chosen by density alone needed S and SN to swap rows.
      - major
@@ -1014,3 +1046,211 @@ The figures come from ``tests/benchmark_synthesis.py`` on this change, run once 
      - none, 4
 
 nq_mux2i_1 and the multiplexer probe, which is the same circuit, route at 9 sites (16.33 um2, 0.90 of sg13g2_mux2_1's 18.14 um2). The first placement at 7 sites (density 2) is proven unroutable with the core S, SN, its cut placement repeats that core, and the widening gives 0.34 um more room at the contacts of VDD, VSS and Y, which places the select inverter at the left, S and SN in split columns at both ends of the gated inverters, and A0 and A1 each in one shared column. Every probe that routed before still routes at the same width. The and-or-invert now needs a cut: its first placement (density 1) is proven unroutable with the core B, Y, and the cut placement (density 2) routes. nq_tinv_1 stays at 5 sites, but its order is mirrored and its gates moved, because the spans now count only the contacts that are drawn, so its views were rebuilt with ``make views``. At the typical corner its datasheet delays moved by up to 1.8 ps and its pin capacitances by up to 0.07 fF. With the new layout the rule-table fault draws three GatPoly edge pairs under Gat.b in the spacing check, where it drew seven.
+
+10. Closed columns and the two-finger output stage
+==================================================
+
+nq_tbufq_2's output devices are now two fingers each with Z between them (ng=2, 0.56 and 0.37 um a finger), as in sg13g2_ebufn_2, and its predrivers stay at 1.12 and 0.74 um. The schematic figures of this netlist are in section 5.2.
+
+Placement bounds the nets that cross a closed column. A column is closed where a signal net's P and N contacts stand together, each shared by two fingers whose far contacts are VDD in the P row and VSS in the N row. The bound takes the net as joining its two kept straps between the rail straps, so the rows that remain are the Metal1 rows between each kept strap and the rail strap beyond it and the poly rows that keep Gat.b from the gate ends on both sides. The gate nets of the fingers beside the column are not counted against it, because they pass on their own gates' ends, over and under the diffusion. The table gives the rows that remain for each pair of finger widths.
+
+.. list-table::
+   :header-rows: 1
+
+   * - P fingers (um)
+     - N fingers (um)
+     - rows for other nets
+   * - 1.12
+     - 0.74
+     - 0
+   * - 1.12
+     - 0.37
+     - 2
+   * - 0.56
+     - 0.74
+     - 2
+   * - 0.56
+     - 0.37
+     - 4
+
+A narrower piece of diffusion now lays its edge rows only over its own columns and one pad pitch (0.48 um) beyond, while the pieces that reach furthest into the gap in each row keep theirs across the cell. Each try in the synthesis log and in ``make benchmark`` now gives its routing model: poly and Metal1 nodes, pads, spacing pairs and the spacing table's time.
+
+nq_tbufq_2 still has no layout. Its rows stay in signoff/pending.
+
+10.1 Findings
+-------------
+
+The table below gives the findings of this change. The probes named in it were scripts run on copies and are not kept in the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 60
+     - Laying a narrow piece's edge rows only near it left nq_tbufq_2's first try unchanged. The rows at the poly pitch across the gap are laid over the whole cell and kept wherever they clear the diffusion, so beside narrow fingers they already give the nodes, and an edge row only replaces a pitch row within 0.065 um of it. The two-finger netlist's first try at 10 sites has 639 pads, against 306 for the one-finger netlist at 9 sites.
+     - major
+     - Not fixed. A grid with fewer pad positions in a wide gap is still needed.
+     - The counts in 10.2, taken with the edge rows across the cell and with the change, on the same placement.
+   * - 61
+     - nq_tbufq_2's least placement is 10 sites with a greatest density of 6, its P output at the right end and its N output at the left. It is proven unroutable in 16.3 units, and reducing the conflict spends the rest of the ledger. With a ledger of 400 the reduction named A, EN, ENB after 67.5 units. Neither bound rejects the placement: it has no closed column, and a probe that bounded each column where contacts of both rows stand together (5 rows at full band) still placed at 10 sites with density 6.
+     - blocker
+     - Not fixed.
+     - The benchmark line of nq_tbufq_2 (10.2) and its pending rows.
+   * - 62
+     - With the output stage at one end and the NAND beside it, the order places at 11 sites with density 3 and is proven unroutable (conflict EN, ENB, 27.7 units to reduce). The same order at 12 sites with 0.34 um more room at the contacts of A, EN and NG routed in 16.8 units. The loop does not reach it. After the conflict A, EN, ENB the widening gives room to ENB, NG, PG, VDD, VSS and Z and the next placement is the same order at 15 sites, and without the rails it is 13 sites, the output at the left end, and proven unroutable (10.7 units).
+     - blocker
+     - Not fixed.
+     - The probe figures here, and nq_tbufq_2's pending rows.
+   * - 63
+     - The closed-column bound is not proven to be an upper bound of the grid. In a probe with a full-band stage between two devices of an input C, routing only C and Z succeeded at 8 sites: Z left its P contact over its own diffusion, passed under the VDD contacts' kept cuts and came back beyond them, and C crossed the gap. With every net routed the same placement is proven unroutable.
+     - major
+     - The bound is kept, with this said in its docstring. It changes no placement of the library's cells or probes (10.2).
+     - ``tests/test_route.py::test_net_across_closed_column`` proves the full-band case unroutable with every net and routes the narrow one.
+   * - 64
+     - Predrivers of 0.56 and 0.37 um, the output's finger widths, place nq_tbufq_2 at 9 sites with density 5, and the first try is proven unroutable in 16.5 units with 720 pads and a 142 s table. The reduction spends the ledger. At schematic level that netlist gave the same shoot-through as the wider predrivers, a peak current ratio of 0.98 to 0.99 and a delay ratio of 1.05 to 1.10.
+     - minor
+     - Not taken, since it routes no better and is slower than the kit cell.
+     - The probe figures here.
+
+10.2 Results
+------------
+
+The figures come from ``tests/benchmark_synthesis.py`` on this change, run once for each cell with all fourteen at a time on the 8-core machine, so the wall times include waiting for a core. Every cell and probe that routed in section 9.2 routes at the same width, in the same tries and with the same work to within 0.1 unit. The new output-stage probe, the output stage of nq_tbufq_2 alone, routes at 4 sites in 8.3 units, and ``signoff run`` with its drc, lvs and lef checks passes it, so a device folded from ng=2 with Z between its fingers matches its netlist in the kit's LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 8 8 10 8 10 8 14
+
+   * - Cell
+     - Kit cell (sites)
+     - Sites
+     - Tries
+     - Widenings
+     - Work
+     - Before widening
+     - Time (s)
+     - Before (sites, tries)
+   * - nq_tinv_1
+     - sg13g2_einvn_2 (9)
+     - 5
+     - 1
+     - 0
+     - 6.7
+     - none
+     - 54
+     - 5, 1
+   * - nq_tbufq_2
+     - sg13g2_ebufn_2 (10)
+     - none
+     - 1
+     - 0
+     - 60.8
+     - none
+     - 624
+     - none, 3
+   * - nq_mux2i_1
+     - sg13g2_mux2_1 (10)
+     - 9
+     - 3
+     - 1
+     - 32.6
+     - 21.1
+     - 215
+     - 9, 3
+   * - two inverters
+     - sg13g2_inv_2, inv_4
+     - 4, 5
+     - 1 each
+     - 0
+     - 5.5, 6.8
+     - none
+     - 38, 59
+     - 4, 5, 1 each
+   * - NAND
+     - sg13g2_nand2_1 (4)
+     - 4
+     - 1
+     - 0
+     - 6.2
+     - none
+     - 44
+     - 4, 1
+   * - NOR
+     - sg13g2_nor2_1 (4)
+     - 4
+     - 1
+     - 0
+     - 3.4
+     - none
+     - 26
+     - 4, 1
+   * - three-input NAND
+     - sg13g2_nand3_1 (5)
+     - 5
+     - 1
+     - 0
+     - 6.7
+     - none
+     - 54
+     - 5, 1
+   * - and-or-invert
+     - sg13g2_a21oi_1 (5)
+     - 5
+     - 2
+     - 0
+     - 19.2
+     - none
+     - 106
+     - 5, 2
+   * - or-and-invert
+     - sg13g2_o21ai_1 (5)
+     - 5
+     - 1
+     - 0
+     - 6.5
+     - none
+     - 54
+     - 5, 1
+   * - exclusive or
+     - sg13g2_xor2_1 (8)
+     - none
+     - 4
+     - 1
+     - 60.0
+     - 45.9
+     - 453
+     - none, 4
+   * - tri-state inverter, drive 2
+     - sg13g2_einvn_2 (9)
+     - 8
+     - 2
+     - 0
+     - 42.4
+     - none
+     - 191
+     - 8, 2
+   * - gated-inverter multiplexer
+     - sg13g2_mux2_1 (10)
+     - 9
+     - 3
+     - 1
+     - 32.6
+     - 21.1
+     - 211
+     - 9, 3
+   * - output stage of nq_tbufq_2
+     - none
+     - 4
+     - 1
+     - 0
+     - 8.3
+     - none
+     - 62
+     - new
+
+The routing model of nq_tbufq_2's first try was built for one placement twice, once with every edge row across the cell and once with this change. Both had 388 poly nodes, 527 Metal1 nodes, 639 pads and 314,717 spacing pairs, and the spacing table took 206 s and 192 s, with the machine shared by other runs (finding 60).
