@@ -886,7 +886,7 @@ The table below gives, for each finding of the architecture review that this cha
      - nq_tbufq_2 with a two-finger output places at 10 sites with a greatest density of 6.
      - blocker
      - The closed column is built (section 10), but it does not bind there: the 10-site placement has no closed column, and a column where both rows' contacts stand together still allows five nets (finding 61).
-     - ``tests/test_channel.py::test_column_at_capacity_allowed_and_over_refused`` and ``test_closed_column_capacity_by_width``. nq_tbufq_2's rows in signoff/pending.
+     - ``tests/test_channel.py::test_column_at_capacity_allowed_and_over_refused``, ``test_closed_column_capacity_by_width`` and ``test_closed_column_at_capacity_allowed_and_over_refused``. nq_tbufq_2's rows in signoff/pending.
    * - 54
      - Widenings tied to pairs of fingers were evaded by the next placement, which put other fingers side by side.
      - major

@@ -164,6 +164,19 @@ def test_narrow_stage_lets_its_gates_pass(kit, tmp_path, order):
     assert passing(placement)["p", x, net] == ["NG", "PG"]
 
 
+@pytest.mark.parametrize("margin", [0, -1], ids=["at", "over"])
+def test_closed_column_at_capacity_allowed_and_over_refused(kit, tmp_path, monkeypatch, margin):
+    # PG and NG pass the narrow stage's Z column on their own gate ends; a
+    # capacity one below none for the others leaves them one too many.
+    rules, template = kit
+    circuit = read_netlist(cross(tmp_path, "narrow"), rules, template)
+    table = capacities(circuit, rules, template)
+    table.update({key: margin for key in table if key[0] == "closed"})
+    monkeypatch.setattr(place_module, "capacities", lambda *arguments: table)
+    placement = place(circuit, rules, template)
+    assert bool(closed(placement)) == (margin == 0)
+
+
 def test_closed_column_needs_rails_on_both_sides(kit, tmp_path):
     # The same stage with a signal contact beside Z is no closed column.
     rules, template = kit
