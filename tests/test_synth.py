@@ -397,7 +397,7 @@ def test_repeated_core_widens(kit, tinv, monkeypatch):
     def prepare(placement):
         placed.append(placement)
         nets = sorted(set(placement.circuit.nets) - set(placement.circuit.rails))
-        return SimpleNamespace(grid=SimpleNamespace(fixed=fixed_shapes(placement)), nets=nets)
+        return SimpleNamespace(grid=SimpleNamespace(fixed=fixed_shapes(placement)), nets=nets, size=lambda: None)
 
     for name, stand_in in (("reduce_core", reduce_core), ("route", route),
                            ("solve_routing", solve_routing), ("prepare", prepare)):
