@@ -242,11 +242,11 @@ def density(model):
         counts[key] = count
 
     table = model.capacity
+    closed_keys = sorted(key for key in table if key[0] == "closed")
     for (s, t), closed, widths, gates in closed_columns(model):
-        for key, value in sorted(table.items()):
-            if key[0] != "closed":
-                continue
+        for key in closed_keys:
             _, p_width, n_width = key
+            value = table[key]
             if ("p", s, p_width) not in widths or ("n", t, n_width) not in widths:
                 continue
             condition = [closed, widths["p", s, p_width], widths["n", t, n_width]]

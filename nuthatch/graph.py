@@ -89,9 +89,6 @@ class Grid:
         # rows
         self.tracks = template.tracks()
         outer, edges, gap = poly_row_groups(rules, template, self.fixed.activ)
-        across = [y for y, reach in edges.items() if reach is None]
-        self.poly_rows = merge_positions((outer, across, self.tracks, gap), self.gate_half)
-        self.local_rows = {y: reach for y, reach in edges.items() if reach is not None}
         self.outer = {"under": outer[0], "over": outer[1]}
         self.metal_rows = sorted(set(self.tracks) | set(strap_rows(rules, template, self.fixed.contacts)))
 
@@ -104,7 +101,8 @@ class Grid:
         gates = [c.x for c in self.fixed.gates]
         self.metal_columns = merge_positions((self.pin_columns, contacts, gates, beside), self.wire_half)
         self.poly_columns = merge_positions((gates, beside, self.pin_columns, contacts), self.gate_half)
-        self.poly_rows_at = {x: self.rows_at(x, outer, across, gap) for x in self.poly_columns}
+        self.poly_rows_at = {x: rows_at(x, (outer, edges, self.tracks, gap), self.gate_half)
+                             for x in self.poly_columns}
 
         self.items = []
         self.index = {}
@@ -123,13 +121,6 @@ class Grid:
                 self.lines.setdefault(line, []).append(number)
             if item.kind in NODES:
                 self.nodes[item.kind, item.point] = number
-
-    def rows_at(self, x, outer, across, gap):
-        """Poly rows at column x: the rows across the cell and the edge rows
-        of narrow fingers that reach x, in the order of preference of
-        poly_row_groups."""
-        local = [y for y, reach in self.local_rows.items() if any(x0 <= x <= x1 for x0, x1 in reach)]
-        return merge_positions((outer, sorted(across + local), self.tracks, gap), self.gate_half)
 
     # -------------------------------------------------------------------------
     # Items
@@ -362,6 +353,15 @@ def poly_row_groups(rules, template, activ):
             elif edges.get(y, ()) is not None:
                 edges.setdefault(y, []).append((box.x0 - pad_pitch, box.x1 + pad_pitch))
     return [under, over], edges, gap
+
+
+def rows_at(x, groups, apart):
+    """Poly rows at column x from the outer rows, the edge rows, the tracks
+    and the gap rows of poly_row_groups, in that order of preference: every
+    edge row that crosses the cell and each narrow one that reaches x."""
+    outer, edges, tracks, gap = groups
+    reaching = [y for y, reach in edges.items() if reach is None or any(x0 <= x <= x1 for x0, x1 in reach)]
+    return merge_positions((outer, reaching, tracks, gap), apart)
 
 
 def strap_rows(rules, template, contacts):

@@ -9,7 +9,7 @@ import pytest
 
 from nuthatch import ROOT, SynthesisError
 from nuthatch.geometry import Box, kept_strap
-from nuthatch.graph import ACTIV, CUT, METAL, POLY, Grid, Item, build_grid, following, poly_row_groups
+from nuthatch.graph import ACTIV, CUT, METAL, POLY, Item, build_grid, following, poly_row_groups, rows_at
 from nuthatch.netlist import read_netlist
 from nuthatch.place import Placement, Slot, place
 from nuthatch.route import route
@@ -451,12 +451,12 @@ def test_narrow_edge_row_reaches_one_pad_pitch(order):
     assert edges[1300 + line] is None and edges[2130 - line] is None
     assert edges[1080 + line] == [(3000 - pitch, 4000 + pitch)]
 
-    grid = SimpleNamespace(local_rows={y: reach for y, reach in edges.items() if reach is not None},
-                           tracks=TEMPLATE.tracks(), gate_half=RULES.nm("Gat.a") // 2)
-    across = [y for y, reach in edges.items() if reach is None]
+    groups, apart = (outer, edges, TEMPLATE.tracks(), gap), RULES.nm("Gat.a") // 2
     for x, inside in ((3000 - pitch, True), (3000 - pitch - STEP, False), (4000 + pitch, True),
                       (4000 + pitch + STEP, False)):
-        assert (1080 + line in Grid.rows_at(grid, x, outer, across, gap)) == inside, x
+        rows = rows_at(x, groups, apart)
+        assert (1080 + line in rows) == inside, x
+        assert 1300 + line in rows
 
 
 def test_full_band_bars_node_beside_narrow_finger(narrow):
