@@ -1107,7 +1107,7 @@ The table below gives the findings of this change. The probes named in it were s
      - Not fixed.
      - The probe figures here, and nq_tbufq_2's pending rows.
    * - 63
-     - The closed-column bound is not proven to be an upper bound of the grid. In a probe with a full-band stage between two devices of an input C, routing only C and Z succeeded at 8 sites: Z left its P contact over its own diffusion, passed under the VDD contacts' kept cuts and came back beyond them, and C crossed the gap. With every net routed the same placement is proven unroutable.
+     - The closed-column bound is not proven to be an upper bound of the grid. In a probe with a full-band stage between two devices of an input C, routing only C and Z succeeded at 8 sites: Z's wires ran over its own P diffusion above its kept cut and beyond its column, and C crossed the gap in Metal1. With every net routed the same placement is proven unroutable.
      - major
      - The bound is kept, with this said in its docstring. It changes no placement of the library's cells or probes (10.2).
      - ``tests/test_route.py::test_net_across_closed_column`` proves the full-band case unroutable with every net and routes the narrow one.
