@@ -145,6 +145,15 @@ def columns(model):
     return found
 
 
+def folded_nets(model):
+    """Signal nets with two fingers a row between them and the rail."""
+    def to_rail(kind, net, rail):
+        return sum(1 for finger in model.rows[kind] if {finger.drain, finger.source} == {net, rail})
+
+    return [net for net in model.nets if net not in model.circuit.rails
+            and to_rail("p", net, "VDD") >= 2 and to_rail("n", net, "VSS") >= 2]
+
+
 def closed_columns(model):
     """Closed columns of the placement model (see capacities): for each P
     slot s and N slot t that stand together with their shared contacts on
@@ -154,13 +163,7 @@ def closed_columns(model):
     ends, over and under the diffusion, so the capacity holds for the
     others."""
     cp, circuit = model.model, model.circuit
-
-    # a net that can close a column has two fingers a row between it and the rail
-    def to_rail(kind, net, rail):
-        return sum(1 for finger in model.rows[kind] if {finger.drain, finger.source} == {net, rail})
-
-    nets = [net for net in model.nets if net not in circuit.rails
-            and to_rail("p", net, "VDD") >= 2 and to_rail("n", net, "VSS") >= 2]
+    nets = folded_nets(model)
     if not nets:
         return []
     widths = {}
@@ -210,8 +213,9 @@ def density(model):
     and none at it: a gate net's terminals are its gate columns, a diffusion
     net's are its contact columns, single-row nets included. Rails are
     joined by the rails, and an internal net on shared diffusion has no
-    contact, so neither counts. Each row's columns are counted on their own,
-    so a P column and an N column at one x are two columns."""
+    contact, so neither counts. Each row's columns are bounded on their
+    own, and the summed density counts a P and an N column that coincide
+    once (see coincident)."""
     cp, circuit = model.model, model.circuit
     found = columns(model)
     nets = [net for net in model.nets if net not in circuit.rails]
@@ -257,7 +261,34 @@ def density(model):
     for count in counts.values():
         cp.Add(greatest >= count)
     spans = sum(high[net] - low[net] for net in nets)
-    return greatest, sum(counts.values()), spans
+    return greatest, sum(counts.values()) - sum(coincident(model, found, counts, len(nets))), spans
+
+
+def coincident(model, found, counts, most):
+    """What the summed density counts twice: for each P and N slot that
+    stand together, their gate columns and their own contacts on the same
+    side coincide, and each such pair is one column of the channel. The
+    term of a pair is at most the lesser of its two counts, and the
+    objective, which subtracts it, raises it to that. A contact of one row
+    at the x of the other row's contact on the other side of its slot is
+    still counted twice."""
+    cp = model.model
+    exists = {key: present for key, _, present, _, _ in found}
+    repeated = []
+    for (s, t), together in sorted(model.together.items()):
+        for what in ("gate", "right", "left"):
+            p_key, n_key = (what, "p", s), (what, "n", t)
+            both = cp.NewBoolVar(f"coincide_{what}_{s}_{t}")
+            cp.Add(both <= together)
+            for present in (exists[p_key], exists[n_key]):
+                if not isinstance(present, int):
+                    cp.Add(both <= present)
+            count = cp.NewIntVar(0, most, f"repeat_{what}_{s}_{t}")
+            cp.Add(count <= counts[p_key])
+            cp.Add(count <= counts[n_key])
+            cp.Add(count <= most * both)
+            repeated.append(count)
+    return repeated
 
 
 # -----------------------------------------------------------------------------
@@ -328,6 +359,34 @@ def passing(placement):
             spans[net] = (min(low, x), max(high, x))
     return {(kind, x, own): sorted(net for net, (low, high) in spans.items() if net != own and low < x < high)
             for kind, x, own in found}
+
+
+def summed(placement):
+    """Summed density of a placement as the model counts it: every column's
+    passing nets, less the lesser count of each coinciding pair."""
+    found = {(kind, x): len(nets) for (kind, x, _), nets in passing(placement).items()}
+    total = sum(found.values())
+    rows, shared = placement.rows, placement.shared
+    offset = pitches(placement.rules)["contact_offset"]
+
+    def own(kind, s, side):
+        """x of slot s's own contact on one side, or None: a shared contact belongs to the slot on its left."""
+        slot = rows[kind][s]
+        x = slot.x + offset if side == "right" else slot.x - offset
+        if side == "left" and s > 0 and shared[kind][s - 1]:
+            return None
+        return x if (kind, x) in found else None
+
+    for s, p_slot in enumerate(rows["p"]):
+        for t, n_slot in enumerate(rows["n"]):
+            if p_slot.x != n_slot.x:
+                continue
+            total -= min(found["p", p_slot.x], found["n", n_slot.x])
+            for side in ("right", "left"):
+                p_x, n_x = own("p", s, side), own("n", t, side)
+                if p_x is not None and n_x is not None:
+                    total -= min(found["p", p_x], found["n", n_x])
+    return total
 
 
 def swapped(placement):

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from nuthatch import SynthesisError
-from nuthatch.channel import capacities, density, level_swaps
+from nuthatch.channel import capacities, density, folded_nets, level_swaps
 from nuthatch.geometry import UNIT, ceil_to, internal_nets, pitches
 from nuthatch.solver import PLACE_WORK, solve
 from nuthatch.template import finger_span
@@ -311,6 +311,28 @@ class PlacementModel:
             model.AddAtMostOne(aligned[s, t] for s in range(len(rows["p"])))
         return aligned
 
+    def stages_whole(self):
+        """An output stage stands whole: a net with two fingers a row between
+        it and the rail has its P and N contacts at one x, each shared by two
+        fingers, as sg13g2_ebufn_2 draws its output. Split, the net would
+        cross every column between its P and its N stage."""
+        cp = self.model
+        for net in folded_nets(self):
+            options = []
+            for (s, t), together in sorted(self.together.items()):
+                if s + 1 >= len(self.rows["p"]) or t + 1 >= len(self.rows["n"]):
+                    continue
+                p_net, n_net = self.right_net["p", s, net], self.right_net["n", t, net]
+                if isinstance(p_net, int) or isinstance(n_net, int):
+                    continue
+                whole = cp.NewBoolVar(f"whole_{net}_{s}_{t}")
+                for literal in (together, self.share["p", s], self.share["n", t], p_net, n_net):
+                    cp.Add(whole <= literal)
+                options.append(whole)
+            if not options:
+                raise SynthesisError(f"{self.circuit.path}: output stage {net} has no column where it can stand whole")
+            cp.AddBoolOr(options)
+
     def result(self, solver, sites, terms):
         rows, shared = {}, {}
         for kind, fingers in self.rows.items():
@@ -337,6 +359,7 @@ def place(circuit, rules, template, room=None, ledger=None, cuts=(), sites=None)
     width = placement.extent(sites)
     aligned = placement.aligned()
     placement.split_room()
+    placement.stages_whole()
     greatest, summed, spans = density(placement)
     swaps = level_swaps(placement)
 

@@ -8,7 +8,8 @@ import pytest
 from ortools.sat.python import cp_model
 
 from nuthatch import ROOT, SynthesisError, channel as channel_module, place as place_module
-from nuthatch.channel import SIGNAL, capacities, closed, most_apart, net_class, passing, swapped
+from nuthatch.channel import (SIGNAL, capacities, closed, coincident, most_apart, net_class, passing, summed,
+                              swapped)
 from nuthatch.flow import FlowModel
 from nuthatch.graph import METAL, POLY
 from nuthatch.netlist import read_netlist
@@ -21,6 +22,7 @@ from nuthatch.template import load_template
 MUX    = ROOT / "spice" / "nq_mux2i_1.spice"
 TINV   = ROOT / "spice" / "nq_tinv_1.spice"
 TINV2  = ROOT / "tests" / "cases" / "layout" / "nq_tinv2_probe.spice"
+TBUF   = ROOT / "spice" / "nq_tbufq_2.spice"
 ROOM   = {"VDD": 340, "VSS": 340, "Y": 340}
 
 # An output stage of two fingers a device around Z, and an input C whose two
@@ -59,18 +61,22 @@ def kit():
     return load_rules(), load_template()
 
 
+def reversed_copy(path, directory):
+    """A copy of a one-cell netlist with its devices in reverse order."""
+    lines = path.read_text().splitlines()
+    devices = [line for line in lines if line.startswith("X")]
+    others = [line for line in lines if not line.startswith("X")]
+    end = next(n for n, line in enumerate(others) if line.startswith(".ends"))
+    copy = directory / path.name
+    copy.write_text("\n".join(others[:end] + devices[::-1] + others[end:]) + "\n")
+    return copy
+
+
 @pytest.fixture(params=["given", "reversed"])
 def mux(kit, request, tmp_path):
     # the multiplexer with its devices in the given order and reversed
     rules, template = kit
-    if request.param == "given":
-        return read_netlist(MUX, rules, template)
-    lines = MUX.read_text().splitlines()
-    devices = [line for line in lines if line.startswith("X")]
-    others = [line for line in lines if not line.startswith("X")]
-    end = others.index(".ends nq_mux2i_1")
-    path = tmp_path / "nq_mux2i_1.spice"
-    path.write_text("\n".join(others[:end] + devices[::-1] + others[end:]) + "\n")
+    path = MUX if request.param == "given" else reversed_copy(MUX, tmp_path)
     return read_netlist(path, rules, template)
 
 
@@ -103,15 +109,18 @@ def test_lower_density_chosen(kit, mux, monkeypatch):
 
 
 def test_fewer_swaps_chosen(kit, mux, monkeypatch):
-    # With room at the Y and rail contacts, two 9-site orders of density 2
-    # differ in whether S and SN swap rows between two split columns.
+    # With room at the Y and rail contacts and the density terms left out,
+    # two 9-site orders differ in whether A0 and A1 swap rows. With density
+    # counted, the term changed no placement of nq_mux2i_1 or the
+    # exclusive-or probe, with or without room, in a probe of this change.
     rules, template = kit
+    without(monkeypatch, "density")
     chosen = place(mux, rules, template, ROOM)
     without(monkeypatch, "swaps")
     other = place(mux, rules, template, ROOM)
-    assert (chosen.sites, chosen.density, chosen.summed) == (other.sites, other.density, other.summed)
+    assert chosen.sites == other.sites == 9
     assert swapped(chosen) == [] and chosen.swaps == 0
-    assert swapped(other) == [("S", "SN")]
+    assert swapped(other) == [("A0", "A1")]
 
 
 @pytest.mark.parametrize("path", [TINV, MUX, TINV2], ids=["tinv", "mux", "tinv2"])
@@ -120,8 +129,96 @@ def test_model_counts_match_placement(kit, path):
     placement = place(read_netlist(path, rules, template), rules, template)
     counts = passing(placement)
     assert placement.density == max(len(nets) for nets in counts.values())
-    assert placement.summed == sum(len(nets) for nets in counts.values())
+    assert placement.summed == summed(placement) < sum(len(nets) for nets in counts.values())
     assert placement.swaps == len(swapped(placement))
+
+
+# -----------------------------------------------------------------------------
+# Columns that coincide
+# -----------------------------------------------------------------------------
+
+def repeated(p_count, n_count, together=1, contact=True):
+    """Summed density of one P and one N slot whose columns count p_count
+    and n_count, less what coincident finds counted twice. Without contact
+    the slots' contact columns exist as a literal that is false."""
+    model = cp_model.CpModel()
+    contact = 1 if contact else model.NewConstant(0)
+    stand_in = type("Model", (), {"model": model, "together": {(0, 0): together}})()
+    found, counts = [], {}
+    for what in ("gate", "right", "left"):
+        for kind, count in (("p", p_count), ("n", n_count)):
+            key = (what, kind, 0)
+            found.append((key, 0, 1 if what == "gate" else contact, {}, 0))
+            counts[key] = model.NewConstant(count)
+    total = sum(counts.values()) - sum(coincident(stand_in, found, counts, 9))
+    objective = model.NewIntVar(0, 100, "summed")
+    model.Add(objective == total)
+    model.Minimize(objective)
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    assert solver.Solve(model) == cp_model.OPTIMAL
+    return solver.Value(objective)
+
+
+@pytest.mark.parametrize("counts", [(3, 1), (1, 3)], ids=["p_more", "n_more"])
+def test_coinciding_columns_count_the_greater(counts):
+    # gate, right and left pairs each count 3 once
+    assert repeated(*counts) == 9
+
+
+def test_columns_apart_count_both():
+    assert repeated(3, 1, together=0) == 12
+
+
+def test_only_columns_that_exist_coincide():
+    # the contacts exist in neither row, so only the gates pair
+    assert repeated(3, 1, contact=False) == 3 + 4 + 4
+
+
+def test_summed_recount_of_a_placement_apart(kit):
+    # Moving every N slot 0.62 um right leaves no column coinciding.
+    rules, template = kit
+    placement = place(read_netlist(TINV, rules, template), rules, template)
+    rows = dict(placement.rows)
+    rows["n"] = [replace(slot, x=slot.x + 620) for slot in rows["n"]]
+    apart = replace(placement, rows=rows)
+    assert summed(apart) == sum(len(nets) for nets in passing(apart).values())
+
+
+# -----------------------------------------------------------------------------
+# Output stage
+# -----------------------------------------------------------------------------
+
+def whole(placement, net):
+    """Whether the net's P and N contacts stand at one x, each shared by two fingers."""
+    rows, shared = placement.rows, placement.shared
+    return any(p_slot.x == n_slot.x and p_slot.right == n_slot.right == net and shared["p"][s] and shared["n"][t]
+               for s, p_slot in enumerate(rows["p"][:-1]) for t, n_slot in enumerate(rows["n"][:-1]))
+
+
+@pytest.mark.parametrize("order", ["given", "reversed"])
+def test_output_stage_stands_whole(kit, tmp_path, monkeypatch, order):
+    # Without the rule nq_tbufq_2's least placement splits Z, its P stage at
+    # one end and its N stage at the other, one site narrower.
+    rules, template = kit
+    path = TBUF if order == "given" else reversed_copy(TBUF, tmp_path)
+    circuit = read_netlist(path, rules, template)
+    chosen = place(circuit, rules, template)
+    assert whole(chosen, "Z")
+    monkeypatch.setattr(place_module.PlacementModel, "stages_whole", lambda model: None)
+    other = place(circuit, rules, template)
+    assert not whole(other, "Z") and other.sites < chosen.sites
+
+
+def test_stage_that_cannot_stand_whole_refused(kit, tmp_path):
+    # Z's N fingers differ in width, so they cannot share Z's diffusion.
+    rules, template = kit
+    devices = [line.format(p="1.12", n="0.74") for line in CROSS_DEVICES]
+    devices[1] = "XN0 Z NG VSS VSS sg13_lv_nmos w=0.37u l=0.13u\nXN9 Z NG VSS VSS sg13_lv_nmos w=0.74u l=0.13u"
+    path = tmp_path / "nq_cross_uneven.spice"
+    path.write_text(CROSS.format(name="uneven", devices="\n".join(devices)))
+    with pytest.raises(Infeasible):
+        place(read_netlist(path, rules, template), rules, template)
 
 
 # -----------------------------------------------------------------------------
@@ -167,14 +264,19 @@ def test_narrow_stage_lets_its_gates_pass(kit, tmp_path, order):
 @pytest.mark.parametrize("margin", [0, -1], ids=["at", "over"])
 def test_closed_column_at_capacity_allowed_and_over_refused(kit, tmp_path, monkeypatch, margin):
     # PG and NG pass the narrow stage's Z column on their own gate ends; a
-    # capacity one below none for the others leaves them one too many.
+    # capacity one below none for the others leaves them one too many, and
+    # the stage, which stands whole between its rail contacts, has no other
+    # column to stand in.
     rules, template = kit
     circuit = read_netlist(cross(tmp_path, "narrow"), rules, template)
     table = capacities(circuit, rules, template)
     table.update({key: margin for key in table if key[0] == "closed"})
     monkeypatch.setattr(place_module, "capacities", lambda *arguments: table)
-    placement = place(circuit, rules, template)
-    assert bool(closed(placement)) == (margin == 0)
+    if margin == 0:
+        assert closed(place(circuit, rules, template))
+    else:
+        with pytest.raises(Infeasible):
+            place(circuit, rules, template)
 
 
 def test_closed_column_needs_rails_on_both_sides(kit, tmp_path):

@@ -8,7 +8,8 @@ from types import SimpleNamespace
 import pytest
 from ortools.sat.python import cp_model
 
-from nuthatch import ROOT, SynthesisError, cli, place as place_module, route as route_module, synth as synth_module
+from nuthatch import (ROOT, SynthesisError, channel as channel_module, cli, place as place_module, route as route_module,
+                      synth as synth_module)
 from nuthatch.draw import write_gds
 from nuthatch.geometry import fixed_shapes
 from nuthatch.netlist import read_netlist
@@ -69,6 +70,19 @@ def tinv2(kit):
     rules, template = kit
     lines = []
     routing = synthesise(circuit_of(kit, "nq_tinv2_probe"), rules, template, log=lines.append)
+    return routing, lines
+
+
+@pytest.fixture(scope="module")
+def tinv2_twice(kit):
+    # the same probe with coinciding columns counted twice in the summed
+    # density, as before they were counted once: its first placement does
+    # not route and a cut placement does
+    rules, template = kit
+    lines = []
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(channel_module, "coincident", lambda *arguments: [])
+        routing = synthesise(circuit_of(kit, "nq_tinv2_probe"), rules, template, log=lines.append)
     return routing, lines
 
 
@@ -336,7 +350,14 @@ def test_no_placement_left(kit, nor2):
 def test_cut_placement_routes(tinv2):
     # The first placement is proven unroutable and a cut placement at the
     # same width routes, with no widening.
-    routing, lines = tinv2
+    check_cut_routes(*tinv2)
+
+
+def test_cut_placement_routes_with_columns_counted_twice(tinv2_twice):
+    check_cut_routes(*tinv2_twice)
+
+
+def check_cut_routes(routing, lines):
     history = routing.history
     assert history[0].status == "unroutable" and history[0].cuts == 0
     assert history[-1].status == "routed" and history[-1].cuts >= 1
