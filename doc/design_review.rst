@@ -913,7 +913,7 @@ The table below gives, for each finding of the architecture review that this cha
      - Density that counted only nets with terminals in both rows missed n1 and p1 of the drive-2 tri-state inverter at Z's strap.
      - major
      - Every signal net with terminals on both sides counts, single-row nets included.
-     - ``tests/test_channel.py::test_single_row_net_passes_joining_strap``, ``test_gate_net_of_one_column``, ``test_rails_and_shared_internal_nets_never_count`` and ``test_model_counts_match_placement``, which recounts the model's density, summed density and swaps from the placement for three cells.
+     - ``tests/test_channel.py::test_single_row_net_passes_joining_strap``, ``test_gate_net_of_one_column``, ``test_rails_and_shared_internal_nets_never_count`` and ``test_model_counts_match_placement``, which recounts the model's density, summed density and swaps from the placement for three cells. Since coinciding columns count once in the summed density, that case fails and is listed, and ``test_model_summed_matches_recount`` recounts the summed density (finding 67).
    * - 53
      - nq_tbufq_2 with a two-finger output places at 10 sites with a greatest density of 6.
      - blocker
@@ -933,7 +933,7 @@ The table below gives, for each finding of the architecture review that this cha
      - An order chosen by density alone needed S and SN to swap rows.
      - major
      - A pair of nets swaps when one stands in the P row and the other in the N row at one x (a split column, or contacts on the same side of a P and an N slot that stand together) and the other way round at another. The swapping pairs are ranked after density. In every benchmark try below the chosen placement has no swap, and nq_mux2i_1 routes at 9 sites with and without the term, so the benchmark does not yet show the term picking an order that routes where another would not.
-     - ``tests/test_channel.py::test_fewer_swaps_chosen``: with room at the Y and rail contacts and the density terms left out, nq_mux2i_1 places at 9 sites with no swap, where without the term it takes an order of the same width in which A0 and A1 swap. Both orders of the netlist. With density counted the term decides no placement that was checked (finding 69).
+     - ``tests/test_channel.py::test_fewer_swaps_chosen``: with room at the Y and rail contacts, nq_mux2i_1 placed at 9 sites with density 2 and no swap, where without the term it took an order of the same width and density in which S and SN swap. Both orders of the netlist. Since coinciding columns count once, the case fails and is listed (finding 69), and ``test_fewer_swaps_chosen_without_density`` shows the term deciding with the density terms left out.
    * - 57
      - The capacity counts every Metal1 row, every poly row where a pad could stand, and the poly rows of the other row's band, since placement does not say what stands there. It comes to 9 to 13 a column, while a solve over the items of nq_tinv_1's routing grid finds at most 4 to 8 nets that can cross one column. The bound therefore forbids nothing in today's cells.
      - minor
@@ -1314,15 +1314,15 @@ The probes named here were scripts run on copies of the project and are not kept
      - The predrivers are 1.00 and 0.72 um, with the reason in the netlist. Their schematic figures are in section 5.2.
      - The benchmark line of nq_tbufq_2 (11.2) and its drawn checks in CI's signoff run.
    * - 66
-     - With those predrivers the least placement is still 10 sites with a greatest density of 6: the P output stage at one end and the N output stage at the other, so Z crosses the cell. Its first try was proven unroutable in 10.6 units, the reduction named A, ENB after 26.7 more, and the widening (room at ENB, NG, PG, VDD, VSS and Z) led to 15 sites, where the ledger ran out.
+     - With those predrivers the least placement is still 10 sites with a greatest density of 6: the P output stage at one end and the N output stage at the other, so Z crosses the cell. Its first try was proven unroutable in 10.6 units, the reduction named A, ENB after 26.7 more, a cut placement repeated that core, and the widening (room at ENB, NG, PG, VDD, VSS and Z) led to 15 sites, where the ledger ran out.
      - blocker
      - An output stage stands whole. Placement then needs 11 sites.
-     - ``tests/test_channel.py::test_output_stage_stands_whole``, in both orders of the netlist: with the rule Z's P and N contacts stand at one x, and without it the least placement splits Z and is narrower. ``test_stage_that_cannot_stand_whole_refused``: a stage whose N fingers differ in width is proven infeasible.
+     - ``tests/test_channel.py::test_output_stage_stands_whole``, in both orders of the netlist: with the rule Z's P and N contacts stand at one x, and without it the least placement splits Z and is narrower. ``test_stage_that_cannot_stand_whole_refused``: a stage whose N fingers differ in width is proven infeasible. ``test_whole_stage_over_closed_capacity_refused``: at the closed column's capacity the stage places, and one over it no placement is left. ``test_closed_column_at_capacity_allowed_and_over_refused[over]``, which expects a placement without a closed column there, now fails and is listed in signoff/pending.
    * - 67
      - With Z whole, the summed density counted a P and an N column at one x as two. At 11 sites it chose an order whose NOR has its ENB gates in two columns (P at 3.38 um, N at 3.69 um), summed density 43, over the same order with ENB in one column, 44. The first was proven unroutable in 12.0 units and the second routed in 10.4.
      - major
      - Coinciding columns are counted once. The first order then counts 27 and the second 24.
-     - ``tests/test_channel.py::test_coinciding_columns_count_the_greater`` with the greater count in either row, ``test_columns_apart_count_both``, ``test_only_columns_that_exist_coincide``, ``test_summed_recount_of_a_placement_apart``, and ``test_model_counts_match_placement``, which now recounts the summed density with ``summed`` for three cells.
+     - ``tests/test_channel.py::test_coinciding_columns_count_the_greater`` with the greater count in either row, ``test_columns_apart_count_both``, ``test_only_columns_that_exist_coincide``, ``test_summed_recount_of_a_placement_apart`` and ``test_model_summed_matches_recount`` for three cells. ``test_model_counts_match_placement``, which sums every column's count, now fails for those three cells and is listed in signoff/pending.
    * - 68
      - Routing depends on where a placement with slack stands in its width. The order of finding 67 placed 0.16 um further right (first gate at 0.68 um, not 0.52 um), in a probe that ranked unshared columns before summed density, was proven unroutable in 10.5 units. No term of the objective fixes that offset; the solver's fixed seed does.
      - major
@@ -1331,8 +1331,8 @@ The probes named here were scripts run on copies of the project and are not kept
    * - 69
      - With density counted once per x, the swap term decides no placement that was checked: nq_mux2i_1 and the exclusive-or probe, with and without room at the rails and Y, place the same with and without it. nq_mux2i_1 now routes at 9 sites in an order where S and SN swap rows.
      - minor
-     - The term is kept. Its test now leaves the density terms out, where it picks an order in which A0 and A1 do not swap.
-     - ``tests/test_channel.py::test_fewer_swaps_chosen``, both orders of the netlist.
+     - The term is kept. ``test_fewer_swaps_chosen`` now fails in both orders of the netlist and is listed in signoff/pending.
+     - ``tests/test_channel.py::test_fewer_swaps_chosen_without_density``, both orders of the netlist: with the density terms left out, the term picks an order in which A0 and A1 do not swap.
    * - 70
      - Of the 48 orders with the output stage at the right end (three groups in any order, each either way round), each fixed in a probe and placed at its least width, 3 of the 28 at 11 sites and 5 of the 20 at 12 sites routed; the others were proven unroutable. At 11 sites the least summed density counted once per x (24) belongs to one order only, the one placement now chooses, and it routes. Counted per row, it ties at 44 with an order that was proven unroutable.
      - minor
@@ -1340,13 +1340,14 @@ The probes named here were scripts run on copies of the project and are not kept
      - The probe figures here.
    * - 71
      - The drive-2 tri-state inverter probe now routes in its first placement, at 8 sites in 9.7 units, where it took a cut and 42.4 units. Three cases of ``tests/test_synth.py`` were written on its first placement failing: ``test_first_placement_fails_then_routes``, ``test_each_try_logs_its_model_size`` (which needs two tries) and ``test_cut_placement_routes``. They now fail, and no cell or probe of the benchmark routes on a cut placement.
+     - major
      - The three cases stay, listed in signoff/pending. A fixture synthesises the same probe with coinciding columns counted twice, as before this change, and its first placement is proven unroutable and a cut placement routes.
      - ``tests/test_synth.py::test_cut_placement_routes_with_columns_counted_twice``.
 
 11.2 Results
 ------------
 
-The figures come from ``tests/benchmark_synthesis.py`` on this change, one process a cell with all fourteen at once on the 8-core machine, so the wall times include waiting for a core. nq_tinv_1 and the NAND, NOR, three-input NAND, or-and-invert and two inverter probes route at the widths of section 10.2 in one try each, with the same work to within 0.1 unit except the probe of two inverters (6.4 units, against 5.5), whose first placement now stands 0.365 um further left. The cells whose tries changed are below.
+The figures come from ``tests/benchmark_synthesis.py`` on this change, one process a cell with all fourteen at once on the 8-core machine, so the wall times include waiting for a core. nq_tinv_1, the NAND, NOR, three-input NAND and or-and-invert probes, the two inverter probes and the output-stage probe route at the widths of section 10.2 in one try each, with the same work to within 0.1 unit except the probe of two inverters (6.4 units, against 5.5), whose first placement now stands 0.365 um further left. The cells whose tries or work changed are below.
 
 .. list-table::
    :header-rows: 1
@@ -1397,15 +1398,6 @@ The figures come from ``tests/benchmark_synthesis.py`` on this change, one proce
      - none
      - 587
      - 8, 2
-   * - output stage of nq_tbufq_2
-     - none
-     - 4
-     - 1
-     - 0
-     - 8.2
-     - none
-     - 525
-     - 4, 1
    * - exclusive or
      - sg13g2_xor2_1 (8)
      - none
@@ -1416,4 +1408,4 @@ The figures come from ``tests/benchmark_synthesis.py`` on this change, one proce
      - 1026
      - none, 4
 
-nq_tbufq_2's try has 276 poly nodes, 465 Metal1 nodes, 396 pads and 164,777 spacing pairs; its spacing table took 97 s alone and 101 s in ``python -m nuthatch build``, against 388, 527, 639, 314,717 and 188 s for the 10-site try of section 10.2. nq_mux2i_1 keeps its width but its layout changed: its 9-site order has S and SN swapping (finding 69), and it passed drc, lvs, lef and abutment in the scratch run above. Its committed LEF is rebuilt.
+nq_tbufq_2's try has 276 poly nodes, 465 Metal1 nodes, 396 pads and 164,777 spacing pairs; its spacing table took 342 s in the benchmark, with the other thirteen runs sharing the machine, and 101 s in a ``python -m nuthatch build`` beside one other build, against 388, 527, 639, 314,717 and 188 s for the 10-site try of section 10.2. nq_mux2i_1 keeps its width but its layout changed: its 9-site order has S and SN swapping (finding 69), and it passed drc, lvs, lef and abutment in the scratch run above. Its committed LEF is rebuilt.

@@ -109,6 +109,18 @@ def test_lower_density_chosen(kit, mux, monkeypatch):
 
 
 def test_fewer_swaps_chosen(kit, mux, monkeypatch):
+    # With room at the Y and rail contacts, two 9-site orders of density 2
+    # differ in whether S and SN swap rows between two split columns.
+    rules, template = kit
+    chosen = place(mux, rules, template, ROOM)
+    without(monkeypatch, "swaps")
+    other = place(mux, rules, template, ROOM)
+    assert (chosen.sites, chosen.density, chosen.summed) == (other.sites, other.density, other.summed)
+    assert swapped(chosen) == [] and chosen.swaps == 0
+    assert swapped(other) == [("S", "SN")]
+
+
+def test_fewer_swaps_chosen_without_density(kit, mux, monkeypatch):
     # With room at the Y and rail contacts and the density terms left out,
     # two 9-site orders differ in whether A0 and A1 swap rows. With density
     # counted, the term changed no placement of nq_mux2i_1 or the
@@ -129,8 +141,16 @@ def test_model_counts_match_placement(kit, path):
     placement = place(read_netlist(path, rules, template), rules, template)
     counts = passing(placement)
     assert placement.density == max(len(nets) for nets in counts.values())
-    assert placement.summed == summed(placement) < sum(len(nets) for nets in counts.values())
+    assert placement.summed == sum(len(nets) for nets in counts.values())
     assert placement.swaps == len(swapped(placement))
+
+
+@pytest.mark.parametrize("path", [TINV, MUX, TINV2], ids=["tinv", "mux", "tinv2"])
+def test_model_summed_matches_recount(kit, path):
+    # each counts its coinciding columns once, so less than every column's count
+    rules, template = kit
+    placement = place(read_netlist(path, rules, template), rules, template)
+    assert placement.summed == summed(placement) < sum(len(nets) for nets in passing(placement).values())
 
 
 # -----------------------------------------------------------------------------
@@ -264,9 +284,20 @@ def test_narrow_stage_lets_its_gates_pass(kit, tmp_path, order):
 @pytest.mark.parametrize("margin", [0, -1], ids=["at", "over"])
 def test_closed_column_at_capacity_allowed_and_over_refused(kit, tmp_path, monkeypatch, margin):
     # PG and NG pass the narrow stage's Z column on their own gate ends; a
-    # capacity one below none for the others leaves them one too many, and
-    # the stage, which stands whole between its rail contacts, has no other
-    # column to stand in.
+    # capacity one below none for the others leaves them one too many.
+    rules, template = kit
+    circuit = read_netlist(cross(tmp_path, "narrow"), rules, template)
+    table = capacities(circuit, rules, template)
+    table.update({key: margin for key in table if key[0] == "closed"})
+    monkeypatch.setattr(place_module, "capacities", lambda *arguments: table)
+    placement = place(circuit, rules, template)
+    assert bool(closed(placement)) == (margin == 0)
+
+
+@pytest.mark.parametrize("margin", [0, -1], ids=["at", "over"])
+def test_whole_stage_over_closed_capacity_refused(kit, tmp_path, monkeypatch, margin):
+    # The stage stands whole between its rail contacts, so it has no column
+    # but a closed one: one over that column's capacity, no placement is left.
     rules, template = kit
     circuit = read_netlist(cross(tmp_path, "narrow"), rules, template)
     table = capacities(circuit, rules, template)

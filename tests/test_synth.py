@@ -66,7 +66,8 @@ def nand2(kit):
 
 @pytest.fixture(scope="module")
 def tinv2(kit):
-    # the drive-2 tri-state inverter probe, whose first placement does not route
+    # the drive-2 tri-state inverter probe; since coinciding columns count
+    # once in the summed density its first placement routes (review finding 71)
     rules, template = kit
     lines = []
     routing = synthesise(circuit_of(kit, "nq_tinv2_probe"), rules, template, log=lines.append)
