@@ -1292,7 +1292,7 @@ The routing model of nq_tbufq_2's first try was built for one placement twice, o
 
 Three changes draw nq_tbufq_2. Its predrivers are 1.00 um (P) and 0.72 um (N), the widest fingers that stop short of the rail, so the poly rows under and over the diffusion pass their gate ends. An output stage stands whole: a net with two fingers a row between it and the rail has its P and N contacts at one x, each shared by two fingers, as sg13g2_ebufn_2 draws its output (``PlacementModel.stages_whole``). The summed density counts a P and an N column that coincide once, taking the greater of their two counts: the gate columns of a P and an N slot that stand together, and their own contacts on the same side (``coincident``, recounted by ``summed``, in nuthatch/channel.py). The greatest density and each column's bound are unchanged.
 
-nq_tbufq_2 now routes at 11 sites (5.28 by 3.78 um, 19.96 um2) in its first try, against sg13g2_ebufn_2's 10 sites and 18.14 um2. Its P and N output stages stand at the right end, Z between their fingers, with the enable inverter at the left end and the NOR beside it. In a scratch copy of the project, ``signoff run signoff/nq.toml --only drc,lvs,lef,abutment`` and a run with ``original`` passed it in drc, lvs (12 devices and 5 ports), lef, abutment and original. Its pex check runs in CI's whole signoff run.
+nq_tbufq_2 now routes at 11 sites (5.28 by 3.78 um, 19.96 um2) in its first try, against sg13g2_ebufn_2's 10 sites and 18.14 um2. Its P and N output stages stand at the right end, Z between their fingers, with the enable inverter at the left end and the NOR beside it. In a scratch copy of the project, ``signoff run signoff/nq.toml --only drc,lvs,lef,abutment`` and a run with ``original`` passed it in drc, lvs (12 devices and 5 ports), lef, abutment and original. Its pex check runs in CI's whole signoff run; in the scratch copy ``--only pex`` passed it with 4.85 fF of wiring. The noise bench's code (``run_noise``), run on 2026-12-24 on that extracted netlist beside the extracted sg13g2_ebufn_2 at 20 fF, gave a shoot-through of 0.0004, 0.0027 and 0.0002 fC at the typical, slow and fast corners, under the binding 0.1 fC, with peak current ratios of 1.10, 1.47 and 1.02 and delay ratios of 0.98, 1.00 and 0.95. That run is not kept; the cell's own noise bench and the tied-gate fault come with its characterisation.
 
 11.1 Findings
 -------------
