@@ -281,15 +281,22 @@ def test_narrow_stage_lets_its_gates_pass(kit, tmp_path, order):
     assert passing(placement)["p", x, net] == ["NG", "PG"]
 
 
+def narrow_closed_at(kit, directory, monkeypatch, capacity):
+    """The narrow crossing circuit, placed with every closed column's capacity set."""
+    rules, template = kit
+    circuit = read_netlist(cross(directory, "narrow"), rules, template)
+    table = capacities(circuit, rules, template)
+    table.update({key: capacity for key in table if key[0] == "closed"})
+    monkeypatch.setattr(place_module, "capacities", lambda *arguments: table)
+    return circuit
+
+
 @pytest.mark.parametrize("margin", [0, -1], ids=["at", "over"])
 def test_closed_column_at_capacity_allowed_and_over_refused(kit, tmp_path, monkeypatch, margin):
     # PG and NG pass the narrow stage's Z column on their own gate ends; a
     # capacity one below none for the others leaves them one too many.
     rules, template = kit
-    circuit = read_netlist(cross(tmp_path, "narrow"), rules, template)
-    table = capacities(circuit, rules, template)
-    table.update({key: margin for key in table if key[0] == "closed"})
-    monkeypatch.setattr(place_module, "capacities", lambda *arguments: table)
+    circuit = narrow_closed_at(kit, tmp_path, monkeypatch, margin)
     placement = place(circuit, rules, template)
     assert bool(closed(placement)) == (margin == 0)
 
@@ -299,10 +306,7 @@ def test_whole_stage_over_closed_capacity_refused(kit, tmp_path, monkeypatch, ma
     # The stage stands whole between its rail contacts, so it has no column
     # but a closed one: one over that column's capacity, no placement is left.
     rules, template = kit
-    circuit = read_netlist(cross(tmp_path, "narrow"), rules, template)
-    table = capacities(circuit, rules, template)
-    table.update({key: margin for key in table if key[0] == "closed"})
-    monkeypatch.setattr(place_module, "capacities", lambda *arguments: table)
+    circuit = narrow_closed_at(kit, tmp_path, monkeypatch, margin)
     if margin == 0:
         assert closed(place(circuit, rules, template))
     else:
