@@ -19,9 +19,10 @@
 * full band. At 1.12 and 0.74 um they sat at the rail and every order with
 * the output at one end that was tried at 11 sites was proven unroutable; at
 * 0.64 and 0.42 um the first placement (9 sites) left room for 612 poly pads
-* and its first routing solve ended UNKNOWN at the work limit. Each parallel
-* pair and its series pair are one kind of device, so the ratio that sets the
-* break-before-make order moves only with the ratio of P to N width.
+* and its first routing solve ended UNKNOWN at the work limit. All P
+* predrivers have one width and all N predrivers another, so the ratio of each
+* parallel pair to its series pair, which sets the break-before-make order,
+* moves only with the ratio of P to N width (1.39 here, 1.51 at 1.12 and 0.74).
 
 .subckt nq_tbufq_2 Z A EN VDD VSS
 *.PININFO A:I EN:I Z:O VDD:B VSS:B
