@@ -1290,7 +1290,7 @@ The routing model of nq_tbufq_2's first try was built for one placement twice, o
 11. nq_tbufq_2 drawn
 ====================
 
-Three changes draw nq_tbufq_2. Its predrivers are 1.00 um (P) and 0.72 um (N), the widest fingers that stop short of the rail, so the poly rows under and over the diffusion pass their gate ends. An output stage stands whole: a net with two fingers a row between it and the rail has its P and N contacts at one x, each shared by two fingers, as sg13g2_ebufn_2 draws its output (``PlacementModel.stages_whole``). The summed density counts a P and an N column that coincide once, taking the greater of their two counts: the gate columns of a P and an N slot that stand together, and their own contacts on the same side (``coincident``, recounted by ``summed``, in nuthatch/channel.py). The greatest density and each column's bound are unchanged.
+Three changes draw nq_tbufq_2. Its predrivers are 1.00 um (P) and 0.72 um (N), the widest fingers that stop short of the rail, so the poly rows under and over the diffusion pass their gate ends. An output stage stands whole: a net that one device folded into two fingers or more keeps from the rail in each row has its P and N contacts at one x, each shared by two fingers, as sg13g2_ebufn_2 draws its output (``PlacementModel.stages_whole``, finding 72). The summed density counts a P and an N column that coincide once, taking the greater of their two counts: the gate columns of a P and an N slot that stand together, and their own contacts on the same side (``coincident``, recounted by ``summed``, in nuthatch/channel.py). The greatest density and each column's bound are unchanged.
 
 nq_tbufq_2 now routes at 11 sites (5.28 by 3.78 um, 19.96 um2) in its first try, against sg13g2_ebufn_2's 10 sites and 18.14 um2. Its P and N output stages stand at the right end, Z between their fingers, with the enable inverter at the left end and the NOR beside it. In a scratch copy of the project, ``signoff run signoff/nq.toml --only drc,lvs,lef,abutment`` and a run with ``original`` passed it in drc, lvs (12 devices and 5 ports), lef, abutment and original. Its pex check runs in CI's whole signoff run; in the scratch copy ``--only pex`` passed it with 4.85 fF of wiring. The noise bench's code (``run_noise``), run on 2026-12-24 on that extracted netlist beside the extracted sg13g2_ebufn_2 at 20 fF, gave a shoot-through of 0.0004, 0.0027 and 0.0002 fC at the typical, slow and fast corners, under the binding 0.1 fC, with peak current ratios of 1.10, 1.47 and 1.02 and delay ratios of 0.98, 1.00 and 0.95. That run is not kept; the cell's own noise bench and the tied-gate fault come with its characterisation.
 
@@ -1316,8 +1316,8 @@ The probes named here were scripts run on copies of the project and are not kept
    * - 66
      - With those predrivers the least placement is still 10 sites with a greatest density of 6: the P output stage at one end and the N output stage at the other, so Z crosses the cell. Its first try was proven unroutable in 10.6 units, the reduction named A, ENB after 26.7 more, a cut placement repeated that core, and the widening (room at ENB, NG, PG, VDD, VSS and Z) led to 15 sites, where the ledger ran out.
      - blocker
-     - An output stage stands whole. Placement then needs 11 sites.
-     - ``tests/test_channel.py::test_output_stage_stands_whole``, in both orders of the netlist: with the rule Z's P and N contacts stand at one x, and without it the least placement splits Z and is narrower. ``test_stage_that_cannot_stand_whole_refused``: a stage whose N fingers differ in width is proven infeasible. ``test_whole_stage_over_closed_capacity_refused``: at the closed column's capacity the stage places, and one over it no placement is left. ``test_closed_column_at_capacity_allowed_and_over_refused[over]``, which expects a placement without a closed column there, now fails and is listed in signoff/pending.
+     - An output stage stands whole: a net that one device folded into two fingers holds between itself and the rail in each row (finding 72). Placement then needs 11 sites.
+     - ``tests/test_channel.py::test_output_stage_stands_whole``, in both orders of the netlist: with the rule Z's P and N contacts stand at one x, and without it the least placement splits Z and is narrower. ``test_stage_that_cannot_stand_whole_refused`` expected a stage whose N side is two devices of different widths to be proven infeasible; since finding 72 it places, and the case is listed in signoff/pending. ``test_whole_stage_over_closed_capacity_refused``: at the closed column's capacity the stage places, and one over it no placement is left. ``test_closed_column_at_capacity_allowed_and_over_refused[over]``, which expects a placement without a closed column there, now fails and is listed in signoff/pending.
    * - 67
      - With Z whole, the summed density counted a P and an N column at one x as two. At 11 sites it chose an order whose NOR has its ENB gates in two columns (P at 3.38 um, N at 3.69 um), summed density 43, over the same order with ENB in one column, 44. The first was proven unroutable in 12.0 units and the second routed in 10.4.
      - major
@@ -1343,6 +1343,11 @@ The probes named here were scripts run on copies of the project and are not kept
      - major
      - The three cases stay, listed in signoff/pending. A fixture synthesises the same probe with coinciding columns counted twice, as before this change, and its first placement is proven unroutable and a cut placement routes.
      - ``tests/test_synth.py::test_cut_placement_routes_with_columns_counted_twice``.
+   * - 72
+     - The first whole-stage rule held every net with two fingers a row between it and the rail. A net whose N side is two separate devices of different widths could then never stand whole, since fingers of different widths cannot share diffusion, and placement of such a circuit was proven infeasible, though it is a legal circuit. The rule also carried a guard against a stage with no column to stand in, which no circuit can reach.
+     - major
+     - The rule holds only a net that one device folded into two fingers or more keeps from the rail in each row; the fingers of one device have one width. The unreachable guard is gone. nq_tbufq_2's and the crossing probes' models are unchanged.
+     - ``tests/test_channel.py::test_separate_devices_need_not_stand_whole``. ``test_stage_that_cannot_stand_whole_refused`` now fails and is listed in signoff/pending.
 
 11.2 Results
 ------------

@@ -154,6 +154,16 @@ def folded_nets(model):
             and to_rail("p", net, "VDD") >= 2 and to_rail("n", net, "VSS") >= 2]
 
 
+def folded_stages(model):
+    """Signal nets that one device folded into two fingers or more holds
+    between itself and the rail in each row, as an output stage."""
+    def folded(kind, net, rail):
+        devices = [finger.device for finger in model.rows[kind] if {finger.drain, finger.source} == {net, rail}]
+        return any(devices.count(device) >= 2 for device in devices)
+
+    return [net for net in folded_nets(model) if folded("p", net, "VDD") and folded("n", net, "VSS")]
+
+
 def closed_columns(model):
     """Closed columns of the placement model (see capacities): for each P
     slot s and N slot t that stand together with their shared contacts on

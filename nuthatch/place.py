@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from nuthatch import SynthesisError
-from nuthatch.channel import capacities, density, folded_nets, level_swaps
+from nuthatch.channel import capacities, density, folded_stages, level_swaps
 from nuthatch.geometry import UNIT, ceil_to, internal_nets, pitches
 from nuthatch.solver import PLACE_WORK, solve
 from nuthatch.template import finger_span
@@ -312,12 +312,14 @@ class PlacementModel:
         return aligned
 
     def stages_whole(self):
-        """An output stage stands whole: a net with two fingers a row between
-        it and the rail has its P and N contacts at one x, each shared by two
-        fingers, as sg13g2_ebufn_2 draws its output. Split, the net would
-        cross every column between its P and its N stage."""
+        """An output stage stands whole: a net that a device folded into two
+        fingers holds between itself and the rail in each row has its P and
+        N contacts at one x, each shared by two fingers, as sg13g2_ebufn_2
+        draws its output. Split, the net would cross every column between its
+        P and its N stage. The fingers of one device have one width, so they
+        can always share the net's diffusion."""
         cp = self.model
-        for net in folded_nets(self):
+        for net in folded_stages(self):
             options = []
             for (s, t), together in sorted(self.together.items()):
                 if s + 1 >= len(self.rows["p"]) or t + 1 >= len(self.rows["n"]):
@@ -329,8 +331,6 @@ class PlacementModel:
                 for literal in (together, self.share["p", s], self.share["n", t], p_net, n_net):
                     cp.Add(whole <= literal)
                 options.append(whole)
-            if not options:
-                raise SynthesisError(f"{self.circuit.path}: output stage {net} has no column where it can stand whole")
             cp.AddBoolOr(options)
 
     def result(self, solver, sites, terms):

@@ -230,15 +230,29 @@ def test_output_stage_stands_whole(kit, tmp_path, monkeypatch, order):
     assert not whole(other, "Z") and other.sites < chosen.sites
 
 
+def uneven(directory):
+    """The crossing circuit with Z's N side as two devices of 0.37 and 0.74 um."""
+    devices = [line.format(p="1.12", n="0.74") for line in CROSS_DEVICES]
+    devices[1] = "XN0 Z NG VSS VSS sg13_lv_nmos w=0.37u l=0.13u\nXN9 Z NG VSS VSS sg13_lv_nmos w=0.74u l=0.13u"
+    path = directory / "nq_cross_uneven.spice"
+    path.write_text(CROSS.format(name="uneven", devices="\n".join(devices)))
+    return path
+
+
 def test_stage_that_cannot_stand_whole_refused(kit, tmp_path):
     # Z's N fingers differ in width, so they cannot share Z's diffusion.
     rules, template = kit
-    devices = [line.format(p="1.12", n="0.74") for line in CROSS_DEVICES]
-    devices[1] = "XN0 Z NG VSS VSS sg13_lv_nmos w=0.37u l=0.13u\nXN9 Z NG VSS VSS sg13_lv_nmos w=0.74u l=0.13u"
-    path = tmp_path / "nq_cross_uneven.spice"
-    path.write_text(CROSS.format(name="uneven", devices="\n".join(devices)))
+    path = uneven(tmp_path)
     with pytest.raises(Infeasible):
         place(read_netlist(path, rules, template), rules, template)
+
+
+def test_separate_devices_need_not_stand_whole(kit, tmp_path):
+    # Z's N side is two devices of different widths, not one folded device,
+    # so no whole stage is asked of it and the circuit places.
+    rules, template = kit
+    path = uneven(tmp_path)
+    assert not whole(place(read_netlist(path, rules, template), rules, template), "Z")
 
 
 # -----------------------------------------------------------------------------

@@ -23,7 +23,7 @@ Each cell is one `.subckt` in spice/CELL.spice, written as source, with sg13_lv_
 
 Placement orders the fingers of each row and fixes the gate and diffusion contact columns. The fingers of one device stay in order, and each finger stands toward the rail side of its band (N diffusion from y 0.71 um, P to 3.07 um, wider fingers against the band's rail edge), so narrow fingers leave a wide gap between the rows. It chooses no pad or pin, and keeps only a lower bound on the width that the pads need.
 
-Placement also counts what routing must pass. A signal net passes a column when it has terminals on both sides of it and none at it, where a gate net's terminals are its gate columns and a diffusion net's are its contact columns. Rails and internal nets on shared diffusion never count. The count at each gate and contact column of each row is its channel density, and it may not exceed the column's capacity, which is the number of Metal1 and poly rows that another net could use there (nuthatch/channel.py). A column where a signal net's P and N contacts stand together between VDD contacts in the P row and VSS contacts in the N row is closed. It is counted as if the net joined its contacts between the rail straps, so only the Metal1 rows between its kept straps and the rails' and the poly rows clear of the gate ends beside it remain, and the gate nets beside it pass on their own gates' ends. A routing may instead take the net over its own diffusion past a rail contact, so this bound is not proven. With full-band fingers (1.12 and 0.74 um) no row remains, so no other net may cross, while fingers of half that width leave four. An output stage stands whole: a net with two fingers a row between it and the rail, such as Z of nq_tbufq_2, has its P and N contacts at one x, each shared by two fingers, as sg13g2_ebufn_2 draws its output. Two nets swap rows when one stands in the P row and the other in the N row at one column, and the other way round at another. Placement minimises, in this order, sites, the greatest density, the summed density, the swapping pairs, unshared gate columns, the span of each net and diffusion breaks. The summed density counts a P and an N column that coincide once, taking the greater of their two counts: the gate columns of a P and an N slot that stand together, and their own contacts on the same side (`coincident` and `summed` in nuthatch/channel.py); a contact at the x of the other row's contact on the other side of its slot is still counted twice.
+Placement also counts what routing must pass. A signal net passes a column when it has terminals on both sides of it and none at it, where a gate net's terminals are its gate columns and a diffusion net's are its contact columns. Rails and internal nets on shared diffusion never count. The count at each gate and contact column of each row is its channel density, and it may not exceed the column's capacity, which is the number of Metal1 and poly rows that another net could use there (nuthatch/channel.py). A column where a signal net's P and N contacts stand together between VDD contacts in the P row and VSS contacts in the N row is closed. It is counted as if the net joined its contacts between the rail straps, so only the Metal1 rows between its kept straps and the rails' and the poly rows clear of the gate ends beside it remain, and the gate nets beside it pass on their own gates' ends. A routing may instead take the net over its own diffusion past a rail contact, so this bound is not proven. With full-band fingers (1.12 and 0.74 um) no row remains, so no other net may cross, while fingers of half that width leave four. An output stage stands whole: a net that one device folded into two fingers or more keeps from the rail in each row, such as Z of nq_tbufq_2, has its P and N contacts at one x, each shared by two fingers, as sg13g2_ebufn_2 draws its output. Two nets swap rows when one stands in the P row and the other in the N row at one column, and the other way round at another. Placement minimises, in this order, sites, the greatest density, the summed density, the swapping pairs, unshared gate columns, the span of each net and diffusion breaks. The summed density counts a P and an N column that coincide once, taking the greater of their two counts: the gate columns of a P and an N slot that stand together, and their own contacts on the same side (`coincident` and `summed` in nuthatch/channel.py); a contact at the x of the other row's contact on the other side of its slot is still counted twice.
 
 Routing then decides everything that connects the devices on a grid of GatPoly and Metal1 nodes: poly stubs, poly contact pads, diffusion contact cuts beyond the one each contact keeps, Metal1 wires and one pin a port at a crossing of a Metal1 track (2 to 7) and a Metal2 column. Metal1 runs on the tracks and on rows that pass each contact's kept strap at exactly M1.b, above and below it, so that two wires cross the gap between signal straps and one passes under the N straps. Poly runs on the rows under and over the diffusion, on rows at the poly pitch across the gap and on rows at each Activ edge; the edge rows of the pieces of diffusion that reach furthest into the gap cross the cell, and those of narrower pieces reach only over their own columns and one pad pitch (0.48 um) beyond. A pad may stand on any poly node where its poly keeps Gat.d and its cut Cnt.e from the diffusion, so a gate net takes a pad at any of its gate columns. Pads meet M1.d on their own (0.26 by 0.35 um, either way round) or, at 0.26 by 0.16 um, with the wire they touch. Every pair of items that would break a spacing rule is in a table computed once from the rule table, and two close items of one net are used together only when the gap between them is filled, or, for items apart on both axes, when used items turn round a concave corner of the gap. A fill beside a pad or a pin, which are wider than a wire, is measured on the merged shapes with klayout.db. The model is solved first with no objective, inside each net's bounding box and one Metal1 pitch around it and then without the boxes, and a second solve shortens the wires and is kept only when optimal. When routing is proven infeasible, the conflict is reduced to a least set of nets, and the fingers that carry those nets are placed again at the same width with a cut that excludes their arrangement and its mirror image. A set of nets is solved on a model of its own items, so a conflict is proven on a small model. A new placement on which the last conflict still cannot route counts as unroutable without a routing of every net, and no reduction is spent on it. When the conflict repeats, when the cuts leave no placement or after four cuts, the loop widens instead: every net with a contact column inside the span of a conflict net gets one Metal1 pitch more room at each of its contact columns, wherever placement puts them, and placement starts again at the least width. After four widenings the build fails and names the last conflict. Each cell has 60 units of solver work over all its solves. A build prints one line a try, with its width, greatest density, swaps, room, cuts, status, work and routing model (poly and Metal1 nodes, pads, spacing pairs and the spacing table's time), and one line a widening with the work spent so far.
 
