@@ -3,10 +3,10 @@
 # =============================================================================
 
 # Cells characterised so far, and cells drawn and signed off for layout only
-CELLS   = nq_tinv_1
-DRAWN   = nq_tbufq_2 nq_mux2i_1
+CELLS   = nq_tinv_1 nq_tbufq_2
+DRAWN   = nq_mux2i_1
 CORNERS = typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
-KITCELLS = sg13g2_einvn_2
+KITCELLS = sg13g2_einvn_2 sg13g2_ebufn_2
 TYPICAL = typ_1p20V_25C
 PROBES  = nq_aoi21_probe nq_inv2_probe nq_inv3_probe nq_nand2_probe nq_nor2_probe \
           nq_nand3_probe nq_oai21_probe nq_xor2_probe nq_tinv2_probe nq_mux2i_probe \
@@ -95,7 +95,7 @@ build/verilog/%.v: build/lib/nq_$(TYPICAL).lib build/extracted/%.spice cells.tom
 build/noise/%.json: $(EXTRACTED) $(KITCELLS:%=build/extracted/%.spice) cells.toml $(SOURCES) | $(READY)
 	$(PYTHON) -m nuthatch noise $*
 
-build/doc/%.md: build/lib/nq_$(TYPICAL).lib build/noise/%.json build/gds/%.gds build/lef/%.lef cells.toml | $(READY)
+build/doc/%.md: build/lib/nq_$(TYPICAL).lib build/noise/%.json build/gds/%.gds build/lef/%.lef cells.toml signoff/nq.limits.toml | $(READY)
 	$(PYTHON) -m nuthatch datasheet $*
 
 views: $(LEF) $(LIB) $(VERILOG) $(DOC) drawn
