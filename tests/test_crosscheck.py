@@ -147,39 +147,34 @@ echo result charge = $&charge
 
 
 # -----------------------------------------------------------------------------
-# Noise bench: the same sequence on the schematic, with the output devices'
+# Noise bench: the same sequence on a schematic, with the output devices'
 # probes written by name and the lesser current taken by ngspice. A is first
 # raised while EN is low, so the driven edges are A's second and third rises
 # and its second fall.
 # -----------------------------------------------------------------------------
 
-SCHEMATIC = ROOT / "spice" / "nq_tinv_1.spice"
-KIT       = ROOT / "build" / "extracted" / "sg13g2_einvn_2.spice"
-
-NOISE = f"""* nq_tinv_1 noise sequence on the schematic
+NOISE = """* {cell} noise sequence on the schematic
 .lib cornerMOSlv.lib mos_tt
-.include {SCHEMATIC}
+.include {schematic}
 .temp 25
 vdd VDD 0 1.2
 va A 0 pwl(0 0 1n 0 1.1n 1.2 3n 1.2 3.1n 0 7n 0 7.1n 1.2 9n 1.2 9.1n 0 15n 0 15.1n 1.2)
 ve EN 0 pwl(0 0 5n 0 5.1n 1.2 11n 1.2 11.1n 0 13n 0 13.1n 1.2 17n 1.2 17.1n 0 19n 0 19.1n 1.2)
-xdut Z A EN VDD 0 nq_tinv_1
-cl Z 0 10f
+xdut Z A EN VDD 0 {cell}
+cl Z 0 {load}
 .control
-save all @n.xdut.xp2.nsg13_lv_pmos[ids] @n.xdut.xn2.nsg13_lv_nmos[ids]
+save all @n.xdut.{p}.nsg13_lv_pmos[ids] @n.xdut.{n}.nsg13_lv_nmos[ids]
 tran 1p 21n 0 5p
-let up = @n.xdut.xp2.nsg13_lv_pmos[ids] * (v(xdut.p1) gt v(z))
-let down = @n.xdut.xn2.nsg13_lv_nmos[ids] * (v(z) gt v(xdut.n1))
+let up = @n.xdut.{p}.nsg13_lv_pmos[ids] * ({up})
+let down = @n.xdut.{n}.nsg13_lv_nmos[ids] * ({down})
 let low = (up + down - abs(up - down)) / 2
 let drawn = -i(vdd)
 meas tran qst integ low from=0 to=21n
 meas tran charge integ drawn from=0 to=21n
 meas tran peak max drawn
-meas tran fall1 trig v(a) val=0.6 rise=2 targ v(z) val=0.6 fall=1
-meas tran rise1 trig v(a) val=0.6 fall=2 targ v(z) val=0.6 rise=1
-meas tran fall2 trig v(a) val=0.6 rise=3 targ v(z) val=0.6 fall=2
+{delays}
 let energy = 1.2 * charge
-let tpd = (fall1 + rise1 + fall2) / 3
+let tpd = (d1 + d2 + d3) / 3
 echo result qst = $&qst
 echo result energy = $&energy
 echo result peak = $&peak
@@ -188,32 +183,70 @@ echo result tpd = $&tpd
 .end
 """
 
+FIGURES = [("qst_fc", "qst", 1e-15), ("energy_fj", "energy", 1e-15), ("peak_ua", "peak", 1e-6),
+           ("tpd_ps", "tpd", 1e-12)]
 
-@pytest.fixture(scope="module")
-def noise(tmp_path_factory):
+
+def second_simulation(folder, deck):
+    folder.mkdir()
+    shutil.copyfile(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "deck.cir").write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent))
+    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment, capture_output=True,
+                          text=True)
+    assert done.returncode == 0, done.stdout[-2000:]
+    return {match.group(1): float(match.group(2)) for match in map(RESULT.match, done.stdout.splitlines()) if match}
+
+
+def both_figures(folder, name, schematic, kit, deck):
     from nuthatch.bench import run_noise
     from nuthatch.logic import load_cells
-    folder = tmp_path_factory.mktemp("noise")
-    bench = run_noise(load_cells()["nq_tinv_1"], SCHEMATIC, KIT, folder / "bench", 1.2,
+    bench = run_noise(load_cells()[name], schematic, kit, folder / "bench", 1.2,
                       [".lib cornerMOSlv.lib mos_tt", ".temp 25"])
-    (folder / "second").mkdir()
-    shutil.copyfile(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / "second" / ".spiceinit")
-    (folder / "second" / "deck.cir").write_text(NOISE)
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent))
-    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder / "second", env=environment,
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout[-2000:]
-    second = {match.group(1): float(match.group(2))
-              for match in map(RESULT.match, done.stdout.splitlines()) if match}
-    return bench, second
+    return bench, second_simulation(folder / "second", deck)
 
 
-@pytest.mark.parametrize("figure, name, scale", [
-    ("qst_fc", "qst", 1e-15),
-    ("energy_fj", "energy", 1e-15),
-    ("peak_ua", "peak", 1e-6),
-    ("tpd_ps", "tpd", 1e-12),
-])
+# nq_tinv_1: its output devices are the stack's inner pair
+@pytest.fixture(scope="module")
+def noise(tmp_path_factory):
+    schematic = ROOT / "spice" / "nq_tinv_1.spice"
+    deck = NOISE.format(cell="nq_tinv_1", schematic=schematic, load="10f", p="xp2", n="xn2",
+                        up="v(xdut.p1) gt v(z)", down="v(z) gt v(xdut.n1)", delays="""\
+meas tran d1 trig v(a) val=0.6 rise=2 targ v(z) val=0.6 fall=1
+meas tran d2 trig v(a) val=0.6 fall=2 targ v(z) val=0.6 rise=1
+meas tran d3 trig v(a) val=0.6 rise=3 targ v(z) val=0.6 fall=2""")
+    return both_figures(tmp_path_factory.mktemp("noise"), "nq_tinv_1", schematic,
+                        ROOT / "build" / "extracted" / "sg13g2_einvn_2.spice", deck)
+
+
+@pytest.mark.parametrize("figure, name, scale", FIGURES)
 def test_noise_figure_against_named_probes(noise, figure, name, scale):
     bench, second = noise
+    assert bench[figure] * scale == pytest.approx(second[name], rel=0.05)
+
+
+# The tied-gate copy of nq_tbufq_2, as its fault patch makes it. The buffer
+# follows A, and its output does not float while EN is low, so each delay is
+# timed from its own edge on. Each output device is one instance of two
+# fingers, whose ids is the sum of both.
+@pytest.fixture(scope="module")
+def tied(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tied")
+    (folder / "spice").mkdir()
+    shutil.copyfile(ROOT / "spice" / "nq_tbufq_2.spice", folder / "spice" / "nq_tbufq_2.spice")
+    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "tbufq_tied.patch")], cwd=folder,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    schematic = folder / "spice" / "nq_tbufq_2.spice"
+    deck = NOISE.format(cell="nq_tbufq_2", schematic=schematic, load="20f", p="xp5", n="xn5",
+                        up="1.2 gt v(z)", down="v(z) gt 0", delays="""\
+meas tran d1 trig v(a) val=0.6 rise=2 targ v(z) val=0.6 td=7n rise=1
+meas tran d2 trig v(a) val=0.6 fall=2 targ v(z) val=0.6 td=9n fall=1
+meas tran d3 trig v(a) val=0.6 rise=3 targ v(z) val=0.6 td=15n rise=1""")
+    return both_figures(folder, "nq_tbufq_2", schematic, ROOT / "build" / "extracted" / "sg13g2_ebufn_2.spice", deck)
+
+
+@pytest.mark.parametrize("figure, name, scale", FIGURES)
+def test_tied_figure_against_named_probes(tied, figure, name, scale):
+    bench, second = tied
     assert bench[figure] * scale == pytest.approx(second[name], rel=0.05)
