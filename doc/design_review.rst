@@ -27,7 +27,7 @@ The plan was broken before any design work by working concrete cases through it.
      - Shoot-through taken as the lesser of two currents at the output node counts junction and gate-drain charge. An sg13g2_ebufn_2 pair that never overlaps read 2.2 to 3.0 fC at 20 fF, and tying the predriver gates hardly moved the figure.
      - blocker
      - Shoot-through is the PSP channel current (ids) of the output devices, the lesser of the PMOS and NMOS sums, counted from VDD toward VSS only. Limits of 0.1 fC and 0.2 fC.
-     - benches/noise.py takes the PSP ids of the output devices that it finds in the extracted netlist, each counted only while the voltage across it drives current from VDD toward VSS. tests/test_crosscheck.py runs the bench's sequence on the schematic of nq_tinv_1 in a deck with the probes written by name, and its shoot-through, energy, peak current and mean delay agree with the bench's within 5 %. Not built yet: nq_tbufq_2 with its binding row, and the tied-gate fault at three corners (pending under nq:spec and as brief:fault_tied_gates).
+     - benches/noise.py takes the PSP ids of the output devices that it finds in the extracted netlist, each counted only while the voltage across it drives current from VDD toward VSS. tests/test_crosscheck.py runs the bench's sequence on the schematic of nq_tinv_1 in a deck with the probes written by name, and its shoot-through, energy, peak current and mean delay agree with the bench's within 5 %; ``test_tied_figure_against_named_probes`` does the same on the tied-gate copy of nq_tbufq_2. noise_nq_tbufq_2 holds tbufq_2_shoot_through on the extracted netlist, and the fault tbufq_tied fails it at every corner. In ``signoff run signoff/nq.toml`` on 2026-12-24 (section 12) nq_tbufq_2 gave 0.0004, 0.0027 and 0.0002 fC at the typical, slow and fast corners, its tied copy 1.69, 0.45 and 5.25 fC, and sg13g2_ebufn_2 0.0071, 0.0187 and 0.0079 fC.
    * - 2
      - Series gates at 0.31 um with straight poly and one contact row put the 0.30 um pads 0.01 um apart, so routing was infeasible, and a retry packed the columns the same way.
      - blocker
@@ -302,7 +302,7 @@ The predrivers are now 1.00 and 0.72 um, so that they stop short of the rail (se
      - 1.03
      - 0.96
 
-The binding limit of 0.1 fC holds at every corner, and the tied copy exceeds it at every corner, least at the slow corner (0.45 fC). The peak current ratio is lower than with the 1.12 and 0.74 um predrivers but still above 1 at every corner, 1.52 at the slow corner. A copy with 1.00 and 0.66 um predrivers, which keeps the ratio of P to N width, gave the same shoot-through, 0.63, 0.22 and 1.93 fC tied, and peak ratios of 1.12, 1.49 and 1.03; it was not taken because its narrower N fingers widen the gap: its first try at 10 sites, before the output stage stood whole, had 639 pads and a 213 s spacing table, against 516 pads and 140 s with 0.72 um. These are schematic figures; the extracted ones come with the cell's noise bench.
+The binding limit of 0.1 fC holds at every corner, and the tied copy exceeds it at every corner, least at the slow corner (0.45 fC). The peak current ratio is lower than with the 1.12 and 0.74 um predrivers but still above 1 at every corner, 1.52 at the slow corner. A copy with 1.00 and 0.66 um predrivers, which keeps the ratio of P to N width, gave the same shoot-through, 0.63, 0.22 and 1.93 fC tied, and peak ratios of 1.12, 1.49 and 1.03; it was not taken because its narrower N fingers widen the gap: its first try at 10 sites, before the output stage stood whole, had 639 pads and a 213 s spacing table, against 516 pads and 140 s with 0.72 um. These are schematic figures; section 12 gives the extracted ones.
 
 Synthesis of the 12 devices found no layout. ``python -m nuthatch build spice/nq_tbufq_2.spice`` placed them in 10 sites with three columns whose P and N gates belong to different nets, and stopped after four widenings in 5 min 52 s with the conflict A, EN, ENB, NG, PG, Z, nd, nr. Routing A, EN or ENB alone was infeasible too, which led to finding L6. With L6 fixed, the build still stops after four widenings (6 min 17 s, same conflict), and A, EN and ENB are each still infeasible alone. A search for the least set of spacing constraints behind A alone named the poly rows under and over the diffusion, which cannot pass the 0.74 um NMOS and 1.12 um PMOS output gates (the NG gate reaches down to 0.52 um, 0.17 um from the lower row), and the PG straps at the right end, which close the Metal1 ways out of the far A gate. A probe that let a net with several gate columns take a pad beside each of them made EN and ENB routable alone, but not A, and it changed the routing of nq_tinv_1 and failed two tests, so it was not kept. A netlist with both output devices folded into two fingers of the predrivers' widths (0.64 and 0.42 um), which keeps the poly rows clear, stopped in placement at FEASIBLE within the work limit (40 s), the size at which finding 10 expects placement by channel-connected groups. These probes are not kept in the repository. nq_tbufq_2 therefore waits on routing of cells of this size, the same weakness as finding L5.
 
@@ -1292,7 +1292,7 @@ The routing model of nq_tbufq_2's first try was built for one placement twice, o
 
 Three changes draw nq_tbufq_2. Its predrivers are 1.00 um (P) and 0.72 um (N), the widest fingers that stop short of the rail, so the poly rows under and over the diffusion pass their gate ends. An output stage stands whole: a net that one device folded into two fingers or more keeps from the rail in each row has its P and N contacts at one x, each shared by two fingers, as sg13g2_ebufn_2 draws its output (``PlacementModel.stages_whole``, finding 72). The summed density counts a P and an N column that coincide once, taking the greater of their two counts: the gate columns of a P and an N slot that stand together, and their own contacts on the same side (``coincident``, recounted by ``summed``, in nuthatch/channel.py). The greatest density and each column's bound are unchanged.
 
-nq_tbufq_2 now routes at 11 sites (5.28 by 3.78 um, 19.96 um2) in its first try, against sg13g2_ebufn_2's 10 sites and 18.14 um2. Its P and N output stages stand at the right end, Z between their fingers, with the enable inverter at the left end and the NOR beside it. In a scratch copy of the project, ``signoff run signoff/nq.toml --only drc,lvs,lef,abutment`` and a run with ``original`` passed it in drc, lvs (12 devices and 5 ports), lef, abutment and original. Its pex check runs in CI's whole signoff run; in the scratch copy ``--only pex`` passed it with 4.85 fF of wiring. The noise bench's code (``run_noise``), run on 2026-12-24 on that extracted netlist beside the extracted sg13g2_ebufn_2 at 20 fF, gave a shoot-through of 0.0004, 0.0027 and 0.0002 fC at the typical, slow and fast corners, under the binding 0.1 fC, with peak current ratios of 1.10, 1.47 and 1.02 and delay ratios of 0.98, 1.00 and 0.95. That run is not kept; the cell's own noise bench and the tied-gate fault come with its characterisation.
+nq_tbufq_2 now routes at 11 sites (5.28 by 3.78 um, 19.96 um2) in its first try, against sg13g2_ebufn_2's 10 sites and 18.14 um2. Its P and N output stages stand at the right end, Z between their fingers, with the enable inverter at the left end and the NOR beside it. In a scratch copy of the project, ``signoff run signoff/nq.toml --only drc,lvs,lef,abutment`` and a run with ``original`` passed it in drc, lvs (12 devices and 5 ports), lef, abutment and original. Its pex check runs in CI's whole signoff run; in the scratch copy ``--only pex`` passed it with 4.85 fF of wiring. The noise bench's code (``run_noise``), run on 2026-12-24 on that extracted netlist beside the extracted sg13g2_ebufn_2 at 20 fF, gave a shoot-through of 0.0004, 0.0027 and 0.0002 fC at the typical, slow and fast corners, under the binding 0.1 fC, with peak current ratios of 1.10, 1.47 and 1.02 and delay ratios of 0.98, 1.00 and 0.95. That run is not kept; section 12 gives the cell's own noise bench and the tied-gate fault.
 
 11.1 Findings
 -------------
@@ -1414,3 +1414,68 @@ The figures come from ``tests/benchmark_synthesis.py`` on this change, one proce
      - none, 4
 
 nq_tbufq_2's try has 276 poly nodes, 465 Metal1 nodes, 396 pads and 164,777 spacing pairs; its spacing table took 342 s in the benchmark, with the other thirteen runs sharing the machine, and 101 s in a ``python -m nuthatch build`` beside one other build, against 388, 527, 639, 314,717 and 188 s for the 10-site try of section 10.2. nq_mux2i_1 keeps its width but its layout changed: its 9-site order has S and SN swapping (finding 69), and it passed drc, lvs, lef and abutment in the scratch run above. Its committed LEF is rebuilt.
+
+12. nq_tbufq_2 characterised
+============================
+
+nq_tbufq_2 is characterised at the three corners on the netlist that ``signoff extract`` writes, in the same ngspice session as nq_tinv_1, and its Liberty, Verilog model (bufif1) and datasheet are committed. Its noise bench noise_nq_tbufq_2 runs at every corner on the extracted netlist beside the extracted sg13g2_ebufn_2, both at 20 fF. The tied-gate fault (tests/faults/tbufq_tied.patch) renames NG to PG on every device, so the NAND and the NOR drive one net that gates both output devices. Its build synthesises the patched netlist and extracts it again; the tied copy routes at 10 sites in one try.
+
+The figures below come from ``signoff run signoff/nq.toml`` on this change, run on 2026-12-24 on the 8-core machine. The good cell's are those of noise_nq_tbufq_2 in that run, and the tied copy's are those of the fault tbufq_tied, whose run of the same bench on the rebuilt copy is part of it. Shoot-through is in fC and peak VDD current in uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - shoot-through
+     - tied copy
+     - sg13g2_ebufn_2
+     - peak current
+     - tied copy
+     - sg13g2_ebufn_2
+     - delay ratio
+   * - typ_1p20V_25C
+     - 0.0004
+     - 1.69
+     - 0.0071
+     - 227
+     - 373
+     - 207
+     - 0.98
+   * - slow_1p08V_125C
+     - 0.0027
+     - 0.45
+     - 0.0187
+     - 173
+     - 212
+     - 118
+     - 1.00
+   * - fast_1p32V_m40C
+     - 0.0002
+     - 5.25
+     - 0.0079
+     - 363
+     - 622
+     - 356
+     - 0.95
+
+The binding row tbufq_2_shoot_through (at most 0.1 fC) holds at every corner, with the least margin at the slow corner (0.0027 fC), and the tied copy fails it at every corner, by the least at the slow corner (0.45 fC). The good cell's figures equal those of the scratch run of section 11 to the digits given there. ``tests/test_crosscheck.py`` runs the bench on the tied schematic at the typical corner and a deck with the output devices' probes written by name, and the two give 1.68 fC within 5 % of each other. The peak VDD current is above the kit cell's at every corner (ratios 1.10, 1.47 and 1.02), which the stretch row nq_tbufq_2_peak_ratio prints as missed; no binding row holds it.
+
+12.1 Findings
+-------------
+
+The table below lists the fault that this change showed, with its fix and the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 73
+     - The datasheet wrote under every disable table that a disable delay can be negative because the output transistor gated by the enable pin turns off first. nq_tbufq_2 has no negative disable delay, and no output transistor of it is gated by the enable pin.
+     - minor
+     - The sentence is written only where a disable delay in the excerpt is negative, and it gives the reason that holds for any cell: the output current has fallen to 10 % before the enable reaches 50 %.
+     - ``tests/test_datasheet.py::test_markdown_of_built_cell`` (nq_tinv_1 keeps it) and ``test_markdown_of_tri_state_buffer`` (nq_tbufq_2 has none).

@@ -5,13 +5,14 @@
 import json
 import math
 import re
+import tomllib
 from pathlib import Path
 from xml.sax.saxutils import escape
 
 import klayout.db as db
 
 from nuthatch import ROOT, SynthesisError
-from nuthatch.char import load_corners
+from nuthatch.char import LIMITS, load_corners
 from nuthatch.libread import LibraryError, read_library
 from nuthatch.liberty import lef_size
 from nuthatch.logic import output_state, parse, states
@@ -329,7 +330,7 @@ def table_lines(header, rows, right):
     return [line(header), "| " + " | ".join(rule) + " |"] + [line(row) for row in rows]
 
 
-def markdown_text(cell, out, command, kit=None):
+def markdown_text(cell, out, command, kit=None, limits=LIMITS):
     out = Path(out)
     liberty = out / "lib" / f"nq_{TYPICAL}.lib"
     lef = out / "lef" / f"{cell.name}.lef"
@@ -438,16 +439,38 @@ def markdown_text(cell, out, command, kit=None):
               f"Delays in ps are listed below by input slew and load, from {run}.", ""]
     lines += table_lines(["Arc", "Output", "Slew (ps)"] + [f"{load:g} fF" for load in loads], rows,
                          set(range(2, 3 + len(loads))))
-    if any(arc.endswith("disable") for arc, *_ in tables):
-        lines += ["", "A disable delay runs from the enable's 50 % point until the cell's current into the output,"
-                      " held at half VDD as another driver on the bus would hold it, has fallen to 10 % of its"
-                      " driven value. It is nearly the same at every load, and it can be negative for a slow"
-                      " enable edge, because the output transistor gated by the enable pin turns off before"
-                      " that pin reaches 50 %."]
+    disables = [values for arc, _, _, _, values in tables if arc.endswith("disable")]
+    if disables:
+        note = ("A disable delay runs from the enable's 50 % point until the cell's current into the output,"
+                " held at half VDD as another driver on the bus would hold it, has fallen to 10 % of its"
+                " driven value. It is nearly the same at every load.")
+        if any(delay < 0 for values in disables for row in values for delay in row):
+            note += (" It is negative for a slow enable edge, because the current has fallen that far before"
+                     " the enable reaches 50 %.")
+        lines += ["", note]
     lines += ["", f"Leakage, as the mean over the {len(leakage)} input states of the same run, is"
                   f" {sum(leakage) / len(leakage):.1f} pW."]
-    lines += [""] + noise_lines(cell, out)
+    lines += [""] + noise_lines(cell, out) + limit_lines(cell, limits)
     return "\n".join(lines) + "\n"
+
+
+def limit_lines(cell, path):
+    """The specification's binding rows on the cell's noise figures, as the limits file gives them."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+        binding = [row for row in rows if row.get("cell") == cell.name and not row.get("stretch", False)
+                   and row["figure"].startswith(f"noise_{cell.name}.")]
+        sentences = []
+        for row in binding:
+            bounds = [f"{word} {row[key]:g}{' ' + row['unit'] if 'unit' in row else ''}"
+                      for key, word in (("max", "at most"), ("min", "at least")) if key in row]
+            if not bounds:
+                raise KeyError(f"row {row['name']} has no min or max")
+            sentences.append(f"Row {row['name']} of the specification holds {row['figure'].split('.', 1)[1]}"
+                             f" to {' and '.join(bounds)} at every corner ({row['about']}).")
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise DatasheetError(f"{path}: {error}") from error
+    return ["", " ".join(sentences)] if sentences else []
 
 
 def noise_lines(cell, out):

@@ -13,7 +13,7 @@ Two commands cover normal work. Both are run from the repository's root.
 | `make`      | sets up the virtual environment in .venv if it is missing, then builds, extracts and characterises every cell and writes its views under build/ |
 | `make test` | builds, runs pytest, runs `signoff run signoff/nq.toml` and the drc, lvs and lef checks of signoff/probes.toml, then prints signoff/pending |
 
-A single cell can be built with `python -m nuthatch build spice/CELL.spice --out build`, and `make layout` builds only the GDS and LEF of the drawn cells (nq_tinv_1, nq_tbufq_2 and nq_mux2i_1); only nq_tinv_1 is characterised so far. `make probes` builds the layout engine's probe cells of tests/cases/layout into build/probes. `make benchmark` prints, for each drawn cell and each probe, each try's line, the work of each solve, and a summary of the width, tries, widenings, work, work spent before the first widening and wall time with graph building, then the characterisation time of each corner on one core; it reports and never fails on time. `make views` copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and doc/, and is run only when a change is meant to move the committed views. `make clean` removes build/. Make runs as many jobs as the machine has cores, so the three corners are characterised side by side.
+A single cell can be built with `python -m nuthatch build spice/CELL.spice --out build`, and `make layout` builds only the GDS and LEF of the drawn cells (nq_tinv_1, nq_tbufq_2 and nq_mux2i_1). nq_tinv_1 and nq_tbufq_2 are characterised, and nq_mux2i_1 is drawn only. `make probes` builds the layout engine's probe cells of tests/cases/layout into build/probes. `make benchmark` prints, for each drawn cell and each probe, each try's line, the work of each solve, and a summary of the width, tries, widenings, work, work spent before the first widening and wall time with graph building, then the characterisation time of each corner on one core; it reports and never fails on time. `make views` copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and doc/, and is run only when a change is meant to move the committed views. `make clean` removes build/. Make runs as many jobs as the machine has cores, so the three corners are characterised side by side.
 
 ## 2. Netlists
 
@@ -41,7 +41,7 @@ The corners are those of the specification.
 
 Tables are 7 by 7, input slew by load. Slews are 0.02, 0.05, 0.1, 0.2, 0.5, 1 and 2 ns (20 to 80 % of a straight ramp), and loads are 2, 5, 10, 20, 50, 100 and 200 fF times the drive. Delays are taken at 50 % and slews from 20 to 80 %, as in the kit's Liberty. Every input edge is first simulated in every state of the other inputs at 0.1 ns and 10 fF, and each table is then swept in the state with the slowest delay. An enable arc starts with the output at the other rail. A disable arc is timed with the output held at half VDD, as another driver on the bus would hold it, from the enable's 50 % point until the cell's current into the output has fallen to 10 % of its driven value; its transition is the fall of that current from 90 to 10 %. The three-state output's capacitance is the charge over the swing with the driver off. Leakage is the power from every source in each input state, and each arc's energy is the supply's, less leakage and, for a driven rise, the load's CV².
 
-The typical Liberty gives each Verilog model its specify delays, taken at 0.1 ns and 10 fF. `python -m nuthatch datasheet CELL` writes the one-page datasheet build/doc/CELL.md with a picture of the layout, build/doc/CELL.svg.
+The typical Liberty gives each Verilog model its specify delays, taken at 0.1 ns and 10 fF. `python -m nuthatch datasheet CELL` writes the one-page datasheet build/doc/CELL.md with a picture of the layout, build/doc/CELL.svg. The datasheet gives the noise bench's figures at every corner and names the specification's binding rows on them, as signoff/nq.limits.toml states them.
 
 ## 5. Noise bench
 
@@ -77,4 +77,4 @@ The folders follow the kit's own library layout, with the synthesiser as one Pyt
 
 ## 7. Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help` describes it), and ngspice. It is configured in signoff/nq.toml and runs the kit's DRC, LVS against the netlists in spice/, the LEF, abutment and originality checks, the logic, Liberty and arc checks against fresh ngspice runs, and the comparisons of committed and rebuilt views. It does not simulate disable arcs, the output's capacitance with the driver off or the enable pin's energy, so tests/test_crosscheck.py simulates each of them once more at 0.1 ns and 10 fF with a deck of its own and ngspice's meas. The same file runs the noise sequence on the schematic of nq_tinv_1 with the output devices' probes written by name, and holds the bench's four figures to it within 5 %. The last line of its output decides the result, and only SIGNOFF PASS means that the library is signed off. Items that are known to be open are listed in signoff/pending, one row each, and CI prints that list after every run. A second configuration, signoff/probes.toml, holds the probe cells to the kit's DRC and LVS and to the LEF check; they have no corners or models, so `make test` runs it with `--only drc,lvs,lef`, whose last line is SIGNOFF PARTIAL. Each planted fault is a [[fault]] entry: a patch under tests/faults/ that `signoff` applies to a copy of the project, rebuilds and must see fail the check that it names.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help` describes it), and ngspice. It is configured in signoff/nq.toml and runs the kit's DRC, LVS against the netlists in spice/, the LEF, abutment and originality checks, the logic, Liberty and arc checks against fresh ngspice runs, and the comparisons of committed and rebuilt views. It does not simulate disable arcs, the output's capacitance with the driver off or the enable pin's energy, so tests/test_crosscheck.py simulates each of them once more at 0.1 ns and 10 fF with a deck of its own and ngspice's meas. The same file runs the noise sequence on the schematic of nq_tinv_1 and on the tied-gate copy of nq_tbufq_2 that its fault patch makes, with the output devices' probes written by name, and holds the bench's four figures to each within 5 %. The last line of its output decides the result, and only SIGNOFF PASS means that the library is signed off. Items that are known to be open are listed in signoff/pending, one row each, and CI prints that list after every run. A second configuration, signoff/probes.toml, holds the probe cells to the kit's DRC and LVS and to the LEF check; they have no corners or models, so `make test` runs it with `--only drc,lvs,lef`, whose last line is SIGNOFF PARTIAL. Each planted fault is a [[fault]] entry: a patch under tests/faults/ that `signoff` applies to a copy of the project, rebuilds and must see fail the check that it names.

@@ -19,7 +19,7 @@ The area ratio of nq_tinv_1 to sg13g2_einvn_2 is 0.56.
 
 ## 2. Pins
 
-The pins are listed below with capacitances from `python -m nuthatch characterise --corner typ_1p20V_25C nq_tinv_1` (ngspice on build/extracted/nq_tinv_1.spice, tt, 1.2 V, 25 C).
+The pins are listed below with capacitances from `python -m nuthatch characterise --corner typ_1p20V_25C nq_tinv_1 nq_tbufq_2` (ngspice on build/extracted/nq_tinv_1.spice, tt, 1.2 V, 25 C).
 
 | Pin | Direction          | Capacitance (fF) |
 | --- | ------------------ | ---------------: |
@@ -42,7 +42,7 @@ Every input state is listed below with the output it gives, and a floating outpu
 
 ## 4. Typical timing
 
-Delays in ps are listed below by input slew and load, from `python -m nuthatch characterise --corner typ_1p20V_25C nq_tinv_1` (ngspice on build/extracted/nq_tinv_1.spice, tt, 1.2 V, 25 C).
+Delays in ps are listed below by input slew and load, from `python -m nuthatch characterise --corner typ_1p20V_25C nq_tinv_1 nq_tbufq_2` (ngspice on build/extracted/nq_tinv_1.spice, tt, 1.2 V, 25 C).
 
 | Arc              | Output | Slew (ps) |  5 fF | 10 fF | 20 fF | 50 fF |
 | ---------------- | ------ | --------: | ----: | ----: | ----: | ----: |
@@ -65,7 +65,7 @@ Delays in ps are listed below by input slew and load, from `python -m nuthatch c
 | EN to Z, disable | 1 to Z |       100 |  68.9 |  68.9 |  69.0 |  69.2 |
 | EN to Z, disable | 1 to Z |       500 | 106.3 | 106.3 | 106.2 | 106.0 |
 
-A disable delay runs from the enable's 50 % point until the cell's current into the output, held at half VDD as another driver on the bus would hold it, has fallen to 10 % of its driven value. It is nearly the same at every load, and it can be negative for a slow enable edge, because the output transistor gated by the enable pin turns off before that pin reaches 50 %.
+A disable delay runs from the enable's 50 % point until the cell's current into the output, held at half VDD as another driver on the bus would hold it, has fallen to 10 % of its driven value. It is nearly the same at every load. It is negative for a slow enable edge, because the current has fallen that far before the enable reaches 50 %.
 
 Leakage, as the mean over the 4 input states of the same run, is 115.4 pW.
 
