@@ -1458,7 +1458,7 @@ The figures below come from ``signoff run signoff/nq.toml`` on this change, run 
      - 356
      - 0.95
 
-The binding row tbufq_2_shoot_through (at most 0.1 fC) holds at every corner, with the least margin at the slow corner (0.0027 fC), and the tied copy fails it at every corner, by the least at the slow corner (0.45 fC). The good cell's figures equal those of the scratch run of section 11 to the digits given there. ``tests/test_crosscheck.py`` runs the bench on the tied schematic at the typical corner and a deck with the output devices' probes written by name, and the two give 1.68 fC within 5 % of each other. The peak VDD current is above the kit cell's at every corner (ratios 1.10, 1.47 and 1.02), which the stretch row nq_tbufq_2_peak_ratio prints as missed; no binding row holds it.
+The binding row tbufq_2_shoot_through (at most 0.1 fC) holds at every corner, with the least margin at the slow corner (0.0027 fC), and the tied copy fails it at every corner, by the least at the slow corner (0.45 fC). The good cell's figures equal those of the scratch run of section 11 to the digits given there. ``tests/test_crosscheck.py`` runs the bench on the tied schematic at the typical corner and a deck with the output devices' probes written by name, and the two give 1.68 fC within 5 % of each other. The peak VDD current is above the kit cell's at every corner (ratios 1.10, 1.47 and 1.02), which the stretch row nq_tbufq_2_peak_ratio prints as missed; no binding row holds it. A scratch run of the bench on the extracted netlist at each corner, which is not kept, took the greatest current in each edge's 2 ns window. At the typical and slow corners nq_tbufq_2's greatest current comes at the disable edge with A high (227 and 173 uA), where EN falling turns on the enable inverter's PMOS and the NAND's parallel PMOS together, so ENB and PG, the output PMOS gate, are both charged from VDD. sg13g2_ebufn_2 draws at most 23 uA at that edge, and its greatest current comes at its data and enable edges. At the fast corner the rising data edge sets the peak of both cells (363 and 356 uA).
 
 12.1 Findings
 -------------
