@@ -1420,7 +1420,7 @@ nq_tbufq_2's try has 276 poly nodes, 465 Metal1 nodes, 396 pads and 164,777 spac
 
 nq_tbufq_2 is characterised at the three corners on the netlist that ``signoff extract`` writes, in the same ngspice session as nq_tinv_1, and its Liberty, Verilog model (bufif1) and datasheet are committed. Its noise bench noise_nq_tbufq_2 runs at every corner on the extracted netlist beside the extracted sg13g2_ebufn_2, both at 20 fF. The tied-gate fault (tests/faults/tbufq_tied.patch) renames NG to PG on every device, so the NAND and the NOR drive one net that gates both output devices. Its build synthesises the patched netlist and extracts it again; the tied copy routes at 10 sites in one try.
 
-The figures below come from ``signoff run signoff/nq.toml`` on this change, run on 2026-12-24 on the 8-core machine. The good cell's are those of noise_nq_tbufq_2 in that run, and the tied copy's are those of the fault tbufq_tied, whose run of the same bench on the rebuilt copy is part of it. Shoot-through is in fC and peak VDD current in uA.
+The figures below come from ``signoff run signoff/nq.toml`` on this change, run on 2026-12-24 on the 8-core machine; the clean-clone CI run of the change on two cores gave the same figures to every printed digit. The good cell's are those of noise_nq_tbufq_2 in that run, and the tied copy's are those of the fault tbufq_tied, whose run of the same bench on the rebuilt copy is part of it. Shoot-through is in fC and peak VDD current in uA.
 
 .. list-table::
    :header-rows: 1
@@ -1477,5 +1477,5 @@ The table below lists the fault that this change showed, with its fix and the te
    * - 73
      - The datasheet wrote under every disable table that a disable delay can be negative because the output transistor gated by the enable pin turns off first. nq_tbufq_2 has no negative disable delay, and no output transistor of it is gated by the enable pin.
      - minor
-     - The sentence is written only where a disable delay in the excerpt is negative, and it gives the reason that holds for any cell: the output current has fallen to 10 % before the enable reaches 50 %.
+     - The sentence is written only where a delay of the cell's typical disable tables is negative, and it gives the reason that holds for any cell: the output current has fallen to 10 % before the enable reaches 50 %.
      - ``tests/test_datasheet.py::test_markdown_of_built_cell`` (nq_tinv_1 keeps it) and ``test_markdown_of_tri_state_buffer`` (nq_tbufq_2 has none).
