@@ -9,8 +9,7 @@ CORNERS = typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 KITCELLS = sg13g2_einvn_2 sg13g2_ebufn_2
 TYPICAL = typ_1p20V_25C
 PROBES  = nq_aoi21_probe nq_inv2_probe nq_inv3_probe nq_nand2_probe nq_nor2_probe \
-          nq_nand3_probe nq_oai21_probe nq_xor2_probe nq_tinv2_probe nq_mux2i_probe \
-          nq_stage_probe
+          nq_nand3_probe nq_oai21_probe nq_xor2_probe nq_tinv2_probe nq_stage_probe
 
 PYTHON3 ?= python3
 VENV     = .venv
@@ -113,7 +112,7 @@ views: $(LEF) $(LIB) $(VERILOG) $(DOC) drawn
 # read against it.
 test: all probes
 	@status=0; \
-	$(PYTHON) -m pytest || status=1; \
+	$(PYTHON) -m pytest -n 2 --dist loadgroup || status=1; \
 	signoff run signoff/nq.toml || status=1; \
 	signoff run signoff/probes.toml --only drc,lvs,lef || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \

@@ -14,6 +14,15 @@ from nuthatch.logic import output_state
 from nuthatch.measure import MeasureError, Waveform, crossing, integral, read_wrdata
 from nuthatch.rules import kit_root
 
+
+def spice_environment(kit):
+    """Environment of an ngspice run on the kit under kit/..: the kit's
+    variables and one OpenMP thread that sleeps while it waits. libgomp's
+    threads spin by default, and two ngspice runs that share two cores then
+    took about 110 s for a deck that takes 1 s alone."""
+    return dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent), OMP_NUM_THREADS="1",
+                OMP_WAIT_POLICY="PASSIVE")
+
 KIT_EXTRACTED = ROOT / "build" / "extracted"
 MODELS        = {"sg13_lv_pmos": "p", "sg13_lv_nmos": "n"}
 
@@ -314,9 +323,10 @@ def run_noise(cell, netlist, kit_netlist, folder, vdd, models):
     if not init.is_file():
         raise BenchError(f"no ngspice start-up file at {init}")
     shutil.copyfile(init, folder / ".spiceinit")
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent), OMP_NUM_THREADS="1")
+    environment = spice_environment(kit_root())
     try:
-        done = subprocess.run(["ngspice", "-b", "noise.cir"], cwd=folder, env=environment, capture_output=True,
+        done = subprocess.run(["ngspice", "-b", "noise.cir"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                              capture_output=True,
                               text=True)
     except OSError as error:
         raise BenchError(f"cannot run ngspice: {error}") from error

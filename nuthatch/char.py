@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from nuthatch import ROOT, SynthesisError
-from nuthatch.bench import BenchError, read_subckt
+from nuthatch.bench import BenchError, read_subckt, spice_environment
 from nuthatch.logic import arcs, output_state, parse, evaluate, states, timing_sense
 from nuthatch.measure import (MeasureError, Waveform, crossing, delay, integral, read_operating_point,
                               read_wrdata, slowest, transition)
@@ -225,7 +225,7 @@ class Session:
         shutil.copyfile(init, self.folder / ".spiceinit")
         if shutil.which("ngspice") is None:
             raise CharacterisationError("ngspice is not on the PATH")
-        environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent), OMP_NUM_THREADS="1")
+        environment = spice_environment(kit)
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, env=environment, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, bufsize=1)

@@ -12,7 +12,6 @@ from nuthatch.template import outer_rows
 POLY, METAL, CUT, ACTIV = "GatPoly", "Metal1", "Cont", "Activ"
 
 NODES  = ("metal", "poly")
-BUCKET = 400
 
 
 @dataclass
@@ -44,6 +43,17 @@ class Item:
 
     def bbox(self):
         return self.box
+
+
+def line_index(items):
+    """Items on each grid line in order, and the nodes by kind and point."""
+    lines, nodes = {}, {}
+    for number, item in enumerate(items):
+        for line in item.lines:
+            lines.setdefault(line, []).append(number)
+        if item.kind in NODES:
+            nodes[item.kind, item.point] = number
+    return lines, nodes
 
 
 def merge_positions(groups, apart):
@@ -107,20 +117,7 @@ class Grid:
         self.items = []
         self.index = {}
         self.build()
-        self.buckets = {}
-        for number, item in enumerate(self.items):
-            if item.kind == "activ":
-                continue
-            box = item.bbox()
-            for bx in range(box.x0 // BUCKET, box.x1 // BUCKET + 1):
-                for by in range(box.y0 // BUCKET, box.y1 // BUCKET + 1):
-                    self.buckets.setdefault((bx, by), []).append(number)
-        self.lines, self.nodes = {}, {}
-        for number, item in enumerate(self.items):
-            for line in item.lines:
-                self.lines.setdefault(line, []).append(number)
-            if item.kind in NODES:
-                self.nodes[item.kind, item.point] = number
+        self.lines, self.nodes = line_index(self.items)
 
     # -------------------------------------------------------------------------
     # Items
@@ -301,17 +298,6 @@ class Grid:
                 previous = extension
         return straps
 
-    def near(self, hole):
-        """Items whose bounding box meets a box given as x0, y0, x1, y1."""
-        x0, y0, x1, y1 = hole
-        found = set()
-        for bx in range(x0 // BUCKET, x1 // BUCKET + 1):
-            for by in range(y0 // BUCKET, y1 // BUCKET + 1):
-                for number in self.buckets.get((bx, by), ()):
-                    box = self.items[number].bbox()
-                    if box.x0 <= x1 and x0 <= box.x1 and box.y0 <= y1 and y0 <= box.y1:
-                        found.add(number)
-        return found
 
 def poly_row_groups(rules, template, activ):
     """Poly rows in order of preference: the rows under and over the

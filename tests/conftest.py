@@ -1,12 +1,21 @@
 # =============================================================================
-# tests/conftest.py    known misses from signoff/pending
+# tests/conftest.py    known misses from signoff/pending, shared syntheses
 # =============================================================================
 
 import pytest
 
 from nuthatch import ROOT
+from nuthatch.netlist import read_netlist
+from nuthatch.rules import load_rules
+from nuthatch.synth import synthesise
+from nuthatch.template import load_template
 
 PENDING = ROOT / "signoff" / "pending"
+
+# Files whose tests share the session's syntheses, and so run in one worker
+# when pytest runs on several (pytest-xdist, --dist loadgroup). Every other
+# file is a group of its own.
+SHARED = ("test_layout.py", "test_synth.py")
 
 
 def known_misses(path=PENDING):
@@ -28,6 +37,8 @@ def pytest_collection_modifyitems(config, items):
     misses = known_misses()
     found = set()
     for item in items:
+        name = item.nodeid.split("::")[0].rsplit("/", 1)[-1]
+        item.add_marker(pytest.mark.xdist_group("synthesis" if name in SHARED else name))
         if item.nodeid in misses:
             item.add_marker(pytest.mark.xfail(reason=misses[item.nodeid], strict=True))
             found.add(item.nodeid)
@@ -36,3 +47,18 @@ def pytest_collection_modifyitems(config, items):
     stale = sorted(key for key in set(misses) - found if key.split("::")[0] in files)
     if stale:
         raise pytest.UsageError(f"{PENDING}: tests rows name no case: {', '.join(stale)}")
+
+
+@pytest.fixture(scope="session")
+def synthesis():
+    """Synthesis of a netlist, once a session: its routing and its log lines."""
+    rules, template = load_rules(), load_template()
+    done = {}
+
+    def synthesised(path):
+        if path not in done:
+            lines = []
+            circuit = read_netlist(path, rules, template)
+            done[path] = synthesise(circuit, rules, template, log=lines.append), lines
+        return done[path]
+    return synthesised

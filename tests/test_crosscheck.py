@@ -8,7 +8,6 @@
 # one point, by decks that this file spells out in full and measures with
 # ngspice's own meas and ac rather than the characteriser's code.
 
-import os
 import re
 import shutil
 import subprocess
@@ -16,6 +15,7 @@ import subprocess
 import pytest
 
 from nuthatch import ROOT
+from nuthatch.bench import spice_environment
 from nuthatch.libread import read_library
 from nuthatch.rules import kit_root
 
@@ -40,8 +40,9 @@ EN_RISES = "ve EN 0 pwl(0 0 100p 0 266.667p 1.2)\n"
 def simulate(folder, body):
     shutil.copyfile(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     (folder / "deck.cir").write_text(HEADER + body + ".end\n")
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent))
-    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment, capture_output=True,
+    environment = spice_environment(kit_root())
+    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                          capture_output=True,
                           text=True)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     results = {}
@@ -191,8 +192,9 @@ def second_simulation(folder, deck):
     folder.mkdir()
     shutil.copyfile(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     (folder / "deck.cir").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent))
-    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment, capture_output=True,
+    environment = spice_environment(kit_root())
+    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                          capture_output=True,
                           text=True)
     assert done.returncode == 0, done.stdout[-2000:]
     return {match.group(1): float(match.group(2)) for match in map(RESULT.match, done.stdout.splitlines()) if match}

@@ -310,19 +310,20 @@ class Built:
     lef: Path
 
 
-def build(folder):
-    rules, template = load_rules(), load_template()
-    circuit = read_netlist(ROOT / "spice" / f"{CELL}.spice", rules, template)
-    routing = synthesise(circuit, rules, template)
+def drawn_views(routing, folder):
+    """GDS and LEF of a routing, written to a folder."""
     built = Built(routing, folder / f"{CELL}.gds", folder / f"{CELL}.lef")
     write_gds(routing, built.gds)
     write_lef(routing, built.lef)
     return built
 
 
+# The views are those that `make` built before pytest runs, and the routing
+# is the session's one synthesis of the same netlist.
 @pytest.fixture(scope="session")
-def built(tmp_path_factory):
-    return build(tmp_path_factory.mktemp("first"))
+def built(synthesis):
+    routing, _ = synthesis(ROOT / "spice" / f"{CELL}.spice")
+    return Built(routing, ROOT / "build" / "gds" / f"{CELL}.gds", ROOT / "build" / "lef" / f"{CELL}.lef")
 
 
 # -----------------------------------------------------------------------------
@@ -361,7 +362,8 @@ def test_fault_rule_sets_a_drawn_space(built):
 
 
 def test_second_build_is_byte_identical(built, tmp_path_factory):
-    again = build(tmp_path_factory.mktemp("second"))
+    # the session's synthesis, drawn again, against the views that make built
+    again = drawn_views(built.routing, tmp_path_factory.mktemp("second"))
     assert again.gds.read_bytes() == built.gds.read_bytes()
     assert again.lef.read_bytes() == built.lef.read_bytes()
 

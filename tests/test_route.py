@@ -16,8 +16,8 @@ from nuthatch.route import route
 from nuthatch.rules import load_rules
 from nuthatch.solver import Infeasible
 from nuthatch.flow import FlowModel
-from nuthatch.spacing import (area, between, clip, corner_options, corner_strips, covered, gaps, limits,
-                               merged_clean, pair_covers, relate, span, spacing_table)
+from nuthatch.spacing import (Fills, Shapes, between_boxes, corner_strips, limits, merged_clean, relate, span,
+                               spacing_table, table_of)
 from nuthatch.template import finger_span, load_template, outer_rows
 
 RULES    = load_rules()
@@ -245,48 +245,72 @@ def test_straight_fill_lies_between_pair(nand2):
     assert checked
 
 
+def covered(hole, boxes):
+    """Area of a gap that one or two boxes cover together. A gap of no width
+    along one side counts as one unit across."""
+    hole = (hole[0], hole[1], max(hole[2], hole[0] + 1), max(hole[3], hole[1] + 1))
+
+    def clip(box):
+        return max(hole[0], box.x0), max(hole[1], box.y0), min(hole[2], box.x1), min(hole[3], box.y1)
+
+    def size(part):
+        return max(0, part[2] - part[0]) * max(0, part[3] - part[1])
+    parts = [clip(box) for box in boxes]
+    total = sum(size(part) for part in parts)
+    if len(parts) == 2:
+        first, second = parts
+        total -= size((max(first[0], second[0]), max(first[1], second[1]),
+                       min(first[2], second[2]), min(first[3], second[3])))
+    return total
+
+
 @pytest.mark.parametrize("second, covers", [
     (Box(40, -5, 100, 15), True),     # the two meet over the gap
     (Box(30, -5, 99, 15), False),     # overlapping, 1 nm short at the end
     (Box(61, -5, 100, 15), False),    # apart, 1 nm short in the middle
 ])
 def test_two_boxes_fill_a_gap(second, covers):
-    hole = (0, 0, 100, 10)
+    # a gap from 0 to 100 nm between two wires, 10 nm tall
     first = Box(0, -5, 60, 15)
-    holes, needed = [(METAL, hole)], [area(hole)]
+    ends = [Box(-160, 0, 0, 10), Box(100, 0, 260, 10)]
     for c, d in ((first, second), (second, first)):
-        boxes = {0: [[c]], 1: [[d]]}
-        share = {i: [covered(hole, boxes[i][0])] for i in boxes}
-        clipped = {i: [clip(hole, boxes[i][0])] for i in boxes}
-        assert pair_covers(holes, needed, share, clipped, boxes, 0, 1) == covers
-        assert (covered(hole, [c, d]) >= needed[0]) == covers
+        items = [free("wire", METAL, box) for box in (*ends, c, d)]
+        spacing = table_of(items, TABLE)
+        assert (0, 1) in spacing.close
+        assert ({2, 3} in spacing.fills[0, 1]) == covers
+        assert (covered((0, 0, 100, 10), [c, d]) >= 100 * 10) == covers
 
 
 def test_gate_end_notch_fills_only_round_a_corner(nand2):
     grid, spacing = nand2.grid, nand2.spacing
+    fills = Fills(grid.items, Shapes(grid.items), TABLE, spacing)
+    fills.gaps()
+    corners = fills.corner_covers()
     notches = []
-    for (a, b), options in sorted(spacing.fills.items()):
+    for number, (a, b) in enumerate(fills.pairs):
         first, second = grid.items[a], grid.items[b]
         if (a, b) not in spacing.close or {first.kind, second.kind} != {"gate", "poly"}:
             continue
-        x0, y0, x1, y1 = hole = between(shape(first, POLY), shape(second, POLY))
-        corners = corner_options(grid, a, b, gaps(TABLE, first, second))
-        if x0 < x1 and y0 < y1 and all(option in corners for option in options):
-            notches.append((a, b, hole, corners))
+        x0, y0, x1, y1 = hole = between_boxes(shape(first, POLY), shape(second, POLY))
+        options = corners.get(number, [])
+        if x0 < x1 and y0 < y1 and all(option in options for option in spacing.fills[a, b]):
+            notches.append((a, b, hole, options))
     assert notches
-    for a, b, hole, corners in notches:
+    for a, b, hole, options in notches:
+        x0, y0, x1, y1 = hole
         assert not set(grid.items[a].lines) & set(grid.items[b].lines)
-        for other in grid.near(hole) - {a, b}:
-            for layer, box in grid.items[other].shapes:
+        for other, item in enumerate(grid.items):
+            if other in (a, b):
+                continue
+            for layer, box in item.shapes:
                 if layer == POLY:
-                    assert covered(hole, [box]) < area(hole), grid.items[other].name
-        assert all(len(option) == 2 for option in corners)
+                    assert not (box.x0 <= x0 and box.y0 <= y0 and box.x1 >= x1 and box.y1 >= y1), item.name
+        assert all(len(option) == 2 for option in options)
 
 
 # concave corners
-def corner_grid(*boxes):
-    items = [Item(f"item{number}", "wire", [(METAL, box)]) for number, box in enumerate(boxes)]
-    return SimpleNamespace(items=items, near=lambda hole: set(range(len(items))))
+def corner_items(*boxes):
+    return [Item(f"item{number}", "wire", [(METAL, box)]) for number, box in enumerate(boxes)]
 
 
 RISER  = Box(1445, 1180, 1605, 1570)     # up the column from 1.26 to 1.49 um
@@ -303,10 +327,9 @@ RUNNER = Box(1445, 1180, 1820, 1340)     # along 1.26 um to the next column
 def test_concave_corner_fills_a_diagonal_pair(riser, runner, joins):
     node, edge = Box(1445, 1410, 1605, 1570), Box(1660, 1180, 1820, 1340)
     for first, second in ((node, edge), (edge, node)):
-        grid = corner_grid(first, second, riser, runner)
-        holes = gaps(TABLE, grid.items[0], grid.items[1])
-        assert len(holes) == 1
-        assert ({2, 3} in corner_options(grid, 0, 1, holes)) == joins
+        spacing = table_of(corner_items(first, second, riser, runner), TABLE)
+        assert (0, 1) in spacing.close
+        assert ({2, 3} in spacing.fills[0, 1]) == joins
 
 
 def test_corner_needs_pair_apart_on_both_axes():
@@ -315,7 +338,7 @@ def test_corner_needs_pair_apart_on_both_axes():
     assert corner_strips(*touching) == []
     assert corner_strips(*facing) == []
     first, second = (free("metal", METAL, box) for box in touching)
-    assert gaps(TABLE, first, second) == [] and "bad" in relate(TABLE, first, second)
+    assert relate(TABLE, first, second) == {"touch", "bad"}
 
 
 def test_parallel_edges_fill_only_when_covered(nand2):
@@ -327,11 +350,12 @@ def test_parallel_edges_fill_only_when_covered(nand2):
             continue
         if first.lines[0][0] != "h" or second.lines[0][0] != "h":
             continue
-        hole = between(shape(first, METAL), shape(second, METAL))
+        x0, y0, x1, y1 = hole = between_boxes(shape(first, METAL), shape(second, METAL))
         for option in options:
             boxes = [box for c in option for layer, box in grid.items[c].shapes if layer == METAL]
             if len(boxes) <= 2 and not corner_strips(shape(first, METAL), shape(second, METAL)):
-                assert covered(hole, boxes) >= area(hole), [grid.items[c].name for c in option]
+                assert covered(hole, boxes) >= max(1, x1 - x0) * max(1, y1 - y0), \
+                    [grid.items[c].name for c in option]
         checked += 1
     assert checked
 
@@ -348,8 +372,8 @@ LANDING = Box(815, 1155, 1105, 1365)
 ])
 def test_run_beside_pad_measured_merged(option, clean):
     for first, second in ((PAD, LANDING), (LANDING, PAD)):
-        grid = corner_grid(first, second, *option)
-        assert merged_clean(grid, TABLE, 0, 1, range(2, len(grid.items))) == clean
+        items = corner_items(first, second, *option)
+        assert merged_clean(items, TABLE, 0, 1, range(2, len(items))) == clean
 
 
 def test_pad_needs_only_its_poly_node(nand2):

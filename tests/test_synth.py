@@ -49,29 +49,21 @@ def circuit_of(kit, name):
     return read_netlist(CASES / f"{name}.spice", rules, template)
 
 
-def synthesised(kit, name):
-    rules, template = kit
-    return synthesise(circuit_of(kit, name), rules, template)
+@pytest.fixture(scope="module")
+def nor2(synthesis):
+    return synthesis(CASES / "nq_nor2_probe.spice")[0]
 
 
 @pytest.fixture(scope="module")
-def nor2(kit):
-    return synthesised(kit, "nq_nor2_probe")
+def nand2(synthesis):
+    return synthesis(CASES / "nq_nand2_probe.spice")[0]
 
 
 @pytest.fixture(scope="module")
-def nand2(kit):
-    return synthesised(kit, "nq_nand2_probe")
-
-
-@pytest.fixture(scope="module")
-def tinv2(kit):
+def tinv2(synthesis):
     # the drive-2 tri-state inverter probe; since coinciding columns count
     # once in the summed density its first placement routes (review finding 71)
-    rules, template = kit
-    lines = []
-    routing = synthesise(circuit_of(kit, "nq_tinv2_probe"), rules, template, log=lines.append)
-    return routing, lines
+    return synthesis(CASES / "nq_tinv2_probe.spice")
 
 
 @pytest.fixture(scope="module")
@@ -494,7 +486,7 @@ def test_loop_stops_after_last_try(kit, tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(cli, "synthesise", functools.partial(synthesise, cuts=1, widenings=0))
     with pytest.raises(SynthesisError, match=r"infeasible after 2 tries and 0 widenings; "
                                              r"last reduced conflict between nets [A-Z]"):
-        cli.build(CASES / "nq_mux2i_probe.spice", tmp_path, rules, template)
+        cli.build(ROOT / "spice" / "nq_mux2i_1.spice", tmp_path, rules, template)
     tries = [line for line in capsys.readouterr().out.splitlines() if ": try " in line]
     assert len(tries) == 2 and all("unroutable" in line for line in tries)
     assert "cuts 0" in tries[0] and "cuts 1" in tries[1]
@@ -514,10 +506,8 @@ def test_work_limit_writes_nothing(kit, tmp_path, monkeypatch):
     assert not list(tmp_path.rglob("*.gds")) and not list(tmp_path.rglob("*.lef"))
 
 
-def test_log_has_one_line_a_try(kit):
-    rules, template = kit
-    lines = []
-    routing = synthesise(circuit_of(kit, "nq_nor2_probe"), rules, template, log=lines.append)
+def test_log_has_one_line_a_try(synthesis):
+    routing, lines = synthesis(CASES / "nq_nor2_probe.spice")
     tries = [line for line in lines if line.startswith("try ")]
     assert len(tries) == len(routing.history)
     assert "sites" in tries[-1] and "routed" in tries[-1] and "route work" in tries[-1]
