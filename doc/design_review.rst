@@ -1474,8 +1474,163 @@ The table below lists the fault that this change showed, with its fix and the te
      - Severity
      - Fix
      - Covered by
-   * - 73
+   * - 78
      - The datasheet wrote under every disable table that a disable delay can be negative because the output transistor gated by the enable pin turns off first. nq_tbufq_2 has no negative disable delay, and no output transistor of it is gated by the enable pin.
      - minor
      - The sentence is written only where a delay of the cell's typical disable tables is negative, and it gives the reason that holds for any cell: the output current has fallen to 10 % before the enable reaches 50 %.
      - ``tests/test_datasheet.py::test_markdown_of_built_cell`` (nq_tinv_1 keeps it) and ``test_markdown_of_tri_state_buffer`` (nq_tbufq_2 has none).
+
+13. Spacing tables in bulk, and pytest on two cores
+===================================================
+
+This change answers row 75 of the design review of the architecture: the spacing table took most of every synthesis, and pytest ran on one core and synthesised cells that the build had synthesised already.
+
+13.1 The table
+--------------
+
+nuthatch/spacing.py now builds the table in bulk. Each item's box on each layer is a row of a numpy array, candidate pairs come from one join of boxes over a grid of 0.2 um buckets, and the flags, the gaps between close shapes, the items that cover a gap alone and the pairs that cover it together are computed over all pairs at once. Runs and L's along a pair's own lines are still found one pair at a time, and so is the klayout.db measurement of a fill merged with its pair, which is made once for each arrangement of boxes relative to the pair's first box (13,084 arrangements for nq_tbufq_2's 39,897 options beside pads and pins). The reference-cycle collector is held off while the table's 2.8 million option sets of nq_tbufq_2 are made; in a scratch run it took about 6 s of the table's time.
+
+tests/cases/spacing/make_tables.py wrote the grids and tables of nq_tinv_1, nq_mux2i_1's first try, nq_tbufq_2 and nq_nand2_probe with the code of main e51d76a, and ``tests/test_spacing.py::test_table_equals_committed`` holds the new table equal to each, pair for pair: the touch, close, bad and clash pairs, the barred items, and each close pair's fill options in their order. A table changed by one pair or by the order of one pair's options is refused (``test_changed_table_found``).
+
+The benchmark below ran ``tests/benchmark_synthesis.py`` on 2026-12-24 on the 8-core machine, one core each: before, on a checkout of e51d76a with the new benchmark script copied in, and after, on 869d0e0, at the same time on another core, while pytest ran on two further cores. Every cell and probe kept its width, tries, widenings and work. Table and wall times are in seconds, summed over the tries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell or probe
+     - tries
+     - spacing pairs a try
+     - table before
+     - table after
+     - wall before
+     - wall after
+   * - nq_tinv_1
+     - 1
+     - 30,184
+     - 7.6
+     - 1.8
+     - 32.8
+     - 26.1
+   * - nq_tbufq_2
+     - 1
+     - 164,777
+     - 61.1
+     - 11.2
+     - 131.6
+     - 84.5
+   * - nq_mux2i_1
+     - 3
+     - 80,047, 80,047, 50,004
+     - 77.0
+     - 11.8
+     - 193.0
+     - 123.7
+   * - nq_aoi21_probe
+     - 1
+     - 42,347
+     - 14.4
+     - 2.0
+     - 29.2
+     - 17.5
+   * - nq_inv2_probe
+     - 1
+     - 23,290
+     - 7.0
+     - 1.0
+     - 24.5
+     - 18.0
+   * - nq_inv3_probe
+     - 1
+     - 42,431
+     - 16.3
+     - 2.4
+     - 37.2
+     - 27.0
+   * - nq_nand2_probe
+     - 1
+     - 23,150
+     - 8.1
+     - 1.2
+     - 26.6
+     - 17.7
+   * - nq_nor2_probe
+     - 1
+     - 23,092
+     - 6.1
+     - 1.1
+     - 13.3
+     - 10.0
+   * - nq_nand3_probe
+     - 1
+     - 42,148
+     - 13.8
+     - 2.0
+     - 35.5
+     - 24.0
+   * - nq_oai21_probe
+     - 1
+     - 42,259
+     - 19.8
+     - 2.3
+     - 38.8
+     - 20.1
+   * - nq_xor2_probe
+     - 4
+     - 111,019, 107,599, 107,759, 76,293
+     - 159.0
+     - 25.7
+     - 417.2
+     - 301.0
+   * - nq_tinv2_probe
+     - 1
+     - 59,866
+     - 17.3
+     - 2.7
+     - 56.4
+     - 43.2
+   * - nq_mux2i_probe
+     - 3
+     - 80,047, 80,047, 50,004
+     - 69.0
+     - not built
+     - 187.7
+     - not built
+   * - nq_stage_probe
+     - 1
+     - 46,756
+     - 18.6
+     - 2.6
+     - 39.8
+     - 25.4
+
+The thirteen netlists that are built took 738.1 s one after another on one core, against 1,263.4 s for the fourteen before. nq_mux2i_probe, whose netlist is nq_mux2i_1's, is no longer built as a probe, since the library cell covers it. nq_tbufq_2's table is 5.5 times faster (61.1 to 11.2 s), short of the tenfold target of row 75. Of its 11.2 s, about 3 s are the klayout.db measurements of merged fills (about 0.2 ms each; one check of all of them in one region took longer), about 2.4 s the making of the option sets, and most of the rest the joins of gaps and corner strips with the boxes near them. A scratch run of the old code's table alone, earlier on the same day, took 72 s, so the machine's load moves these figures by about a fifth.
+
+13.2 Tests on two cores
+-----------------------
+
+``make test`` runs pytest with pytest-xdist on two workers, and tests/conftest.py keeps the files whose tests share syntheses (tests/test_layout.py and tests/test_synth.py) in one worker. A session fixture synthesises each netlist that the tests need once, and the tests that read nq_tinv_1's GDS and LEF read those that ``make`` built; ``test_second_build_is_byte_identical`` draws the session's synthesis again and holds it equal, byte for byte, to the build's. The nor2 probe was synthesised twice in the tests before, once for its fixture and once for its log.
+
+13.3 Findings
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 75
+     - The ledger of 60 counts solver work only, and the spacing table took 17.3 s of nq_tinv_1's synthesis and 88 to 131 s of nq_tbufq_2's, so two cells used most of the synthesis budget; pytest ran on one core and synthesised cells that the build had drawn.
+     - blocker
+     - The table is built in bulk with the same pairs (section 13.1), pytest runs on two workers with one synthesis a session (section 13.2), and ``make benchmark`` prints each cell's table time and the sum against the budget of nine cells and the probes in 8 minutes on two cores.
+     - ``tests/test_spacing.py::test_table_equals_committed`` on four committed grids; the benchmark of section 13.1; .ci/run on two cores in each closing note. The tenfold speed of nq_tbufq_2's table is not reached (5.5 times).
+   * - 79
+     - Two ngspice runs sharing two cores spun: a deck that takes 1 s alone took about 110 s when pytest's two workers each ran one, because libgomp's threads wait by spinning. The decks of tests/test_crosscheck.py also ran without OMP_NUM_THREADS=1.
+     - major
+     - Every ngspice run of the project takes its environment from ``nuthatch.bench.spice_environment``: one OpenMP thread, OMP_WAIT_POLICY=PASSIVE. .ci/run exports OMP_WAIT_POLICY=PASSIVE for the runs that signoff makes.
+     - tests/test_crosscheck.py, tests/test_bench.py and tests/test_char.py on two workers took 16 s, against 4 to 5 minutes before the fix.
+
+The datasheet finding of section 12, first numbered 73, is now 78, because rows 73 to 77 are those of the design review of the architecture.

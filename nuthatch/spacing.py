@@ -80,7 +80,6 @@ class Shapes:
         self.activ = np.array([kind == "activ" for kind in kinds], bool)
         self.rail = np.array([kind == "rail" for kind in kinds], bool)
         self.cut = np.array([kind == "cut" for kind in kinds], bool)
-        self.plain = np.array([kind in PLAIN for kind in kinds], bool)
         self.bbox = np.array([[box.x0, box.y0, box.x1, box.y1] for box in (item.bbox() for item in items)],
                              np.int64).reshape(count, 4)
 
@@ -257,14 +256,6 @@ def build_table(items, table):
 # Fills
 # -----------------------------------------------------------------------------
 
-def span(item, line):
-    orientation, layer, _ = line
-    boxes = [box for shape_layer, box in item.shapes if shape_layer == layer]
-    if orientation == "h":
-        return min(box.x0 for box in boxes), max(box.x1 for box in boxes)
-    return min(box.y0 for box in boxes), max(box.y1 for box in boxes)
-
-
 class Fills:
     """Sets of items, any one of which, used whole, fills the gap between the
     two items of a close or badly touching pair. An empty set means that a
@@ -286,7 +277,7 @@ class Fills:
         # the plain items of each line by span, and the longest span
         self.on_line = {}
         for line, members in self.lines.items():
-            spans = sorted((*span(items[index], line), index) for index in members if items[index].kind in PLAIN)
+            spans = sorted((*self.span(index, line), index) for index in members if items[index].kind in PLAIN)
             longest = max((end - start for start, end, _ in spans), default=0)
             self.on_line[line] = ([start for start, _, _ in spans], spans, longest)
 

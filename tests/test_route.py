@@ -16,7 +16,7 @@ from nuthatch.route import route
 from nuthatch.rules import load_rules
 from nuthatch.solver import Infeasible
 from nuthatch.flow import FlowModel
-from nuthatch.spacing import (Fills, Shapes, between_boxes, corner_strips, limits, merged_clean, relate, span,
+from nuthatch.spacing import (Fills, Shapes, between_boxes, corner_strips, limits, merged_clean, relate,
                                spacing_table, table_of)
 from nuthatch.template import finger_span, load_template, outer_rows
 
@@ -73,6 +73,13 @@ def free(kind, layer, box):
 
 def fixed(kind, layer, box, net="A"):
     return Item(f"fixed_{kind}", kind, [(layer, box)], net=net)
+
+
+def span(item, line):
+    """An item's extent along a grid line."""
+    orientation, layer, _ = line
+    box = shape(item, layer)
+    return (box.x0, box.x1) if orientation == "h" else (box.y0, box.y1)
 
 
 def shape(item, layer):

@@ -13,7 +13,7 @@ from nuthatch import ROOT
 from nuthatch.geometry import Box
 from nuthatch.graph import Item
 from nuthatch.rules import load_rules
-from nuthatch.spacing import limits, meeting, table_of
+from nuthatch.spacing import farthest, limits, meeting, table_of
 
 CASES  = ROOT / "tests" / "cases" / "spacing"
 HEADER = "Written by tests/cases/spacing/make_tables.py"
@@ -115,3 +115,9 @@ def test_join_at_an_edge_and_just_past(gap, meets):
     boxes = np.array([[200 + gap, 0, 400, 200]], np.int64)
     query, _ = meeting(queries, boxes)
     assert (len(query) == 1) == meets
+
+
+@pytest.mark.parametrize("rail, gate_d", [(400, 300), (300, 400)])
+def test_join_reaches_the_farthest_rule(rail, gate_d):
+    table = {**TABLE, "rail": rail, "gate_d": gate_d}
+    assert farthest(table) == 400

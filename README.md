@@ -11,9 +11,9 @@ Two commands cover normal work. Both are run from the repository's root.
 | command     | does                                                                                   |
 |-------------|----------------------------------------------------------------------------------------|
 | `make`      | sets up the virtual environment in .venv if it is missing, then builds, extracts and characterises every cell and writes its views under build/ |
-| `make test` | builds, runs pytest, runs `signoff run signoff/nq.toml` and the drc, lvs and lef checks of signoff/probes.toml, then prints signoff/pending |
+| `make test` | builds, runs pytest on two workers, runs `signoff run signoff/nq.toml` and the drc, lvs and lef checks of signoff/probes.toml, then prints signoff/pending |
 
-A single cell can be built with `python -m nuthatch build spice/CELL.spice --out build`, and `make layout` builds only the GDS and LEF of the drawn cells (nq_tinv_1, nq_tbufq_2 and nq_mux2i_1). nq_tinv_1 and nq_tbufq_2 are characterised, and nq_mux2i_1 is drawn only. `make probes` builds the layout engine's probe cells of tests/cases/layout into build/probes. `make benchmark` prints, for each drawn cell and each probe, each try's line, the work of each solve, and a summary of the width, tries, widenings, work, work spent before the first widening and wall time with graph building, then the characterisation time of each corner on one core; it reports and never fails on time. `make views` copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and doc/, and is run only when a change is meant to move the committed views. `make clean` removes build/. Make runs as many jobs as the machine has cores, so the three corners are characterised side by side.
+A single cell can be built with `python -m nuthatch build spice/CELL.spice --out build`, and `make layout` builds only the GDS and LEF of the drawn cells (nq_tinv_1, nq_tbufq_2 and nq_mux2i_1). nq_tinv_1 and nq_tbufq_2 are characterised, and nq_mux2i_1 is drawn only. `make probes` builds the layout engine's probe cells of tests/cases/layout into build/probes. `make benchmark` prints, for each drawn cell and each probe, each try's line, the work of each solve, and a summary of the width, tries, widenings, work, work spent before the first widening, spacing-table time, wall time with graph building and spacing pairs of each try, then the sum of the wall times beside the synthesis budget of nine cells and the probes in 8 minutes on two cores, and the characterisation time of each corner on one core; it reports and never fails on time. `make views` copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and doc/, and is run only when a change is meant to move the committed views. `make clean` removes build/. Make runs as many jobs as the machine has cores, so the three corners are characterised side by side.
 
 ## 2. Netlists
 
@@ -25,7 +25,7 @@ Placement orders the fingers of each row and fixes the gate and diffusion contac
 
 Placement also counts what routing must pass. A signal net passes a column when it has terminals on both sides of it and none at it, where a gate net's terminals are its gate columns and a diffusion net's are its contact columns. Rails and internal nets on shared diffusion never count. The count at each gate and contact column of each row is its channel density, and it may not exceed the column's capacity, which is the number of Metal1 and poly rows that another net could use there (nuthatch/channel.py). A column where a signal net's P and N contacts stand together between VDD contacts in the P row and VSS contacts in the N row is closed. It is counted as if the net joined its contacts between the rail straps, so only the Metal1 rows between its kept straps and the rails' and the poly rows clear of the gate ends beside it remain, and the gate nets beside it pass on their own gates' ends. A routing may instead take the net over its own diffusion past a rail contact, so this bound is not proven. With full-band fingers (1.12 and 0.74 um) no row remains, so no other net may cross, while fingers of half that width leave four. An output stage stands whole: a net that one device folded into two fingers or more keeps from the rail in each row, such as Z of nq_tbufq_2, has its P and N contacts at one x, each shared by two fingers, as sg13g2_ebufn_2 draws its output. Two nets swap rows when one stands in the P row and the other in the N row at one column, and the other way round at another. Placement minimises, in this order, sites, the greatest density, the summed density, the swapping pairs, unshared gate columns, the span of each net and diffusion breaks. The summed density counts a P and an N column that coincide once, taking the greater of their two counts: the gate columns of a P and an N slot that stand together, and their own contacts on the same side (`coincident` and `summed` in nuthatch/channel.py); a contact at the x of the other row's contact on the other side of its slot is still counted twice.
 
-Routing then decides everything that connects the devices on a grid of GatPoly and Metal1 nodes: poly stubs, poly contact pads, diffusion contact cuts beyond the one each contact keeps, Metal1 wires and one pin a port at a crossing of a Metal1 track (2 to 7) and a Metal2 column. Metal1 runs on the tracks and on rows that pass each contact's kept strap at exactly M1.b, above and below it, so that two wires cross the gap between signal straps and one passes under the N straps. Poly runs on the rows under and over the diffusion, on rows at the poly pitch across the gap and on rows at each Activ edge; the edge rows of the pieces of diffusion that reach furthest into the gap cross the cell, and those of narrower pieces reach only over their own columns and one pad pitch (0.48 um) beyond. A pad may stand on any poly node where its poly keeps Gat.d and its cut Cnt.e from the diffusion, so a gate net takes a pad at any of its gate columns. Pads meet M1.d on their own (0.26 by 0.35 um, either way round) or, at 0.26 by 0.16 um, with the wire they touch. Every pair of items that would break a spacing rule is in a table computed once from the rule table, and two close items of one net are used together only when the gap between them is filled, or, for items apart on both axes, when used items turn round a concave corner of the gap. A fill beside a pad or a pin, which are wider than a wire, is measured on the merged shapes with klayout.db. The model is solved first with no objective, inside each net's bounding box and one Metal1 pitch around it and then without the boxes, and a second solve shortens the wires and is kept only when optimal. When routing is proven infeasible, the conflict is reduced to a least set of nets, and the fingers that carry those nets are placed again at the same width with a cut that excludes their arrangement and its mirror image. A set of nets is solved on a model of its own items, so a conflict is proven on a small model. A new placement on which the last conflict still cannot route counts as unroutable without a routing of every net, and no reduction is spent on it. When the conflict repeats, when the cuts leave no placement or after four cuts, the loop widens instead: every net with a contact column inside the span of a conflict net gets one Metal1 pitch more room at each of its contact columns, wherever placement puts them, and placement starts again at the least width. After four widenings the build fails and names the last conflict. Each cell has 60 units of solver work over all its solves. A build prints one line a try, with its width, greatest density, swaps, room, cuts, status, work and routing model (poly and Metal1 nodes, pads, spacing pairs and the spacing table's time), and one line a widening with the work spent so far.
+Routing then decides everything that connects the devices on a grid of GatPoly and Metal1 nodes: poly stubs, poly contact pads, diffusion contact cuts beyond the one each contact keeps, Metal1 wires and one pin a port at a crossing of a Metal1 track (2 to 7) and a Metal2 column. Metal1 runs on the tracks and on rows that pass each contact's kept strap at exactly M1.b, above and below it, so that two wires cross the gap between signal straps and one passes under the N straps. Poly runs on the rows under and over the diffusion, on rows at the poly pitch across the gap and on rows at each Activ edge; the edge rows of the pieces of diffusion that reach furthest into the gap cross the cell, and those of narrower pieces reach only over their own columns and one pad pitch (0.48 um) beyond. A pad may stand on any poly node where its poly keeps Gat.d and its cut Cnt.e from the diffusion, so a gate net takes a pad at any of its gate columns. Pads meet M1.d on their own (0.26 by 0.35 um, either way round) or, at 0.26 by 0.16 um, with the wire they touch. Every pair of items that would break a spacing rule is in a table computed once from the rule table, and two close items of one net are used together only when the gap between them is filled, or, for items apart on both axes, when used items turn round a concave corner of the gap. A fill beside a pad or a pin, which are wider than a wire, is measured on the merged shapes with klayout.db. The table is built in bulk (nuthatch/spacing.py): each item's box on each layer is a row of a numpy array, pairs come from one join of boxes over a grid of 0.2 um buckets, and flags, gaps and the shapes that cover them are computed over all pairs at once; only a pair's runs and L's along its own lines, and the klayout.db measurement of merged shapes, which is made once for each arrangement of boxes relative to the pair, are taken one pair at a time. tests/test_spacing.py holds it equal, pair for pair, to the tables of four grids that the code before it wrote (tests/cases/spacing, with the script that wrote them). The model is solved first with no objective, inside each net's bounding box and one Metal1 pitch around it and then without the boxes, and a second solve shortens the wires and is kept only when optimal. When routing is proven infeasible, the conflict is reduced to a least set of nets, and the fingers that carry those nets are placed again at the same width with a cut that excludes their arrangement and its mirror image. A set of nets is solved on a model of its own items, so a conflict is proven on a small model. A new placement on which the last conflict still cannot route counts as unroutable without a routing of every net, and no reduction is spent on it. When the conflict repeats, when the cuts leave no placement or after four cuts, the loop widens instead: every net with a contact column inside the span of a conflict net gets one Metal1 pitch more room at each of its contact columns, wherever placement puts them, and placement starts again at the least width. After four widenings the build fails and names the last conflict. Each cell has 60 units of solver work over all its solves. A build prints one line a try, with its width, greatest density, swaps, room, cuts, status, work and routing model (poly and Metal1 nodes, pads, spacing pairs and the spacing table's time), and one line a widening with the work spent so far.
 
 ## 4. Characterisation
 
@@ -72,9 +72,21 @@ The folders follow the kit's own library layout, with the synthesiser as one Pyt
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, which must equal the rebuilt ones |
 | doc/       | datasheets and the design review                                        |
 | signoff/   | the sign-off configuration, the locked specification limits and the pending list |
-| tests/     | pytest cases, with their inputs in tests/cases/ and planted-fault patches in tests/faults/ |
+| tests/     | pytest cases, with their inputs in tests/cases/ (netlists, layout probes and committed spacing tables) and planted-fault patches in tests/faults/ |
 | build/     | everything that a build writes, never committed                        |
 
 ## 7. Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help` describes it), and ngspice. It is configured in signoff/nq.toml and runs the kit's DRC, LVS against the netlists in spice/, the LEF, abutment and originality checks, the logic, Liberty and arc checks against fresh ngspice runs, and the comparisons of committed and rebuilt views. It does not simulate disable arcs, the output's capacitance with the driver off or the enable pin's energy, so tests/test_crosscheck.py simulates each of them once more at 0.1 ns and 10 fF with a deck of its own and ngspice's meas. The same file runs the noise sequence on the schematic of nq_tinv_1 and on the tied-gate copy of nq_tbufq_2 that its fault patch makes, with the output devices' probes written by name, and holds the bench's four figures to each within 5 %. The last line of its output decides the result, and only SIGNOFF PASS means that the library is signed off. Items that are known to be open are listed in signoff/pending, one row each, and CI prints that list after every run. A second configuration, signoff/probes.toml, holds the probe cells to the kit's DRC and LVS and to the LEF check; they have no corners or models, so `make test` runs it with `--only drc,lvs,lef`, whose last line is SIGNOFF PARTIAL. Each planted fault is a [[fault]] entry: a patch under tests/faults/ that `signoff` applies to a copy of the project, rebuilds and must see fail the check that it names.
+
+## 8. CI
+
+.ci/run installs what is missing of make, patch, ngspice and python3-venv with apt, checks that `signoff` and the ihp-sg13g2 kit are on the machine, sets up .venv and runs `make test`. It exports OMP_WAIT_POLICY=PASSIVE, because ngspice's OpenMP threads otherwise spin while they wait, and two ngspice runs that share two cores then take about a hundred times longer; the project's own ngspice runs set it themselves (`spice_environment` in nuthatch/bench.py). pytest runs on two workers (pytest-xdist), and the files whose tests share the session's syntheses run in one of them (tests/conftest.py).
+
+The times below are from .ci/run on a clean clone of main 869d0e0 with an empty HOME, pinned to two cores with `taskset -c 0,1`, on 2026-12-24. It passed in 1,439 s (24 min), against the 60 minutes that the architecture allows.
+
+| stage | time on two cores |
+|-------|-------------------|
+| set-up and build (`make all probes`: synthesis, extraction, characterisation at three corners, noise benches, datasheets, probes) | 11 min 6 s |
+| pytest (493 passed, 11 listed misses) | 7 min 46 s |
+| `signoff run signoff/nq.toml` and the probes' drc, lvs and lef | 5 min 5 s, of which the faults 268 s |
