@@ -3,10 +3,10 @@
 # =============================================================================
 
 # Cells characterised so far, and cells drawn and signed off for layout only
-CELLS   = nq_tinv_1 nq_tbufq_2
-DRAWN   = nq_mux2i_1
+CELLS   = nq_tinv_1 nq_tbufq_2 nq_mux2i_1
+DRAWN   =
 CORNERS = typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
-KITCELLS = sg13g2_einvn_2 sg13g2_ebufn_2
+KITCELLS = sg13g2_einvn_2 sg13g2_ebufn_2 sg13g2_mux2_1
 TYPICAL = typ_1p20V_25C
 PROBES  = nq_aoi21_probe nq_inv2_probe nq_inv3_probe nq_nand2_probe nq_nor2_probe \
           nq_nand3_probe nq_oai21_probe nq_xor2_probe nq_tinv2_probe nq_stage_probe
@@ -60,7 +60,7 @@ build/gds/%.gds build/lef/%.lef: spice/%.spice $(SOURCES) | $(READY)
 # A drawn cell that fails to route has no GDS or LEF, so signoff/nq.toml fails
 # its drawn checks and signoff/pending lists them.
 drawn:
-	-$(MAKE) --keep-going $(DRAWN_GDS) $(DRAWN_LEF)
+	-$(if $(DRAWN),$(MAKE) --keep-going $(DRAWN_GDS) $(DRAWN_LEF))
 
 # One extraction for every cell and the kit cells that the noise benches run
 # beside, because signoff extract shares its work folder

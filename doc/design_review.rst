@@ -127,7 +127,7 @@ A later reading of the plan raised one case, which held for the plan as it stood
      - The smallest nq_mux2i_1, two transmission gates and an inverter, passes current from the driver of A0 to the driver of A1 while S switches, and that current flows in neither the cell's VDD pin nor its output devices.
      - major
      - As for 9: the multiplexers are built from gated inverters, and the reader refuses an input pin on a source or drain.
-     - The reader case of 9. Not built yet: nq_mux2i_1 and its noise rows (pending as brief:mux_data_current).
+     - The reader case of 9, and ``tests/test_mux.py`` on the extracted nq_mux2i_1 at the typical corner with A0 high and A1 low: while S rises, A0 and A1 draw 1.59 and 1.71 fC and S 7.80 fC; while it falls, 1.60, 1.69 and 7.82 fC; the gate charges C * VDD from the typical Liberty are 3.03, 3.06 and 8.28 fC (section 14).
 
 3. Rule-table fault
 ===================
@@ -1634,3 +1634,47 @@ The thirteen netlists that are built took 738.1 s one after another on one core,
      - tests/test_crosscheck.py, tests/test_bench.py and tests/test_char.py on two workers took 16 s, against 4 to 5 minutes before the fix.
 
 The datasheet finding of section 12, first numbered 73, is now 78, because rows 73 to 77 are those of the design review of the architecture.
+
+
+14. nq_mux2i_1 characterised
+============================
+
+nq_mux2i_1 is characterised at the three corners with nq_tinv_1 and nq_tbufq_2, and its Liberty, Verilog model and datasheet are committed. Its noise bench noise_nq_mux2i_1 runs beside sg13g2_mux2_1 at 10 fF at every corner. sg13g2_mux2_1 does not invert, so cells.toml maps Y to !X, and the bench times the kit's X at the same input edges as Y, switching the other way (``tests/test_bench.py::test_delay_in_the_output_sense`` and ``test_delay_in_the_wrong_sense_fails``, each in both senses). The fault tests/faults/mux_swap.patch exchanges S and A0 at every gate. Its rebuilt copy routes at 9 sites in three tries, and the Verilog comparison catches it: ``caught by logic:nq_mux2i_1/typ_1p20V_25C/liberty/Y: 7 of 28 steps differ``.
+
+The figures below are those of ``python -m nuthatch noise nq_mux2i_1`` on 2026-12-24, which runs the bench that ``signoff`` runs. A full ``signoff run signoff/nq.toml`` of the same sources printed the same ratios, 686.35 at the typical corner and 1.47839 at the slow corner. Shoot-through is in fC, peak VDD current in uA and the mean delay in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - shoot-through
+     - sg13g2_mux2_1
+     - peak current
+     - sg13g2_mux2_1
+     - mean delay
+     - sg13g2_mux2_1
+   * - typ_1p20V_25C
+     - 15.0
+     - 0.022
+     - 245
+     - 181
+     - 105.3
+     - 139.6
+   * - slow_1p08V_125C
+     - 13.5
+     - 0.031
+     - 164
+     - 111
+     - 157.6
+     - 213.1
+   * - fast_1p32V_m40C
+     - 17.5
+     - 0.098
+     - 340
+     - 303
+     - 74.8
+     - 96.8
+
+nq_mux2i_1 is a quarter faster than the kit cell at every corner, and its LEF area is 10 % smaller (9 sites, 16.33 um2, against 18.14 um2); the stretch row nq_mux2i_1_area, which signoff measures at the bounding box with the well and rails, reads 21.07 um2 and is missed. It misses both of its stretch rows. Its shoot-through is 180 to 690 times the kit cell's, and its peak current 1.12 to 1.48 times. A scratch run split the typical corner's shoot-through by edge. Each edge of a selected data input that switches Y passes 1.05 to 1.23 fC, and each edge of S passes 1.17 to 1.42 fC. Edges that leave Y as it is pass 0.11 to 0.36 fC. By the netlist, on an S edge the gated inverter that S turns on conducts before SN, one inverter delay later, turns the other off. The data inputs drive the output devices' gates directly with the bench's 100 ps ramps, while sg13g2_mux2_1 drives its output devices from an inner node. No binding row covers these figures; the stretch rows nq_mux2i_1_qst_ratio and nq_mux2i_1_peak_ratio print them as missed.
+
+The case of row R1 is run on the built cell in ``tests/test_mux.py``. With A0 high and A1 low, S switches each way at the typical corner, at the grid point of 0.1 ns slew and a 10 fF load. The charge drawn through each input's source over the edge is taken with ngspice's meas and compared with C * VDD, where C is the pin's capacitance in the typical Liberty. While S rises, A0 and A1 draw 1.59 and 1.71 fC against 3.03 and 3.06 fC, and S draws 7.80 fC against 8.28 fC; while S falls, they draw 1.60, 1.69 and 7.82 fC. The data pins draw no more than their gate charge, so brief:mux_data_current leaves signoff/pending. The select pin's charge is within 6 % of its hand figure, which ``test_select_charge_near_its_gate_charge`` holds within a factor of 1.5.

@@ -189,11 +189,13 @@ def ratio(value, kit, resolution):
     return value / max(kit, resolution)
 
 
-def delays(edges, function, response, vdd):
+def delays(edges, function, response, vdd, inverted=False):
     """Propagation delay of every edge that switches a driven output to the other level.
 
     The sources are ideal ramps, so each edge passes half VDD exactly half a
-    ramp after it starts.
+    ramp after it starts. An inverted response is a cell whose output has the
+    opposite sense, such as the kit's non-inverting multiplexer beside an
+    inverting one: it is timed at the same input edges, switching the other way.
     """
     found = []
     levels = {pin: False for pin, _ in edges}
@@ -204,7 +206,7 @@ def delays(edges, function, response, vdd):
         if "Z" in (before, after) or before == after:
             continue
         start = FIRST_S + index * STEP_S
-        effect = crossing(response, vdd / 2, after == "1", after=start)
+        effect = crossing(response, vdd / 2, (after == "1") != inverted, after=start)
         if effect > start + STEP_S:
             raise MeasureError(f"{response.name} switched only {effect - start:.3g} s after the edge of {pin}")
         found.append(effect - start - RAMP_S / 2)
@@ -213,13 +215,14 @@ def delays(edges, function, response, vdd):
     return found
 
 
-def figures(supply, output, stage, currents, voltages, edges, function, vdd):
-    """Shoot-through, peak current, mean delay and energy of one cell over the sequence."""
+def figures(supply, output, stage, currents, voltages, edges, function, vdd, inverted=False):
+    """Shoot-through, peak current, mean delay and energy of one cell over the
+    sequence; an inverted cell's output is timed in the opposite sense."""
     drawn = Waveform(supply.times, [-value for value in supply.values], supply.name)
     p_side = channel_current(stage["p"], currents, voltages, output, "p")
     n_side = channel_current(stage["n"], currents, voltages, output, "n")
     start, stop = supply.times[0], supply.times[-1]
-    tpd = delays(edges, function, voltages[output], vdd)
+    tpd = delays(edges, function, voltages[output], vdd, inverted)
     return {"qst_fc": integral(lesser(p_side, n_side), start, stop) * 1e15,
             "peak_ua": max(drawn.values) * 1e6,
             "tpd_ps": sum(tpd) / len(tpd) * 1e12,
@@ -346,8 +349,9 @@ def run_noise(cell, netlist, kit_netlist, folder, vdd, models):
             for _, other in stage[side]:
                 voltages[other] = (Waveform(waves[vectors[0]].times, [0.0] * len(waves[vectors[0]].times), "VSS")
                                    if other == "VSS" else waves[f"v({unit.inner(other)})"])
+        inverted = unit.pins[function.pin].startswith("!")
         results[unit.prefix] = figures(waves[f"i(vdd_{unit.prefix})"], unit.output, stage, currents, voltages,
-                                       edges, function, vdd)
+                                       edges, function, vdd, inverted)
     return report(results["nq"], results["kit"])
 
 

@@ -407,10 +407,10 @@ def markdown_text(cell, out, command, kit=None, limits=LIMITS):
 
     # function
     pins = list(cell.inputs) + [output.pin for output in cell.outputs]
+    floating = ", and a floating output is shown as Z" if any(output.enable for output in cell.outputs) else ""
     lines += ["## 3. Function", "",
-              f"Every input state is listed below with the output it gives, and a floating output is shown as Z."
-              f" The table follows from the function of {cell.name} in cells.toml, which the typical Liberty"
-              " repeats.", ""]
+              f"Every input state is listed below with the output it gives{floating}. The table follows from the"
+              f" function of {cell.name} in cells.toml, which the typical Liberty repeats.", ""]
     lines += table_lines(pins, function_rows(cell), set())
     lines.append("")
 
@@ -485,9 +485,16 @@ def noise_lines(cell, out):
         raise DatasheetError(f"{path}: {error}") from error
     if not rows:
         raise DatasheetError(f"{path}: no corner")
+    states = "in which driven, floating and switching states all occur" \
+        if any(output.enable for output in cell.outputs) else "that toggles each input in every state of the others"
+    output = cell.outputs[0].pin
+    sense = ""
+    if cell.kit_pins.get(output, "").startswith("!"):
+        sense = (f" {cell.kit_cell} does not invert, so its {cell.kit_pins[output][1:]} switches the other way at"
+                 f" each input edge that switches {output}, and both are timed from that edge.")
     return ["## 5. Supply noise", "",
             f"The noise bench drives {cell.name} and {cell.kit_cell}, each loaded with {cell.noise_load_ff:g} fF,"
-            " through one sequence of 100 ps edges in which driven, floating and switching states all occur."
+            f" through one sequence of 100 ps edges {states}.{sense}"
             f" The figures below come from `{command}`, which runs the bench that `signoff` runs as"
             f" noise_{cell.name}, on {shown(out / 'extracted' / (cell.name + '.spice'))} and"
             f" {shown(out / 'extracted' / (cell.kit_cell + '.spice'))}. Shoot-through is the charge passed"

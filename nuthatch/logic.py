@@ -199,15 +199,14 @@ def read_cell(name, entry, path):
     if not outputs:
         fail("has no output")
 
-    # the kit cell's pin for each of ours, with ! where its sense is inverted
+    # the kit cell's pin for each of ours, with ! where its sense is inverted;
+    # an inverted output is one whose kit pin switches the other way
     kit_pins = entry.get("kit_pins", {})
     pins = set(inputs) | {output.pin for output in outputs}
     if kit_pins and (not isinstance(kit_pins, dict) or set(kit_pins) != pins
                      or not all(isinstance(value, str) and re.fullmatch(r"!?[A-Za-z_][A-Za-z0-9_]*", value)
                                 for value in kit_pins.values())):
         fail(f"kit_pins must name a kit pin, or !pin, for each of {', '.join(sorted(pins))}")
-    if any(kit_pins[output.pin].startswith("!") for output in outputs if kit_pins):
-        fail("an output's kit pin cannot be inverted")
     return Cell(name, tuple(inputs), tuple(outputs), entry["drive"], float(entry.get("noise_load_ff", 0)),
                 entry.get("kit_cell", ""), entry.get("description", ""), dict(kit_pins))
 

@@ -32,6 +32,9 @@ def known_misses(path=PENDING):
     return misses
 
 
+# First, so that the groups stand before pytest-xdist reads them and the node
+# ids are still those that the pending list names.
+@pytest.hookimpl(tryfirst=True)
 def pytest_collection_modifyitems(config, items):
     # A listed miss must still fail, so the row goes once the case passes.
     misses = known_misses()

@@ -5,8 +5,8 @@
 import pytest
 
 from nuthatch import ROOT
-from nuthatch.bench import (BenchError, Transistor, channel_current, check_input_pins, lesser, output_stage, ratio,
-                            read_subckt, report, run_noise, sequence)
+from nuthatch.bench import (FIRST_S, RAMP_S, STEP_S, BenchError, Transistor, channel_current, check_input_pins, delays,
+                            lesser, output_stage, ratio, read_subckt, report, run_noise, sequence)
 from nuthatch.logic import load_cells
 from nuthatch.measure import MeasureError, Waveform
 
@@ -76,6 +76,33 @@ def test_report_ratios():
 def test_missing_kit_figure_fails():
     with pytest.raises(BenchError, match="kit"):
         report(FIGURES, {key: value for key, value in FIGURES.items() if key != "qst_fc"})
+
+
+# -----------------------------------------------------------------------------
+# Delays
+# -----------------------------------------------------------------------------
+
+# EN rises while Z floats, then A rises and Z falls 30 ps after A's midpoint.
+EDGES = [("EN", True), ("A", True)]
+MIDDLE = FIRST_S + STEP_S + RAMP_S / 2
+
+
+def step(falls):
+    high, low = (1.2, 0.0) if falls else (0.0, 1.2)
+    return Waveform([0.0, MIDDLE + 20e-12, MIDDLE + 40e-12, 1e-8], [high, high, low, low])
+
+
+@pytest.mark.parametrize("inverted", [False, True])
+def test_delay_in_the_output_sense(inverted):
+    # the kit cell of an inverting cell may switch the other way at each edge
+    tpd = delays(EDGES, TINV.outputs[0], step(falls=not inverted), 1.2, inverted)
+    assert tpd == [pytest.approx(30e-12)]
+
+
+@pytest.mark.parametrize("inverted", [False, True])
+def test_delay_in_the_wrong_sense_fails(inverted):
+    with pytest.raises(MeasureError):
+        delays(EDGES, TINV.outputs[0], step(falls=inverted), 1.2, inverted)
 
 
 # -----------------------------------------------------------------------------

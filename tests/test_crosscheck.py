@@ -37,9 +37,9 @@ EN_FALLS = "ve EN 0 pwl(0 1.2 100p 1.2 266.667p 0)\n"
 EN_RISES = "ve EN 0 pwl(0 0 100p 0 266.667p 1.2)\n"
 
 
-def simulate(folder, body):
+def simulate(folder, body, header=HEADER):
     shutil.copyfile(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.cir").write_text(HEADER + body + ".end\n")
+    (folder / "deck.cir").write_text(header + body + ".end\n")
     environment = spice_environment(kit_root())
     done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
                           capture_output=True,

@@ -113,3 +113,14 @@ def test_markdown_of_tri_state_buffer():
     assert "sg13g2_ebufn_2" in text and "18.1440" in text
     assert text.rstrip().endswith("over the noise sequence at 20 fF).")
     assert "It is negative" not in text
+
+
+def test_noise_sentences_follow_the_cell():
+    # the multiplexer has no floating state and a kit cell of the other sense;
+    # the tri-state inverter the other way round
+    mux = markdown_text(load_cells()["nq_mux2i_1"], ROOT / "build", "python -m nuthatch datasheet nq_mux2i_1")
+    tinv = markdown_text(CELL, ROOT / "build", COMMAND)
+    assert "sg13g2_mux2_1 does not invert, so its X switches the other way" in mux
+    assert "floating" not in mux
+    assert "driven, floating and switching states all occur" in tinv
+    assert "does not invert" not in tinv

@@ -13,7 +13,7 @@ Two commands cover normal work. Both are run from the repository's root.
 | `make`      | sets up the virtual environment in .venv if it is missing, then builds, extracts and characterises every cell and writes its views under build/ |
 | `make test` | builds, runs pytest on two workers, runs `signoff run signoff/nq.toml` and the drc, lvs and lef checks of signoff/probes.toml, then prints signoff/pending |
 
-A single cell can be built with `python -m nuthatch build spice/CELL.spice --out build`, and `make layout` builds only the GDS and LEF of the drawn cells (nq_tinv_1, nq_tbufq_2 and nq_mux2i_1). nq_tinv_1 and nq_tbufq_2 are characterised, and nq_mux2i_1 is drawn only. `make probes` builds the layout engine's probe cells of tests/cases/layout into build/probes. `make benchmark` prints, for each drawn cell and each probe, each try's line, the work of each solve, and a summary of the width, tries, widenings, work, work spent before the first widening, spacing-table time, wall time with graph building and spacing pairs of each try, then the sum of the wall times beside the synthesis budget of nine cells and the probes in 8 minutes on two cores, and the characterisation time of each corner on one core; it reports and never fails on time. `make views` copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and doc/, and is run only when a change is meant to move the committed views. `make clean` removes build/. Make runs as many jobs as the machine has cores, so the three corners are characterised side by side.
+A single cell can be built with `python -m nuthatch build spice/CELL.spice --out build`, and `make layout` builds only the GDS and LEF of the drawn cells (nq_tinv_1, nq_tbufq_2 and nq_mux2i_1). All three are characterised. `make probes` builds the layout engine's probe cells of tests/cases/layout into build/probes. `make benchmark` prints, for each drawn cell and each probe, each try's line, the work of each solve, and a summary of the width, tries, widenings, work, work spent before the first widening, spacing-table time, wall time with graph building and spacing pairs of each try, then the sum of the wall times beside the synthesis budget of nine cells and the probes in 8 minutes on two cores, and the characterisation time of each corner on one core; it reports and never fails on time. `make views` copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and doc/, and is run only when a change is meant to move the committed views. `make clean` removes build/. Make runs as many jobs as the machine has cores, so the three corners are characterised side by side.
 
 ## 2. Netlists
 
@@ -53,7 +53,7 @@ The bench prints these figures for both cells (the kit's with the prefix kit_) a
 |-----------|------|----------------------------------------------------------------------------------|
 | qst_fc    | fC   | shoot-through: the integral of the lesser of the PMOS and NMOS channel currents of the output stage |
 | peak_ua   | uA   | greatest current drawn from VDD                                                  |
-| tpd_ps    | ps   | mean delay of the edges that switch the driven output                            |
+| tpd_ps    | ps   | mean delay of the edges that switch the driven output; a kit cell of the other sense (kit pin written !X in cells.toml, as sg13g2_mux2_1 beside nq_mux2i_1) is timed at the same edges, switching the other way |
 | energy_fj | fJ   | energy drawn from VDD over the sequence                                          |
 
 The output stage is every transistor with an end on the output net, found by reading the netlist. Its channel current is the PSP model's ids, which is a magnitude, so each device counts only while the voltage across it drives current from VDD toward VSS. A ratio's denominator is never taken below 0.01 fC or 1 uA. The bench also stops if an input pin of either cell reaches a source or drain, because current that enters through an input would not be seen.

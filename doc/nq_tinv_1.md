@@ -19,7 +19,7 @@ The area ratio of nq_tinv_1 to sg13g2_einvn_2 is 0.56.
 
 ## 2. Pins
 
-The pins are listed below with capacitances from `python -m nuthatch characterise --corner typ_1p20V_25C nq_tinv_1 nq_tbufq_2` (ngspice on build/extracted/nq_tinv_1.spice, tt, 1.2 V, 25 C).
+The pins are listed below with capacitances from `python -m nuthatch characterise --corner typ_1p20V_25C nq_tinv_1 nq_tbufq_2 nq_mux2i_1` (ngspice on build/extracted/nq_tinv_1.spice, tt, 1.2 V, 25 C).
 
 | Pin | Direction          | Capacitance (fF) |
 | --- | ------------------ | ---------------: |
@@ -42,7 +42,7 @@ Every input state is listed below with the output it gives, and a floating outpu
 
 ## 4. Typical timing
 
-Delays in ps are listed below by input slew and load, from `python -m nuthatch characterise --corner typ_1p20V_25C nq_tinv_1 nq_tbufq_2` (ngspice on build/extracted/nq_tinv_1.spice, tt, 1.2 V, 25 C).
+Delays in ps are listed below by input slew and load, from `python -m nuthatch characterise --corner typ_1p20V_25C nq_tinv_1 nq_tbufq_2 nq_mux2i_1` (ngspice on build/extracted/nq_tinv_1.spice, tt, 1.2 V, 25 C).
 
 | Arc              | Output | Slew (ps) |  5 fF | 10 fF | 20 fF | 50 fF |
 | ---------------- | ------ | --------: | ----: | ----: | ----: | ----: |
