@@ -14,7 +14,8 @@ PENDING = ROOT / "signoff" / "pending"
 
 # Files whose tests share the session's syntheses, and so run in one worker
 # when pytest runs on several (pytest-xdist, --dist loadgroup). Every other
-# file is a group of its own.
+# file is a group of its own, and a long test that shares nothing may name a
+# group of its own, so that the two workers end close together.
 SHARED = ("test_layout.py", "test_synth.py")
 
 
@@ -41,7 +42,8 @@ def pytest_collection_modifyitems(config, items):
     found = set()
     for item in items:
         name = item.nodeid.split("::")[0].rsplit("/", 1)[-1]
-        item.add_marker(pytest.mark.xdist_group("synthesis" if name in SHARED else name))
+        if not any(True for _ in item.iter_markers("xdist_group")):
+            item.add_marker(pytest.mark.xdist_group("synthesis" if name in SHARED else name))
         if item.nodeid in misses:
             item.add_marker(pytest.mark.xfail(reason=misses[item.nodeid], strict=True))
             found.add(item.nodeid)

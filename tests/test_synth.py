@@ -346,6 +346,8 @@ def test_cut_placement_routes(tinv2):
     check_cut_routes(*tinv2)
 
 
+# a long run that shares no synthesis, so it may run in the other worker
+@pytest.mark.xdist_group("columns_twice")
 def test_cut_placement_routes_with_columns_counted_twice(tinv2_twice):
     check_cut_routes(*tinv2_twice)
 
@@ -462,6 +464,8 @@ def test_ledger_counts_every_solve(nand2):
     assert len(ledger.solves) > len(nand2.history)
 
 
+# a long run that shares no synthesis, so it may run in the other worker
+@pytest.mark.xdist_group("spent_ledger")
 def test_spent_ledger_names_the_core(kit):
     # The first try of the exclusive-or is unroutable, so a ledger that
     # covers it and little more is spent while the conflict is being reduced.
@@ -480,6 +484,8 @@ def test_spent_ledger_before_any_core(kit):
         synthesise(circuit_of(kit, "nq_nor2_probe"), rules, template, ledger=Ledger(0.001))
 
 
+# a long run that shares no synthesis, so it may run in the other worker
+@pytest.mark.xdist_group("loop_stops")
 def test_loop_stops_after_last_try(kit, tmp_path, monkeypatch, capsys):
     # one cut and no widening: two tries of the multiplexer, both unroutable
     rules, template = kit
