@@ -11,6 +11,9 @@ TYPICAL = typ_1p20V_25C
 PROBES  = nq_aoi21_probe nq_inv2_probe nq_inv3_probe nq_nand2_probe nq_nor2_probe \
           nq_nand3_probe nq_oai21_probe nq_xor2_probe nq_tinv2_probe nq_stage_probe
 
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK     = build/block
+
 PYTHON3 ?= python3
 VENV     = .venv
 PYTHON   = $(VENV)/bin/python
@@ -32,7 +35,7 @@ PROBE_LEF = $(PROBES:%=build/probes/lef/%.lef)
 # Corners are characterised side by side, one ngspice process each.
 MAKEFLAGS += --jobs=$(shell nproc) --output-sync=target
 
-.PHONY: all layout drawn probes views test benchmark clean
+.PHONY: all layout drawn probes block views test benchmark clean
 
 all: layout $(LIB) $(VERILOG) $(NOISE) $(DOC) $(KITCELLS:%=build/extracted/%.spice)
 
@@ -105,12 +108,42 @@ views: $(LEF) $(LIB) $(VERILOG) $(DOC) drawn
 	cp $(DOC) $(DOC:.md=.svg) doc/
 
 # -----------------------------------------------------------------------------
+# The bus block
+# -----------------------------------------------------------------------------
+
+block: $(BLOCK)/6_final.odb $(BLOCK)/testbench.log
+
+# The flow's own folders are emptied first, so that every run places and
+# routes the block from its netlist. Its log is printed only on failure. The
+# flow runs one step at a time, since its steps do not name every input.
+$(BLOCK)/6_final.odb $(BLOCK)/6_final.gds &: block/bus4.v block/bus4.sdc block/config.mk \
+		$(wildcard block/*.tcl) $(GDS) $(LEF) build/lib/nq_$(TYPICAL).lib
+	rm -rf $(BLOCK)/flow $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds
+	mkdir -p $(BLOCK)/flow
+	start=$$(date +%s); \
+	$(MAKE) --no-print-directory --jobs=1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) \
+	    WORK_HOME=$(abspath $(BLOCK)/flow) FLOW_HOME=$(FLOW_HOME) NUM_CORES=2 \
+	    > $(BLOCK)/flow.log 2>&1 || { tail -n 40 $(BLOCK)/flow.log; exit 1; }; \
+	echo "flow: $$(( $$(date +%s) - start )) s" > $(BLOCK)/flow.time
+	cp $(BLOCK)/flow/results/ihp-sg13g2/bus4/base/6_final.odb $(BLOCK)/flow/results/ihp-sg13g2/bus4/base/6_final.gds $(BLOCK)/
+	cp $(BLOCK)/flow/reports/ihp-sg13g2/bus4/base/6_finish.rpt $(BLOCK)/
+	cat $(BLOCK)/flow.time
+	grep -A2 "report_worst_slack" $(BLOCK)/6_finish.rpt | tail -n 1
+	grep "Design area" $(BLOCK)/flow/logs/ihp-sg13g2/bus4/base/6_report.log
+
+$(BLOCK)/testbench.log: block/bus4.v block/bus4_tb.v block/testbench.sh $(CELLS:%=verilog/%.v)
+	mkdir -p $(BLOCK)
+	block/testbench.sh $(BLOCK)/testbench > $@.part 2>&1 || { cat $@.part; exit 1; }
+	mv $@.part $@
+	tail -n 2 $@
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
 # The pending list is printed whatever the verdict, because a failed run is
 # read against it.
-test: all probes
+test: all probes block
 	@status=0; \
 	$(PYTHON) -m pytest -n 2 --dist loadgroup || status=1; \
 	signoff run signoff/nq.toml || status=1; \

@@ -1678,3 +1678,53 @@ The figures below are those of ``python -m nuthatch noise nq_mux2i_1`` on 2026-1
 nq_mux2i_1 is a quarter faster than the kit cell at every corner, and its LEF area is 10 % smaller (9 sites, 16.33 um2, against 18.14 um2); the stretch row nq_mux2i_1_area, which signoff measures at the bounding box with the well and rails, reads 21.07 um2 and is missed. It misses both of its stretch rows. Its shoot-through is 180 to 690 times the kit cell's, and its peak current 1.12 to 1.48 times. A scratch run split the typical corner's shoot-through by edge. Each edge of a selected data input that switches Y passes 1.05 to 1.23 fC, and each edge of S passes 1.17 to 1.42 fC. Edges that leave Y as it is pass 0.11 to 0.36 fC. By the netlist, on an S edge the gated inverter that S turns on conducts before SN, one inverter delay later, turns the other off. The data inputs drive the output devices' gates directly with the bench's 100 ps ramps, while sg13g2_mux2_1 drives its output devices from an inner node. No binding row covers these figures; the stretch rows nq_mux2i_1_qst_ratio and nq_mux2i_1_peak_ratio print them as missed.
 
 The case of row R1 is run on the built cell in ``tests/test_mux.py``. With A0 high and A1 low, S switches each way at the typical corner, at the grid point of 0.1 ns slew and a 10 fF load. The charge drawn through each input's source over the edge is taken with ngspice's meas and compared with C * VDD, where C is the pin's capacitance in the typical Liberty. While S rises, A0 and A1 draw 1.59 and 1.71 fC against 3.03 and 3.06 fC, and S draws 7.80 fC against 8.28 fC; while S falls, they draw 1.60, 1.69 and 7.82 fC. The data pins draw no more than their gate charge, so brief:mux_data_current leaves signoff/pending. The select pin's charge is within 6 % of its hand figure, which ``test_select_charge_near_its_gate_charge`` holds within a factor of 1.5.
+
+15. The bus block
+=================
+
+bus4 (doc/bus4.rst) is placed and routed by the OpenROAD flow scripts from its structural netlist with the views that ``make`` builds, and signoff's routed check passes its DRC and LVS and finds every built row cell used as drawn. The first runs of its testbench and flow found the faults below. The flow follows section 12 of the architecture, and the rows say where a setting differs from it.
+
+15.1 Findings
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 26 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 80
+     - With the bus declared as a vector, the keepers held nothing in Icarus. After each driver's enable went off the bus read zzzz and the readout x, and 320 of 640 vectors failed, though the kit's sg13g2_sighold model was compiled with DISPLAY_HOLD. A scratch case with one bufif1 and one keeper held its value on a scalar net and lost it on one bit of a two-bit vector, so Icarus does not join an inout port to a bit of a vector.
+     - major
+     - The bus bits are the scalar nets bus0 to bus3.
+     - The testbench's hold vectors in ``make block`` and ``tests/test_block.py::test_block_passes``.
+   * - 81
+     - ADDITIONAL_LIBS is not read on the ihp-sg13g2 platform, whose LIB_FILES are its typical Liberty and ADDITIONAL_TYP_LIBS. With the nq Liberty given as ADDITIONAL_LIBS (section 12) the flow warned that nq_tbufq_2, nq_tinv_1 and nq_mux2i_1 had no Liberty cell (ORD-2011).
+     - major
+     - block/config.mk gives the typical Liberty as ADDITIONAL_TYP_LIBS.
+     - The flow's 6_finish.rpt, whose worst paths pass through the nq cells; ``tests/test_block.py::test_bus_driver_matches_liberty``.
+   * - 82
+     - set_dont_touch on every net of the hook took in VDD and VSS as well, once global_connect had made them, and the grid step then stopped (ODB-0376, bterm on a dont_touch net).
+     - minor
+     - block/floorplan.tcl sets dont_touch on every net but VDD and VSS.
+     - ``make block``.
+   * - 83
+     - The platform's grid puts a TopMetal ring 4.5 um outside the core and TopMetal straps at a 75.6 um pitch, which want a core far larger than this block's 32.64 by 26.46 um.
+     - minor
+     - block/pdn.tcl joins the Metal1 rails with vertical Metal4 straps, which are the supply pins.
+     - signoff's routed LVS, which matches every device with VDD and VSS joined.
+   * - 84
+     - The flow run as a sub-make inherited the project's parallel jobs and stopped at once: no rule made 2_1_floorplan.sdc, because the flow's steps do not name every file they need.
+     - minor
+     - The Makefile runs the flow with one job.
+     - ``make block`` in CI.
+   * - 85
+     - The probes of section 12 needed SKIP_REPORT_METRICS = 1, because the metrics report stopped with a Tcl domain error on a chain of four cells. On bus4 the whole flow with the metrics report ran without error, and that report (6_finish.rpt) is the block's only timing report.
+     - minor
+     - The setting is left out, so the flow writes its timing report.
+     - ``make block`` prints the worst slack from 6_finish.rpt.
+
+The platform's own tracks (Metal1 at a 0.48 um and Metal2 at a 0.42 um pitch, unlike the technology LEF) were also tried in a scratch run. The block routed with them as well, with 8 violations after the first pass of detailed routing and none after the second, against 1 and none with the technology LEF's tracks, so the tracks of section 6 stay without a finding.

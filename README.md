@@ -11,9 +11,9 @@ Two commands cover normal work. Both are run from the repository's root.
 | command     | does                                                                                   |
 |-------------|----------------------------------------------------------------------------------------|
 | `make`      | sets up the virtual environment in .venv if it is missing, then builds, extracts and characterises every cell and writes its views under build/ |
-| `make test` | builds, runs pytest on two workers, runs `signoff run signoff/nq.toml` and the drc, lvs and lef checks of signoff/probes.toml, then prints signoff/pending |
+| `make test` | builds, places and routes the bus block, runs pytest on two workers, runs `signoff run signoff/nq.toml` and the drc, lvs and lef checks of signoff/probes.toml, then prints signoff/pending |
 
-A single cell can be built with `python -m nuthatch build spice/CELL.spice --out build`, and `make layout` builds only the GDS and LEF of the drawn cells (nq_tinv_1, nq_tbufq_2 and nq_mux2i_1). All three are characterised. `make probes` builds the layout engine's probe cells of tests/cases/layout into build/probes. `make benchmark` prints, for each drawn cell and each probe, each try's line, the work of each solve, and a summary of the width, tries, widenings, work, work spent before the first widening, spacing-table time, wall time with graph building and spacing pairs of each try, then the sum of the wall times beside the synthesis budget of nine cells and the probes in 8 minutes on two cores, and the characterisation time of each corner on one core; it reports and never fails on time. `make views` copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and doc/, and is run only when a change is meant to move the committed views. `make clean` removes build/. Make runs as many jobs as the machine has cores, so the three corners are characterised side by side.
+A single cell can be built with `python -m nuthatch build spice/CELL.spice --out build`, and `make layout` builds only the GDS and LEF of the drawn cells (nq_tinv_1, nq_tbufq_2 and nq_mux2i_1). All three are characterised. `make probes` builds the layout engine's probe cells of tests/cases/layout into build/probes. `make benchmark` prints, for each drawn cell and each probe, each try's line, the work of each solve, and a summary of the width, tries, widenings, work, work spent before the first widening, spacing-table time, wall time with graph building and spacing pairs of each try, then the sum of the wall times beside the synthesis budget of nine cells and the probes in 8 minutes on two cores, and the characterisation time of each corner on one core; it reports and never fails on time. `make block` runs the bus block's Icarus testbench and places and routes the block with the OpenROAD flow scripts in build/block/flow, leaving 6_final.odb, 6_final.gds and the flow's timing report 6_finish.rpt in build/block (doc/bus4.rst). `make views` copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and doc/, and is run only when a change is meant to move the committed views. `make clean` removes build/. Make runs as many jobs as the machine has cores, so the three corners are characterised side by side.
 
 ## 2. Netlists
 
@@ -70,18 +70,19 @@ The folders follow the kit's own library layout, with the synthesiser as one Pyt
 | cells.toml | each cell's function, drive and nearest kit cell                       |
 | tech/      | the rule table and the row template, each with the script that makes it from the kit |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, which must equal the rebuilt ones |
-| doc/       | datasheets and the design review                                        |
+| block/     | the bus block: its structural netlist, Icarus testbench, constraints and flow settings |
+| doc/       | datasheets, the bus block's datasheet and the design review             |
 | signoff/   | the sign-off configuration, the locked specification limits and the pending list |
 | tests/     | pytest cases, with their inputs in tests/cases/ (netlists, layout probes and committed spacing tables) and planted-fault patches in tests/faults/ |
 | build/     | everything that a build writes, never committed                        |
 
 ## 7. Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help` describes it), and ngspice. It is configured in signoff/nq.toml and runs the kit's DRC, LVS against the netlists in spice/, the LEF, abutment and originality checks, the logic, Liberty and arc checks against fresh ngspice runs, and the comparisons of committed and rebuilt views. It does not simulate disable arcs, the output's capacitance with the driver off or the enable pin's energy, so tests/test_crosscheck.py simulates each of them once more at 0.1 ns and 10 fF with a deck of its own and ngspice's meas. The same file runs the noise sequence on the schematic of nq_tinv_1 and on the tied-gate copy of nq_tbufq_2 that its fault patch makes, with the output devices' probes written by name, and holds the bench's four figures to each within 5 %. The last line of its output decides the result, and only SIGNOFF PASS means that the library is signed off. Items that are known to be open are listed in signoff/pending, one row each, and CI prints that list after every run. A second configuration, signoff/probes.toml, holds the probe cells to the kit's DRC and LVS and to the LEF check; they have no corners or models, so `make test` runs it with `--only drc,lvs,lef`, whose last line is SIGNOFF PARTIAL. Each planted fault is a [[fault]] entry: a patch under tests/faults/ that `signoff` applies to a copy of the project, rebuilds and must see fail the check that it names.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help` describes it), and ngspice. It is configured in signoff/nq.toml and runs the kit's DRC, LVS against the netlists in spice/, the LEF, abutment and originality checks, the logic, Liberty and arc checks against fresh ngspice runs, and the comparisons of committed and rebuilt views. It does not simulate disable arcs, the output's capacitance with the driver off or the enable pin's energy, so tests/test_crosscheck.py simulates each of them once more at 0.1 ns and 10 fF with a deck of its own and ngspice's meas. The same file runs the noise sequence on the schematic of nq_tinv_1 and on the tied-gate copy of nq_tbufq_2 that its fault patch makes, with the output devices' probes written by name, and holds the bench's four figures to each within 5 %. The last line of its output decides the result, and only SIGNOFF PASS means that the library is signed off. Items that are known to be open are listed in signoff/pending, one row each, and CI prints that list after every run. A second configuration, signoff/probes.toml, holds the probe cells to the kit's DRC and LVS and to the LEF check; they have no corners or models, so `make test` runs it with `--only drc,lvs,lef`, whose last line is SIGNOFF PARTIAL. Its routed check runs the kit's DRC and LVS on the routed bus block and asks that the block use every row cell as now drawn. Each planted fault is a [[fault]] entry: a patch under tests/faults/ that `signoff` applies to a copy of the project, rebuilds and must see fail the check that it names.
 
 ## 8. CI
 
-.ci/run installs what is missing of make, patch, ngspice and python3-venv with apt, checks that `signoff` and the ihp-sg13g2 kit are on the machine, sets up .venv and runs `make test`. It exports OMP_WAIT_POLICY=PASSIVE, because ngspice's OpenMP threads otherwise spin while they wait, and two ngspice runs that share two cores then take about a hundred times longer; the project's own ngspice runs set it themselves (`spice_environment` in nuthatch/bench.py). pytest runs on two workers (pytest-xdist), and the files whose tests share the session's syntheses run in one of them (tests/conftest.py).
+.ci/run installs what is missing of make, patch, ngspice, iverilog and python3-venv with apt, checks that `signoff`, the ihp-sg13g2 kit, the OpenROAD flow scripts (FLOW_HOME, /opt/orfs/flow by default), openroad, yosys and klayout are on the machine, sets up .venv and runs `make test`. It exports OMP_WAIT_POLICY=PASSIVE, because ngspice's OpenMP threads otherwise spin while they wait, and two ngspice runs that share two cores then take about a hundred times longer; the project's own ngspice runs set it themselves (`spice_environment` in nuthatch/bench.py). pytest runs on two workers (pytest-xdist), and the files whose tests share the session's syntheses run in one of them (tests/conftest.py).
 
 The times below are from .ci/run on a clean clone of main 869d0e0 with an empty HOME, pinned to two cores with `taskset -c 0,1`, on 2026-12-24. It passed in 1,439 s (24 min), against the 60 minutes that the architecture allows.
 
