@@ -93,7 +93,7 @@ In `make block` on 2026-12-25 the testbench compared 640 vectors with no mismatc
 
 block/config.mk runs the OpenROAD flow scripts on the ihp-sg13g2 platform with the nq cells' LEF and GDS from build/ and their typical Liberty. block/floorplan.tcl joins VDD and VSS and then sets every cell and signal net dont_touch before the floorplan step, whose eliminate_dead_logic would otherwise remove the extra drivers of each bus bit and the keepers. The routing tracks follow the technology LEF (horizontal Metal1, Metal3 and Metal5 at 0.42 um, vertical Metal2 and Metal4 at 0.48 um). The supply grid of block/pdn.tcl joins the Metal1 rails with vertical Metal4 straps 1.2 um wide, a VDD and a VSS strap every 15.36 um, which are the block's supply pins, since the platform's TopMetal ring wants a larger core. Only the kit's fill cells fill the rows, because its decap cells break M1.b.
 
-The routed block's figures are given below, from `make block` on 2026-12-25 on the eight-core machine with the flow limited to two threads.
+The routed block's figures are given below, from `make block` on 2026-12-25 on the eight-core machine with the flow limited to two threads. The flow in .ci/run on a clean clone of main a7e3437, pinned to two cores, wrote the same timing report, byte for byte, and took 58 s.
 
 .. list-table::
    :header-rows: 1
