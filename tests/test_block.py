@@ -178,10 +178,10 @@ def cells(tmp_path_factory):
     return found
 
 
-# The report prints two decimals and times the driver into an effective
-# capacitance a little below the total, so each figure is allowed 15 % or
-# 0.01 pF / 0.02 ns, whichever is larger; twice the delay or the other edge's
-# table and capacitances still fall outside.
+# The report prints two decimals, and OpenSTA may time the driver into an
+# effective capacitance below the net's total, so each figure is allowed 15 %
+# or 0.01 pF / 0.02 ns, whichever is larger. Twice the delay, or the other
+# edge's table and capacitances, still fall outside.
 def test_bus_driver_matches_liberty(cells):
     driver = worst_driver(REPORT)
     pins = pins_on(driver["net"])
