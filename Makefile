@@ -124,10 +124,9 @@ $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds &: block/bus4.v block/bus4.sdc block/c
 	$(MAKE) --no-print-directory --jobs=1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) \
 	    WORK_HOME=$(abspath $(BLOCK)/flow) FLOW_HOME=$(FLOW_HOME) NUM_CORES=2 \
 	    > $(BLOCK)/flow.log 2>&1 || { tail -n 40 $(BLOCK)/flow.log; exit 1; }; \
-	echo "flow: $$(( $$(date +%s) - start )) s" > $(BLOCK)/flow.time
+	echo "flow: $$(( $$(date +%s) - start )) s"
 	cp $(BLOCK)/flow/results/ihp-sg13g2/bus4/base/6_final.odb $(BLOCK)/flow/results/ihp-sg13g2/bus4/base/6_final.gds $(BLOCK)/
 	cp $(BLOCK)/flow/reports/ihp-sg13g2/bus4/base/6_finish.rpt $(BLOCK)/
-	cat $(BLOCK)/flow.time
 	grep -A2 "report_worst_slack" $(BLOCK)/6_finish.rpt | tail -n 1
 	grep "Design area" $(BLOCK)/flow/logs/ihp-sg13g2/bus4/base/6_report.log
 

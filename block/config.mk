@@ -1,10 +1,6 @@
 # =============================================================================
 # block/config.mk    the bus block in the OpenROAD flow scripts
 # =============================================================================
-#
-# `make block` runs the flow on this file with WORK_HOME under build/block.
-# The netlist is placed and routed as written: no synthesis, no buffering and
-# no resizing (block/floorplan.tcl).
 
 ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
@@ -15,9 +11,9 @@ export PLATFORM    = ihp-sg13g2
 export SYNTH_NETLIST_FILES = $(ROOT)/block/bus4.v
 export SDC_FILE            = $(ROOT)/block/bus4.sdc
 
-# Views of the nq cells as `make` has just built them, and the typical
-# Liberty, which the platform reads as ADDITIONAL_TYP_LIBS.
-NQ_CELLS = nq_tbufq_2 nq_tinv_1 nq_mux2i_1
+# Views of the nq cells that the netlist uses, as `make` has just built them,
+# and the typical Liberty, which the platform reads as ADDITIONAL_TYP_LIBS.
+NQ_CELLS := $(sort $(shell sed -n 's/^ *\(nq_[a-z0-9_]*\) .*/\1/p' $(ROOT)/block/bus4.v))
 export ADDITIONAL_LEFS     = $(foreach c,$(NQ_CELLS),$(ROOT)/build/lef/$(c).lef)
 export ADDITIONAL_GDS      = $(foreach c,$(NQ_CELLS),$(ROOT)/build/gds/$(c).gds)
 export ADDITIONAL_TYP_LIBS = $(ROOT)/build/lib/nq_typ_1p20V_25C.lib
@@ -27,7 +23,7 @@ export DIE_AREA  = 0 0 48.0 41.58
 export CORE_AREA = 7.68 7.56 40.32 34.02
 
 # Tracks at the technology LEF's pitches (architecture, section 6), and a grid
-# of Metal1 rails and Metal5 straps small enough for this core.
+# of Metal1 rails and Metal4 straps small enough for this core.
 export MAKE_TRACKS = $(ROOT)/block/make_tracks.tcl
 export PDN_TCL     = $(ROOT)/block/pdn.tcl
 

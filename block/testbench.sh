@@ -9,7 +9,13 @@ set -euo pipefail
 work="${1:?usage: block/testbench.sh WORK_FOLDER}"
 kit="${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"
 
-models=(verilog/nq_tbufq_2.v verilog/nq_tinv_1.v verilog/nq_mux2i_1.v "$kit")
+# one model for each nq cell that the netlist uses, and the kit's
+cells=$(sed -n 's/^ *\(nq_[a-z0-9_]*\) .*/\1/p' block/bus4.v | sort -u)
+models=()
+for cell in $cells; do
+    models+=("verilog/$cell.v")
+done
+models+=("$kit")
 for model in "${models[@]}"; do
     [ -f "$model" ] || { echo "bus4_tb: no model $model" >&2; exit 1; }
 done
