@@ -1728,3 +1728,23 @@ bus4 (doc/bus4.rst) is placed and routed by the OpenROAD flow scripts from its s
      - ``make block`` prints the worst slack from 6_finish.rpt.
 
 The platform's own tracks (Metal1 at a 0.48 um and Metal2 at a 0.42 um pitch, unlike the technology LEF) were also tried in a scratch run. The block routed with them as well, with 8 violations after the first pass of detailed routing and none after the second, against 1 and none with the technology LEF's tracks, so the tracks of section 6 stay without a finding.
+
+16. Side states of the Liberty arcs
+===================================
+
+The table below gives the fault that this change mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 26 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 86
+     - nq_mux2i_1's S arc, swept in one state, listed 489 ps where the other takes 800 ps (2 ns, 50 fF), and six switching cases lacked energy.
+     - major
+     - Every state is swept, tables bound them pointwise, energy per state.
+     - ``tests/test_side_states.py``

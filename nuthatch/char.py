@@ -13,14 +13,14 @@ from pathlib import Path
 from nuthatch import ROOT, SynthesisError
 from nuthatch.bench import BenchError, read_subckt, spice_environment
 from nuthatch.logic import arcs, output_state, parse, evaluate, states, timing_sense
-from nuthatch.measure import (MeasureError, Waveform, crossing, delay, integral, read_operating_point,
-                              read_wrdata, slowest, transition)
+from nuthatch.measure import (MeasureError, Waveform, crossing, delay, greatest, integral, read_operating_point,
+                              read_wrdata, transition)
 from nuthatch.rules import kit_root
 
 LIMITS = ROOT / "signoff" / "nq.limits.toml"
 
 # Table grid for drive 1; loads scale with drive. The third point of each
-# (0.1 ns, 10 fF) is where side states are compared.
+# (0.1 ns, 10 fF) gives the input capacitance and the Verilog delays.
 SLEWS_NS = (0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0)
 LOADS_PF = (0.002, 0.005, 0.01, 0.02, 0.05, 0.1, 0.2)
 POINT    = (2, 2)
@@ -266,6 +266,9 @@ class Session:
         else:
             commands.append("op")
         commands.append(f"wrdata {run.file} {' '.join(run.vectors)}")
+        # Every run's plot is dropped once written, because ngspice slows each
+        # run down as the plots of a session pile up (three times over 800 runs).
+        commands.append("destroy all")
         self.send(commands, run.name)
         names = [vector for vector in run.vectors]
         path = self.folder / run.file
@@ -370,8 +373,8 @@ def characterise_cell(session, folder, cell, corner, netlist):
     result["leakage_pw"] = [{"when": when(values, cell.inputs), "value": total[state_key(values)] * 1e12}
                             for values in states(list(cell.inputs))]
 
-    # every input edge in every side state at the grid point
-    cases = {}
+    # every input edge in every side state at the grid point, for the input
+    # capacitance and the energy of edges that leave the output alone
     capacitance = {pin: {"rise": [], "fall": []} for pin in cell.inputs}
     passive = {}
     for related in cell.inputs:
@@ -387,11 +390,6 @@ def characterise_cell(session, folder, cell, corner, netlist):
                 source = waves[f"i(v_{related})"]
                 charge = integral(source, source.times[0], source.times[-1])
                 capacitance[related]["rise" if rising else "fall"].append(abs(charge) / corner.vdd * 1e12)
-                held = [pin for pin, kind in kinds.items() if kind == "three_state_disable"]
-                if held:
-                    waves = dict(waves, **session.run(edge_run(f"{name}_held", cell, corner, related, start, end,
-                                                               point_slew, point_load, levels, held)))
-                cases[(related, rising, tuple(sorted(side.items())))] = waves
                 if all(kind is None for kind in kinds.values()):
                     supply = waves["i(vdd)"]
                     stop = supply.times[-1]
@@ -425,41 +423,42 @@ def characterise_cell(session, folder, cell, corner, netlist):
             "rise": sum(charges["rise"]) / len(charges["rise"]), "fall": sum(charges["fall"]) / len(charges["fall"]),
             "min": min(all_values), "max": max(all_values)}
 
-    # each arc: the slowest side state, then its table
+    # each arc in every side state that switches the output; its delay and
+    # transition tables take the slowest state at each point, since a slow
+    # select edge can make another state the slowest
     result["arcs"] = []
     for arc in arcs(cell):
-        side_delays = {}
+        found = []
         for case in arc.cases:
-            figures = timing_figures(corner, case, arc.kind, arc.output, cases[(case.related, case.rising, case.side)])
-            side_delays[state_key(dict(case.side)) or "none"] = figures["delay"]
-        chosen_key = slowest(side_delays)
-        case = next(case for case in arc.cases if (state_key(dict(case.side)) or "none") == chosen_key)
-
-        tables = {"delay": [], "transition": [], "energy": []}
-        for row, slew in enumerate(slews):
-            for name in tables:
-                tables[name].append([])
-            for column, load in enumerate(loads):
-                run_name = f"{cell.name}_{arc.output}_{arc.related}_{arc.kind}_{arc.output_edge}_{row}{column}"
-                levels = output_start(cell, corner, case.start, case.end)
-                waves = session.run(edge_run(run_name, cell, corner, case.related, case.start, case.end, slew,
-                                             load, levels))
-                timed = waves
-                if arc.kind == "three_state_disable":
-                    timed = session.run(edge_run(f"{run_name}_held", cell, corner, case.related, case.start,
-                                                 case.end, slew, load, levels, [arc.output]))
-                figures = timing_figures(corner, case, arc.kind, arc.output, timed)
-                figures["energy"] = energy_figure(corner, case, arc.kind, waves, load, leakage)
+            key = state_key(dict(case.side)) or "none"
+            levels = output_start(cell, corner, case.start, case.end)
+            tables = {"delay": [], "transition": [], "energy": []}
+            for row, slew in enumerate(slews):
                 for name in tables:
-                    tables[name][-1].append(figures[name])
+                    tables[name].append([])
+                for column, load in enumerate(loads):
+                    run_name = (f"{cell.name}_{arc.output}_{arc.related}_{arc.kind}_{arc.output_edge}_{key}_"
+                                f"{row}{column}")
+                    waves = session.run(edge_run(run_name, cell, corner, case.related, case.start, case.end, slew,
+                                                 load, levels))
+                    timed = waves
+                    if arc.kind == "three_state_disable":
+                        timed = session.run(edge_run(f"{run_name}_held", cell, corner, case.related, case.start,
+                                                     case.end, slew, load, levels, [arc.output]))
+                    figures = timing_figures(corner, case, arc.kind, arc.output, timed)
+                    figures["energy"] = energy_figure(corner, case, arc.kind, waves, load, leakage)
+                    for name in tables:
+                        tables[name][-1].append(figures[name])
+            found.append({"side": key, "when": when(dict(case.side), [pin for pin, _ in case.side]) or None,
+                          "delay_ns": [[value * 1e9 for value in row] for row in tables["delay"]],
+                          "transition_ns": [[value * 1e9 for value in row] for row in tables["transition"]],
+                          "energy_pj": tables["energy"]})
         result["arcs"].append({
             "output": arc.output, "related": arc.related, "kind": arc.kind, "edge": arc.output_edge,
-            "sense": timing_sense(arc.kind, arc.cases), "side": chosen_key,
-            "when": when(dict(case.side), [pin for pin, _ in case.side]) or None,
-            "side_delays_ns": {key: value * 1e9 for key, value in side_delays.items()},
-            "delay_ns": [[value * 1e9 for value in row] for row in tables["delay"]],
-            "transition_ns": [[value * 1e9 for value in row] for row in tables["transition"]],
-            "energy_pj": tables["energy"]})
+            "sense": timing_sense(arc.kind, arc.cases),
+            "delay_ns": greatest([state["delay_ns"] for state in found]),
+            "transition_ns": greatest([state["transition_ns"] for state in found]),
+            "states": found})
     return result
 
 

@@ -124,16 +124,21 @@ def cell_lines(cell, result, area):
                 lines += table(f"{edge}_transition", "delay_7x7", slews, loads, arc["transition_ns"], 8)
             lines.append("      }")
 
-        # energy by related pin and side state, each edge under Liberty's name
+        # energy by related pin and side state, each output edge under Liberty's name
         powers = {}
         for arc in arcs:
-            powers.setdefault((arc["related"], arc["when"]), []).append(arc)
-        for (related, condition), members in powers.items():
+            for state in arc["states"]:
+                edges = powers.setdefault((arc["related"], state["when"]), {})
+                if arc["edge"] in edges:
+                    raise LibertyError(f"{cell.name}: two {arc['edge']} energies from {arc['related']}"
+                                       f" when {state['when']}")
+                edges[arc["edge"]] = state["energy_pj"]
+        for (related, condition), edges in powers.items():
             lines += ["      internal_power () {", f'        related_pin : "{related}";']
             if condition:
                 lines.append(f'        when : "{condition}";')
-            for arc in sorted(members, key=lambda arc: arc["edge"], reverse=True):
-                lines += table(f"{arc['edge']}_power", "energy_7x7", slews, loads, arc["energy_pj"], 8)
+            for edge in sorted(edges, reverse=True):
+                lines += table(f"{edge}_power", "energy_7x7", slews, loads, edges[edge], 8)
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")

@@ -143,8 +143,14 @@ def integral(wave, start, stop):
     return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
 
 
-def slowest(delays):
-    """The key with the greatest delay; on a tie, the first in sorted order."""
-    if not delays:
+def greatest(tables):
+    """The greatest value at each point of several tables of one shape."""
+    if not tables:
         raise MeasureError("no side state was measured")
-    return max(sorted(delays), key=lambda key: delays[key])
+    shape = [len(row) for row in tables[0]]
+    if not shape or any([len(row) for row in table] != shape for table in tables):
+        raise MeasureError("the side states' tables differ in shape")
+    if not all(math.isfinite(value) for table in tables for row in table for value in row):
+        raise MeasureError("a side state's table holds a value that is not a number")
+    return [[max(table[row][column] for table in tables) for column in range(width)]
+            for row, width in enumerate(shape)]

@@ -107,7 +107,8 @@ def test_inverter_characterised(tmp_path):
         assert all(row == sorted(row) for row in arc["delay_ns"])
     assert 0.5e-3 < result["capacitance_pf"]["A"]["rise"] < 5e-3
     assert all(entry["value"] > 0 for entry in result["leakage_pw"])
-    assert all(arc["when"] is None for arc in result["arcs"])
+    assert all([state["when"] for state in arc["states"]] == [None] for arc in result["arcs"])
+    assert all(arc["delay_ns"] == arc["states"][0]["delay_ns"] for arc in result["arcs"])
     assert results["runs"] == 2 + 2 + 2 * 49
 
 
@@ -133,6 +134,39 @@ def test_results_without_the_cell_fail(tmp_path):
     with pytest.raises(LibertyError):
         liberty_text([TINV], results, tmp_path, "test")
 
+
+
+def probe_results(tmp_path, arcs):
+    table = [[0.1] * 2] * 2
+    result = {"cell": "nq_tinv_1", "slews_ns": [0.1, 0.2], "loads_pf": [0.01, 0.02],
+              "leakage_pw": [{"when": "A&EN", "value": 1.0}],
+              "capacitance_pf": {pin: {"rise": 0.002, "fall": 0.002} for pin in ("A", "EN")},
+              "passive_pj": [], "output_capacitance_pf": {"Z": {"rise": 0.001, "fall": 0.001}},
+              "arcs": [{"output": "Z", "related": related, "kind": "combinational", "edge": edge,
+                        "sense": "negative_unate", "delay_ns": table, "transition_ns": table,
+                        "states": [{"side": "EN1", "when": "EN", "delay_ns": table, "transition_ns": table,
+                                    "energy_pj": [[energy] * 2] * 2}]}
+                       for related, edge, energy in arcs]}
+    path = tmp_path / "results.json"
+    path.write_text(json.dumps({"corner": {"name": "x", "vdd": 1.2, "temp": 25}, "cells": [result]}))
+    (tmp_path / "nq_tinv_1.lef").write_text("MACRO nq_tinv_1\n  SIZE 2.4 BY 3.78 ;\nEND nq_tinv_1\n")
+    return path
+
+
+def test_energy_of_both_edges_in_one_group_a_state(tmp_path):
+    path = probe_results(tmp_path, [("A", "rise", 0.004), ("A", "fall", 0.003)])
+    (tmp_path / "probe.lib").write_text(liberty_text([TINV], path, tmp_path, "test"))
+    cell = read_library(tmp_path / "probe.lib").one("cell", "nq_tinv_1")
+    groups = cell.one("pin", "Z").all("internal_power")
+    assert [(group.attributes["when"], sorted(table.kind for table in group.groups)) for group in groups] == \
+        [("EN", ["fall_power", "rise_power"])]
+    assert groups[0].one("rise_power").floats("values")[0][0] == pytest.approx(0.004)
+
+
+def test_two_energies_of_one_edge_and_state_fail(tmp_path):
+    path = probe_results(tmp_path, [("A", "rise", 0.004), ("A", "rise", 0.003)])
+    with pytest.raises(LibertyError, match="two rise energies"):
+        liberty_text([TINV], path, tmp_path, "test")
 
 @pytest.mark.parametrize("text", ["library (x) {\n  area : ;\n}\n", "library (x) {\n  cell (y) {\n}\n",
                                   "library (x) { @ }\n", ""])

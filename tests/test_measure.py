@@ -6,8 +6,8 @@ import math
 
 import pytest
 
-from nuthatch.measure import (MeasureError, Waveform, crossing, delay, integral, read_operating_point, read_wrdata,
-                              slowest, transition)
+from nuthatch.measure import (MeasureError, Waveform, crossing, delay, greatest, integral, read_operating_point,
+                              read_wrdata, transition)
 
 
 def ramp(values, step=1.0):
@@ -88,15 +88,24 @@ def test_integral_outside_the_waveform_fails():
 # Side states
 # -----------------------------------------------------------------------------
 
-def test_slowest_side_state_in_either_order():
-    assert slowest({"A0": 1.0e-10, "A1": 2.0e-10}) == "A1"
-    assert slowest({"A0": 2.0e-10, "A1": 1.0e-10}) == "A0"
-    assert slowest({"A1": 2.0e-10, "A0": 1.0e-10}) == "A1"
+def test_greatest_of_each_point_in_either_order():
+    early = [[1.0, 5.0], [3.0, 2.0]]
+    late = [[2.0, 4.0], [3.5, 1.0]]
+    assert greatest([early, late]) == [[2.0, 5.0], [3.5, 2.0]]
+    assert greatest([late, early]) == [[2.0, 5.0], [3.5, 2.0]]
+    assert greatest([early]) == early
 
 
-def test_slowest_of_nothing_fails():
+@pytest.mark.parametrize("tables", [
+    [],
+    [[[1.0, 2.0]], [[1.0, 2.0, 3.0]]],
+    [[[1.0, 2.0]], [[1.0, 2.0], [3.0, 4.0]]],
+    [[]],
+    [[[1.0, float("nan")]], [[1.0, 2.0]]],
+])
+def test_greatest_of_missing_or_unequal_tables_fails(tables):
     with pytest.raises(MeasureError):
-        slowest({})
+        greatest(tables)
 
 
 # -----------------------------------------------------------------------------

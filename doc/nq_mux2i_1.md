@@ -63,10 +63,10 @@ Delays in ps are listed below by input slew and load, from `python -m nuthatch c
 | A1 to Y | 1 to 0 |       500 | 178.1 | 221.7 | 288.6 | 431.3 |
 | S to Y  | 0 to 1 |        20 | 100.0 | 128.8 | 186.0 | 357.9 |
 | S to Y  | 0 to 1 |       100 | 131.6 | 160.6 | 218.2 | 390.2 |
-| S to Y  | 0 to 1 |       500 | 207.6 | 237.2 | 293.9 | 465.8 |
+| S to Y  | 0 to 1 |       500 | 207.6 | 237.2 | 303.8 | 487.1 |
 | S to Y  | 1 to 0 |        20 |  88.6 | 109.1 | 149.8 | 271.8 |
 | S to Y  | 1 to 0 |       100 | 120.0 | 140.8 | 181.6 | 303.6 |
-| S to Y  | 1 to 0 |       500 | 192.9 | 214.8 | 256.2 | 379.0 |
+| S to Y  | 1 to 0 |       500 | 192.9 | 215.1 | 277.3 | 417.7 |
 
 Leakage, as the mean over the 8 input states of the same run, is 189.0 pW.
 
