@@ -78,16 +78,16 @@ The folders follow the kit's own library layout, with the synthesiser as one Pyt
 
 ## 7. Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help` describes it), and ngspice. It is configured in signoff/nq.toml and runs the kit's DRC, LVS against the netlists in spice/, the LEF, abutment and originality checks, the logic, Liberty and arc checks against fresh ngspice runs, and the comparisons of committed and rebuilt views. Its routed check runs the kit's DRC and LVS on the routed bus block and asks that the block use every row cell as now drawn. It does not simulate disable arcs, the output's capacitance with the driver off or the enable pin's energy, so tests/test_crosscheck.py simulates each of them once more at 0.1 ns and 10 fF with a deck of its own and ngspice's meas. The same file runs the noise sequence on the schematic of nq_tinv_1 and on the tied-gate copy of nq_tbufq_2 that its fault patch makes, with the output devices' probes written by name, and holds the bench's four figures to each within 5 %. The last line of its output decides the result, and only SIGNOFF PASS means that the library is signed off. Items that are known to be open are listed in signoff/pending, one row each, and CI prints that list after every run. A second configuration, signoff/probes.toml, holds the probe cells to the kit's DRC and LVS and to the LEF check; they have no corners or models, so `make test` runs it with `--only drc,lvs,lef`, whose last line is SIGNOFF PARTIAL. Each planted fault is a [[fault]] entry: a patch under tests/faults/ that `signoff` applies to a copy of the project, rebuilds and must see fail the check that it names.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help` describes it), and ngspice. It is configured in signoff/nq.toml and runs the kit's DRC, LVS against the netlists in spice/, the LEF, abutment and originality checks, the logic, Liberty and arc checks against fresh ngspice runs, and the comparisons of committed and rebuilt views. Its routed check runs the kit's DRC and LVS on the routed bus block and asks that the block use every row cell as now drawn. It does not simulate disable arcs, the output's capacitance with the driver off or the enable pin's energy, so tests/test_crosscheck.py simulates each of them once more at 0.1 ns and 10 fF with a deck of its own and ngspice's meas. The same file runs the noise sequence on the schematic of nq_tinv_1 and on the tied-gate copy of nq_tbufq_2 that its fault patch makes, with the output devices' probes written by name, and holds the bench's four figures to each within 5 %. tests/test_side_states.py times nq_mux2i_1's select arc in both side states at 2 ns and 50 fF against the typical table, and counts the cases that switch an output and have no energy entry in each corner's Liberty. The last line of its output decides the result, and only SIGNOFF PASS means that the library is signed off. Items that are known to be open are listed in signoff/pending, one row each, and CI prints that list after every run. A second configuration, signoff/probes.toml, holds the probe cells to the kit's DRC and LVS and to the LEF check; they have no corners or models, so `make test` runs it with `--only drc,lvs,lef`, whose last line is SIGNOFF PARTIAL. Each planted fault is a [[fault]] entry: a patch under tests/faults/ that `signoff` applies to a copy of the project, rebuilds and must see fail the check that it names.
 
 ## 8. CI
 
 .ci/run installs what is missing of make, patch, ngspice, iverilog and python3-venv with apt, checks that `signoff`, the ihp-sg13g2 kit, the OpenROAD flow scripts (FLOW_HOME, /opt/orfs/flow by default), openroad, yosys and klayout are on the machine, sets up .venv and runs `make test`. It exports OMP_WAIT_POLICY=PASSIVE, because ngspice's OpenMP threads otherwise spin while they wait, and two ngspice runs that share two cores then take about a hundred times longer; the project's own ngspice runs set it themselves (`spice_environment` in nuthatch/bench.py). pytest runs on two workers (pytest-xdist), and the files whose tests share the session's syntheses run in one of them (tests/conftest.py).
 
-The times below are from .ci/run on a clean clone of main 1dd0c62 with an empty HOME, pinned to two cores with `taskset -c 0,1`, on 2026-12-25. It passed in 1,675 s (28 min), against the 60 minutes that the architecture allows.
+The times below are from .ci/run on a clean clone of main 5ab345a with an empty HOME, pinned to two cores with `taskset -c 0,1`, on 2026-12-25. It passed in 1,425 s (24 min), against the 60 minutes that the architecture allows.
 
 | stage | time on two cores |
 |-------|-------------------|
-| set-up and build (`make all probes block`: synthesis, extraction, characterisation at three corners, noise benches, datasheets, probes, the bus block's testbench and flow) | 12 min 45 s, of which the block flow 44 s |
-| pytest (513 passed, 11 listed misses) | 8 min 15 s |
-| `signoff run signoff/nq.toml` and the probes' drc, lvs and lef | about 6 min 53 s, of which the faults 350 s |
+| set-up and build (`make all probes block`: synthesis, extraction, characterisation at three corners, noise benches, datasheets, probes, the bus block's testbench and flow) | about 11 min 13 s, of which the block flow 37 s |
+| pytest (525 passed, 11 listed misses) | 7 min 24 s |
+| `signoff run signoff/nq.toml` and the probes' drc, lvs and lef | about 5 min 8 s, of which the faults 262 s |
