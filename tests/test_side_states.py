@@ -2,38 +2,34 @@
 # tests/test_side_states.py    Liberty arcs and energy in every side state
 # =============================================================================
 
-import re
-import shutil
-import subprocess
-
 import pytest
 
 from nuthatch import ROOT
-from nuthatch.bench import spice_environment
 from nuthatch.libread import read_library
 from nuthatch.logic import arcs, evaluate, load_cells, names, parse
-from nuthatch.rules import kit_root
+from test_crosscheck import simulate
 
 EXTRACTED = ROOT / "build" / "extracted" / "nq_mux2i_1.spice"
 LIBERTY   = ROOT / "lib" / "nq_{corner}.lib"
 CORNERS   = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 CELLS     = ("nq_tinv_1", "nq_tbufq_2", "nq_mux2i_1")
-RESULT    = re.compile(r"^result (\S+) = (\S+)$")
 
 # Table point (6, 4): 2 ns slew, a 3.333 ns straight ramp, into 50 fF
 SLOW_ROW, LOAD_COLUMN = 6, 4
 
-# S rises on one pair of cells and falls on the other, each pair with
-# A0 = 0, A1 = 1 (a) and A0 = 1, A1 = 0 (b), so that every output switches once
-SELECT = """* nq_mux2i_1 select edges at 2 ns slew
+HEADER = f"""* nq_mux2i_1 second simulation
 .lib cornerMOSlv.lib mos_tt
-.include {netlist}
+.include {EXTRACTED}
 .temp 25
 .option reltol=1e-4
 vdd VDD 0 1.2
 vss VSS 0 0
 vhigh high 0 1.2
-vup up 0 pwl(0 0 100p 0 3.4333n 1.2)
+"""
+
+# S rises on one pair of cells and falls on the other, each pair with
+# A0 = 0, A1 = 1 (a) and A0 = 1, A1 = 0 (b), so that every output switches once
+SELECT = """vup up 0 pwl(0 0 100p 0 3.4333n 1.2)
 vdown down 0 pwl(0 1.2 100p 1.2 3.4333n 0)
 xa_up ya_up 0 high up VDD VSS nq_mux2i_1
 xb_up yb_up high 0 up VDD VSS nq_mux2i_1
@@ -54,21 +50,12 @@ echo result b_rise = $&b_rise
 echo result a_rise = $&a_rise
 echo result b_fall = $&b_fall
 .endc
-.end
 """
 
 # Grid point (2, 2): 0.1 ns slew, a 166.7 ps ramp, into 10 fF. S falls with
 # A0 = 0, A1 = 1, so Y rises and the load's CV2 comes off the supply's
 # energy. Leakage, under 1 aJ over the window, is left in.
-ENERGY = """* nq_mux2i_1 select fall with A0 low and A1 high
-.lib cornerMOSlv.lib mos_tt
-.include {netlist}
-.temp 25
-.option reltol=1e-4
-vdd VDD 0 1.2
-vss VSS 0 0
-vhigh high 0 1.2
-vs S 0 pwl(0 1.2 100p 1.2 266.667p 0)
+ENERGY = """vs S 0 pwl(0 1.2 100p 1.2 266.667p 0)
 xdut Y 0 high S VDD VSS nq_mux2i_1
 cl Y 0 10f
 .ic v(Y)=0
@@ -78,22 +65,7 @@ meas tran charge integ i(vdd) from=50p to=1.5n
 let energy = -1.2 * charge - 10f * 1.2 * 1.2
 echo result energy = $&energy
 .endc
-.end
 """
-
-
-def simulate(folder, deck):
-    shutil.copyfile(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.cir").write_text(deck.format(netlist=EXTRACTED))
-    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=spice_environment(kit_root()),
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    results = {}
-    for line in done.stdout.splitlines():
-        match = RESULT.match(line.strip())
-        if match:
-            results[match.group(1)] = float(match.group(2))
-    return results
 
 
 def timing_table(cell, pin, related, name):
@@ -113,7 +85,7 @@ def library(corner):
 
 @pytest.fixture(scope="module")
 def select_delays(tmp_path_factory):
-    return simulate(tmp_path_factory.mktemp("select"), SELECT)
+    return simulate(tmp_path_factory.mktemp("select"), SELECT, HEADER)
 
 
 @pytest.mark.parametrize("edge, states", [("fall", ("a_fall", "b_fall")), ("rise", ("a_rise", "b_rise"))])
@@ -165,7 +137,7 @@ def test_every_switching_case_has_energy(corner):
 
 def test_energy_of_select_fall_with_a1_high(tmp_path):
     # the case that draws most among those the tables once left out
-    results = simulate(tmp_path, ENERGY)
+    results = simulate(tmp_path, ENERGY, HEADER)
     cell = library(CORNERS[0]).one("cell", "nq_mux2i_1")
     found = [group for group in cell.one("pin", "Y").all("internal_power")
              if covers(group, "S", {"A0": False, "A1": True}, "rise")]
