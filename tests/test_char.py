@@ -135,7 +135,6 @@ def test_results_without_the_cell_fail(tmp_path):
         liberty_text([TINV], results, tmp_path, "test")
 
 
-
 def probe_results(tmp_path, arcs):
     table = [[0.1] * 2] * 2
     result = {"cell": "nq_tinv_1", "slews_ns": [0.1, 0.2], "loads_pf": [0.01, 0.02],
@@ -153,7 +152,7 @@ def probe_results(tmp_path, arcs):
     return path
 
 
-def test_energy_of_both_edges_in_one_group_a_state(tmp_path):
+def test_one_energy_group_a_state_with_both_edges(tmp_path):
     path = probe_results(tmp_path, [("A", "rise", 0.004), ("A", "fall", 0.003)])
     (tmp_path / "probe.lib").write_text(liberty_text([TINV], path, tmp_path, "test"))
     cell = read_library(tmp_path / "probe.lib").one("cell", "nq_tinv_1")
@@ -167,6 +166,7 @@ def test_two_energies_of_one_edge_and_state_fail(tmp_path):
     path = probe_results(tmp_path, [("A", "rise", 0.004), ("A", "rise", 0.003)])
     with pytest.raises(LibertyError, match="two rise energies"):
         liberty_text([TINV], path, tmp_path, "test")
+
 
 @pytest.mark.parametrize("text", ["library (x) {\n  area : ;\n}\n", "library (x) {\n  cell (y) {\n}\n",
                                   "library (x) { @ }\n", ""])
