@@ -1748,3 +1748,23 @@ The table below gives the fault that this change mended.
      - major
      - Every state is swept, tables bound them pointwise, energy per state.
      - ``tests/test_side_states.py``
+
+17. Time step of held runs
+==========================
+
+The table below gives the fault that this change mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 26 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 87
+     - nq_tbufq_2's 0 to Z disable (fast, 2 ns, 4 fF) listed 165.5 and 83.2 ps against 150.3 and 58.0 ps: held runs stepped a fiftieth of the ramp.
+     - major
+     - Held runs step at most 1 ps.
+     - ``tests/test_held_step.py``

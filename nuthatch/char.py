@@ -42,6 +42,7 @@ SETTLED   = 0.02            # the output must end this close to its rail, as a s
 # driver on a bus would hold it, until the cell's current into it has fallen
 # to this share of its driven value.
 DISABLE_AT = 0.1
+HELD_STEP_S = 1e-12         # longest time step of a held run
 
 MODELS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
 ERRORS = re.compile(r"error|timestep too small|aborted|singular matrix|could not find", re.IGNORECASE)
@@ -161,6 +162,13 @@ def ramp_s(slew_ns):
     return slew_ns * 1e-9 / (SLEW_HIGH - SLEW_LOW)
 
 
+def held_step(ramp):
+    # The held current falls as fast as the cell's own stages let go of the
+    # output, which a slow ramp does not slow, so the step is bounded in time
+    # as well as by the ramp.
+    return min(HELD_STEP_S, ramp / 50)
+
+
 def edge_run(name, cell, corner, related, start, end, slew_ns, load_pf, output_start, hold=()):
     params = defaults(cell)
     params["tr"] = ramp_s(slew_ns)
@@ -177,8 +185,9 @@ def edge_run(name, cell, corner, related, start, end, slew_ns, load_pf, output_s
     stop = START_S + params["tr"] + settle
     step = max(0.5e-12, min(params["tr"], 5 * DRIVE_OHM / cell.drive * load_pf * 1e-12) / 20)
     if hold:
-        # the held current falls within the input ramp, whatever the load
-        step = max(0.5e-12, params["tr"] / 50)
+        # the held output does not move, so the load does not lengthen the run
+        stop = START_S + params["tr"] + SETTLE_S
+        step = held_step(params["tr"])
     vectors = tuple(f"v({pin})" for pin in cell.inputs) + tuple(f"v({o.pin})" for o in cell.outputs)
     vectors += ("i(vdd)", f"i(v_{related})") + tuple(f"i(vz_{pin})" for pin in hold)
     return Run(name, params, vectors, stop, step)

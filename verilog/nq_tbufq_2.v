@@ -9,7 +9,7 @@ module nq_tbufq_2 (Z, A, EN);
 
   specify
     (A => Z) = (0.1344, 0.1506);
-    (EN => Z) = (0.1388, 0.1674, 0.0801, 0.1388, 0.0607, 0.1674);
+    (EN => Z) = (0.1388, 0.1674, 0.0797, 0.1388, 0.0605, 0.1674);
   endspecify
 endmodule
 `endcelldefine

@@ -9,7 +9,7 @@ module nq_tinv_1 (Z, A, EN);
 
   specify
     (A => Z) = (0.1123, 0.0945);
-    (EN => Z) = (0.1292, 0.0931, 0.0079, 0.1292, 0.0689, 0.0931);
+    (EN => Z) = (0.1292, 0.0931, 0.0081, 0.1292, 0.0691, 0.0931);
   endspecify
 endmodule
 `endcelldefine

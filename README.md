@@ -39,7 +39,7 @@ The corners are those of the specification.
 | slow_1p08V_125C | mos_ss | 1.08 V | 125 C       |
 | fast_1p32V_m40C | mos_ff | 1.32 V | -40 C       |
 
-Tables are 7 by 7, input slew by load. Slews are 0.02, 0.05, 0.1, 0.2, 0.5, 1 and 2 ns (20 to 80 % of a straight ramp), and loads are 2, 5, 10, 20, 50, 100 and 200 fF times the drive. Delays are taken at 50 % and slews from 20 to 80 %, as in the kit's Liberty. Each arc is swept over the whole table in every state of the other inputs in which its edge switches the output. Its delay and transition tables hold the greatest value over those states at each point, so one table without a when bounds every state, and its energy is written for each state under its own when, with both output edges. Every input edge is also simulated in every state of the other inputs at 0.1 ns and 10 fF times the drive, which gives the input capacitance and the energy of edges that leave the output alone. An enable arc starts with the output at the other rail. A disable arc is timed with the output held at half VDD, as another driver on the bus would hold it, from the enable's 50 % point until the cell's current into the output has fallen to 10 % of its driven value; its transition is the fall of that current from 90 to 10 %. The three-state output's capacitance is the charge over the swing with the driver off. Leakage is the power from every source in each input state, and each arc's energy is the supply's, less leakage and, for a driven rise, the load's CV².
+Tables are 7 by 7, input slew by load. Slews are 0.02, 0.05, 0.1, 0.2, 0.5, 1 and 2 ns (20 to 80 % of a straight ramp), and loads are 2, 5, 10, 20, 50, 100 and 200 fF times the drive. Delays are taken at 50 % and slews from 20 to 80 %, as in the kit's Liberty. Each arc is swept over the whole table in every state of the other inputs in which its edge switches the output. Its delay and transition tables hold the greatest value over those states at each point, so one table without a when bounds every state, and its energy is written for each state under its own when, with both output edges. Every input edge is also simulated in every state of the other inputs at 0.1 ns and 10 fF times the drive, which gives the input capacitance and the energy of edges that leave the output alone. An enable arc starts with the output at the other rail. A disable arc is timed with the output held at half VDD, as another driver on the bus would hold it, from the enable's 50 % point until the cell's current into the output has fallen to 10 % of its driven value; its transition is the fall of that current from 90 to 10 %. That run takes time steps of at most 1 ps, since the current falls as fast as the cell lets go of the output however slow the enable. The three-state output's capacitance is the charge over the swing with the driver off. Leakage is the power from every source in each input state, and each arc's energy is the supply's, less leakage and, for a driven rise, the load's CV².
 
 The typical Liberty gives each Verilog model its specify delays, taken at 0.1 ns and 10 fF. `python -m nuthatch datasheet CELL` writes the one-page datasheet build/doc/CELL.md with a picture of the layout, build/doc/CELL.svg. The datasheet gives the noise bench's figures at every corner and names the specification's binding rows on them, as signoff/nq.limits.toml states them.
 
@@ -78,7 +78,7 @@ The folders follow the kit's own library layout, with the synthesiser as one Pyt
 
 ## 7. Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help` describes it), and ngspice. It is configured in signoff/nq.toml and runs the kit's DRC, LVS against the netlists in spice/, the LEF, abutment and originality checks, the logic, Liberty and arc checks against fresh ngspice runs, and the comparisons of committed and rebuilt views. Its routed check runs the kit's DRC and LVS on the routed bus block and asks that the block use every row cell as now drawn. It does not simulate disable arcs, the output's capacitance with the driver off or the enable pin's energy, so tests/test_crosscheck.py simulates each of them once more at 0.1 ns and 10 fF with a deck of its own and ngspice's meas. The same file runs the noise sequence on the schematic of nq_tinv_1 and on the tied-gate copy of nq_tbufq_2 that its fault patch makes, with the output devices' probes written by name, and holds the bench's four figures to each within 5 %. tests/test_side_states.py times nq_mux2i_1's select arc in both side states at 2 ns and 50 fF against the typical table, and counts the cases that switch an output and have no energy entry in each corner's Liberty. The last line of its output decides the result, and only SIGNOFF PASS means that the library is signed off. Items that are known to be open are listed in signoff/pending, one row each, and CI prints that list after every run. A second configuration, signoff/probes.toml, holds the probe cells to the kit's DRC and LVS and to the LEF check; they have no corners or models, so `make test` runs it with `--only drc,lvs,lef`, whose last line is SIGNOFF PARTIAL. Each planted fault is a [[fault]] entry: a patch under tests/faults/ that `signoff` applies to a copy of the project, rebuilds and must see fail the check that it names.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help` describes it), and ngspice. It is configured in signoff/nq.toml and runs the kit's DRC, LVS against the netlists in spice/, the LEF, abutment and originality checks, the logic, Liberty and arc checks against fresh ngspice runs, and the comparisons of committed and rebuilt views. Its routed check runs the kit's DRC and LVS on the routed bus block and asks that the block use every row cell as now drawn. It does not simulate disable arcs, the output's capacitance with the driver off or the enable pin's energy, so tests/test_crosscheck.py simulates each of them once more at 0.1 ns and 10 fF with a deck of its own and ngspice's meas. The same file runs the noise sequence on the schematic of nq_tinv_1 and on the tied-gate copy of nq_tbufq_2 that its fault patch makes, with the output devices' probes written by name, and holds the bench's four figures to each within 5 %. tests/test_side_states.py times nq_mux2i_1's select arc in both side states at 2 ns and 50 fF against the typical table, and counts the cases that switch an output and have no energy entry in each corner's Liberty. tests/test_held_step.py runs nq_tbufq_2's 0 to Z disable arc at the fast corner, 2 ns and 4 fF, as the characteriser does and again with a 0.25 ps step, and holds the characteriser's run and the fast Liberty to the finer run within 5 % or 2 ps. The last line of its output decides the result, and only SIGNOFF PASS means that the library is signed off. Items that are known to be open are listed in signoff/pending, one row each, and CI prints that list after every run. A second configuration, signoff/probes.toml, holds the probe cells to the kit's DRC and LVS and to the LEF check; they have no corners or models, so `make test` runs it with `--only drc,lvs,lef`, whose last line is SIGNOFF PARTIAL. Each planted fault is a [[fault]] entry: a patch under tests/faults/ that `signoff` applies to a copy of the project, rebuilds and must see fail the check that it names.
 
 ## 8. CI
 

@@ -59,11 +59,11 @@ Delays in ps are listed below by input slew and load, from `python -m nuthatch c
 | EN to Z, enable  | Z to 0 |       100 | 143.0 | 167.4 | 213.3 |  349.1 |
 | EN to Z, enable  | Z to 0 |       500 | 209.9 | 235.2 | 282.4 |  418.2 |
 | EN to Z, disable | 0 to Z |        20 |  50.1 |  50.1 |  50.1 |   50.2 |
-| EN to Z, disable | 0 to Z |       100 |  80.1 |  80.1 |  80.2 |   80.2 |
-| EN to Z, disable | 0 to Z |       500 | 145.1 | 145.0 | 144.9 |  145.2 |
+| EN to Z, disable | 0 to Z |       100 |  79.7 |  79.7 |  79.7 |   79.8 |
+| EN to Z, disable | 0 to Z |       500 | 142.8 | 142.8 | 142.8 |  142.9 |
 | EN to Z, disable | 1 to Z |        20 |  33.7 |  33.7 |  33.7 |   33.8 |
-| EN to Z, disable | 1 to Z |       100 |  60.6 |  60.7 |  60.8 |   60.8 |
-| EN to Z, disable | 1 to Z |       500 | 112.1 | 112.0 | 111.9 |  112.1 |
+| EN to Z, disable | 1 to Z |       100 |  60.5 |  60.5 |  60.5 |   60.6 |
+| EN to Z, disable | 1 to Z |       500 | 111.3 | 111.3 | 111.4 |  111.4 |
 
 A disable delay runs from the enable's 50 % point until the cell's current into the output, held at half VDD as another driver on the bus would hold it, has fallen to 10 % of its driven value. It is nearly the same at every load.
 

@@ -59,11 +59,11 @@ Delays in ps are listed below by input slew and load, from `python -m nuthatch c
 | EN to Z, enable  | Z to 0 |       100 |  71.8 |  93.1 | 133.7 | 255.6 |
 | EN to Z, enable  | Z to 0 |       500 | 141.2 | 188.4 | 256.4 | 401.8 |
 | EN to Z, disable | 0 to Z |        20 |  16.1 |  16.1 |  16.1 |  16.1 |
-| EN to Z, disable | 0 to Z |       100 |   7.9 |   7.9 |   8.0 |   8.2 |
-| EN to Z, disable | 0 to Z |       500 |  -1.1 |  -1.3 |  -1.6 |  -2.1 |
+| EN to Z, disable | 0 to Z |       100 |   8.1 |   8.1 |   8.1 |   8.1 |
+| EN to Z, disable | 0 to Z |       500 |  -1.4 |  -1.4 |  -1.4 |  -1.3 |
 | EN to Z, disable | 1 to Z |        20 |  44.2 |  44.3 |  44.3 |  44.3 |
-| EN to Z, disable | 1 to Z |       100 |  68.9 |  68.9 |  69.0 |  69.2 |
-| EN to Z, disable | 1 to Z |       500 | 106.3 | 106.3 | 106.2 | 106.0 |
+| EN to Z, disable | 1 to Z |       100 |  69.0 |  69.1 |  69.1 |  69.1 |
+| EN to Z, disable | 1 to Z |       500 | 104.7 | 104.8 | 104.8 | 104.8 |
 
 A disable delay runs from the enable's 50 % point until the cell's current into the output, held at half VDD as another driver on the bus would hold it, has fallen to 10 % of its driven value. It is nearly the same at every load. It is negative for a slow enable edge, because the current has fallen that far before the enable reaches 50 %.
 
