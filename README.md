@@ -41,7 +41,7 @@ The corners are those of the specification.
 
 Tables are 7 by 7, input slew by load. Slews are 0.02, 0.05, 0.1, 0.2, 0.5, 1 and 2 ns (20 to 80 % of a straight ramp), and loads are 2, 5, 10, 20, 50, 100 and 200 fF times the drive. Delays are taken at 50 % and slews from 20 to 80 %, as in the kit's Liberty. Each arc is swept over the whole table in every state of the other inputs in which its edge switches the output. Its delay and transition tables hold the greatest value over those states at each point, so one table without a when bounds every state, and its energy is written for each state under its own when, with both output edges. Every input edge is also simulated in every state of the other inputs at 0.1 ns and 10 fF times the drive, which gives the input capacitance and the energy of edges that leave the output alone. An enable arc starts with the output at the other rail. A disable arc is timed with the output held at half VDD, as another driver on the bus would hold it, from the enable's 50 % point until the cell's current into the output has fallen to 10 % of its driven value; its transition is the fall of that current from 90 to 10 %. That run takes time steps of at most 1 ps, since the current falls as fast as the cell lets go of the output however slow the enable. The three-state output's capacitance is the charge over the swing with the driver off. Leakage is the power from every source in each input state, and each arc's energy is the supply's, less leakage and, for a driven rise, the load's CV².
 
-The typical Liberty gives each Verilog model its specify delays, taken at 0.1 ns and 10 fF. `python -m nuthatch datasheet CELL` writes the one-page datasheet build/doc/CELL.md with a picture of the layout, build/doc/CELL.svg. The datasheet gives the noise bench's figures at every corner and names the specification's binding rows on them, as signoff/nq.limits.toml states them.
+The typical Liberty gives each Verilog model its specify delays, taken at 0.1 ns and 10 fF times the drive. `python -m nuthatch datasheet CELL` writes the one-page datasheet build/doc/CELL.md with a picture of the layout, build/doc/CELL.svg. The datasheet gives the noise bench's figures at every corner and names the specification's binding rows on them, as signoff/nq.limits.toml states them.
 
 ## 5. Noise bench
 
