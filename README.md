@@ -84,10 +84,10 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 .ci/run installs what is missing of make, patch, ngspice, iverilog and python3-venv with apt, checks that `signoff`, the ihp-sg13g2 kit, the OpenROAD flow scripts (FLOW_HOME, /opt/orfs/flow by default), openroad, yosys and klayout are on the machine, sets up .venv and runs `make test`. It exports OMP_WAIT_POLICY=PASSIVE, because ngspice's OpenMP threads otherwise spin while they wait, and two ngspice runs that share two cores then take about a hundred times longer; the project's own ngspice runs set it themselves (`spice_environment` in nuthatch/bench.py). pytest runs on two workers (pytest-xdist), and the files whose tests share the session's syntheses run in one of them (tests/conftest.py).
 
-The times below are from .ci/run on a clean clone of main 5ab345a with an empty HOME, pinned to two cores with `taskset -c 0,1`, on 2026-12-25. It passed in 1,425 s (24 min), against the 60 minutes that the architecture allows.
+The times below are from .ci/run on a clean clone of main 4bbf293 with an empty HOME, pinned to two cores with `taskset -c 0,1`, on 2026-12-25. It passed in 1,832 s (31 min), against the 60 minutes that the architecture allows.
 
 | stage | time on two cores |
 |-------|-------------------|
-| set-up and build (`make all probes block`: synthesis, extraction, characterisation at three corners, noise benches, datasheets, probes, the bus block's testbench and flow) | about 11 min 13 s, of which the block flow 37 s |
-| pytest (525 passed, 11 listed misses) | 7 min 24 s |
-| `signoff run signoff/nq.toml` and the probes' drc, lvs and lef | about 5 min 8 s, of which the faults 262 s |
+| set-up and build (`make all probes block`: synthesis, extraction, characterisation at three corners, noise benches, datasheets, probes, the bus block's testbench and flow) | about 14 min 19 s, of which the block flow 54 s |
+| pytest (531 passed, 11 listed misses) | 9 min 10 s |
+| `signoff run signoff/nq.toml` and the probes' drc, lvs and lef | about 7 min 3 s, of which the faults 354 s |
