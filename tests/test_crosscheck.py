@@ -19,20 +19,25 @@ from nuthatch.bench import spice_environment
 from nuthatch.libread import read_library
 from nuthatch.rules import kit_root
 
-EXTRACTED = ROOT / "build" / "extracted" / "nq_tinv_1.spice"
 LIBERTY   = ROOT / "build" / "lib" / "nq_typ_1p20V_25C.lib"
 RESULT    = re.compile(r"^result (\S+) = (\S+)$")
 
-# grid point (2, 2): 0.1 ns slew, a 166.7 ps straight ramp, into 10 fF
-HEADER = f"""* nq_tinv_1 second simulation
+
+
+def preamble(cell, title="second simulation"):
+    """Typical models, the extracted cell and its supplies."""
+    return f"""* {cell} {title}
 .lib cornerMOSlv.lib mos_tt
-.include {EXTRACTED}
+.include {ROOT / "build" / "extracted" / f"{cell}.spice"}
 .temp 25
 .option reltol=1e-4
 vdd VDD 0 1.2
 vss VSS 0 0
-xdut Z A EN VDD VSS nq_tinv_1
 """
+
+
+# grid point (2, 2): 0.1 ns slew, a 166.7 ps straight ramp, into 10 fF
+HEADER = preamble("nq_tinv_1") + "xdut Z A EN VDD VSS nq_tinv_1\n"
 EN_FALLS = "ve EN 0 pwl(0 1.2 100p 1.2 266.667p 0)\n"
 EN_RISES = "ve EN 0 pwl(0 0 100p 0 266.667p 1.2)\n"
 

@@ -15,22 +15,13 @@
 
 import pytest
 
-from nuthatch import ROOT
 from nuthatch.libread import read_library
 
-from test_crosscheck import LIBERTY, simulate
+from test_crosscheck import LIBERTY, preamble, simulate
 
-EXTRACTED = ROOT / "build" / "extracted" / "nq_mux2i_1.spice"
 VDD       = 1.2
 
-HEADER = f"""* nq_mux2i_1 charge through its input pins
-.lib cornerMOSlv.lib mos_tt
-.include {EXTRACTED}
-.temp 25
-.option reltol=1e-4
-vdd VDD 0 {VDD}
-vss VSS 0 0
-va0 A0 0 {VDD}
+HEADER = preamble("nq_mux2i_1", "charge through its input pins") + f"""va0 A0 0 {VDD}
 va1 A1 0 0
 xdut Y A0 A1 S VDD VSS nq_mux2i_1
 cy Y 0 10f

@@ -7,9 +7,8 @@ import pytest
 from nuthatch import ROOT
 from nuthatch.libread import read_library
 from nuthatch.logic import arcs, evaluate, load_cells, names, parse
-from test_crosscheck import simulate
+from test_crosscheck import preamble, simulate
 
-EXTRACTED = ROOT / "build" / "extracted" / "nq_mux2i_1.spice"
 LIBERTY   = ROOT / "lib" / "nq_{corner}.lib"
 CORNERS   = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 CELLS     = ("nq_tinv_1", "nq_tbufq_2", "nq_mux2i_1")
@@ -17,15 +16,7 @@ CELLS     = ("nq_tinv_1", "nq_tbufq_2", "nq_mux2i_1")
 # Table point (6, 4): 2 ns slew, a 3.333 ns straight ramp, into 50 fF
 SLOW_ROW, LOAD_COLUMN = 6, 4
 
-HEADER = f"""* nq_mux2i_1 second simulation
-.lib cornerMOSlv.lib mos_tt
-.include {EXTRACTED}
-.temp 25
-.option reltol=1e-4
-vdd VDD 0 1.2
-vss VSS 0 0
-vhigh high 0 1.2
-"""
+HEADER = preamble("nq_mux2i_1") + "vhigh high 0 1.2\n"
 
 # S rises on one pair of cells and falls on the other, each pair with
 # A0 = 0, A1 = 1 (a) and A0 = 1, A1 = 0 (b), so that every output switches once
